@@ -1,0 +1,45 @@
+* pace_bridge cmrr testbench
+.include circuits/pace_bridge.spice
+.param vcm=1.0
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* bridge model
+Vcm cm 0 dc {vcm} ac 0
+Vdp bp cm dc 0 ac 0.5
+Edn bn cm bp cm -1
+Rbp bp inp 1.75k
+Rbn bn inn 1.75k
+
+* reference and load
+Vref refsource 0 1.5
+Rref refsource ref 10
+Cload out 0 10p
+Rload out 0 1Meg
+
+Xdut vdd 0 inp inn ref en out pace_bridge
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the bias
+op
+let idd = -i(vdd)
+echo "idd $&idd" > cmrr.par
+echo "low 10e-6" >> cmrr.par
+echo "high 50e-6" >> cmrr.par
+
+* differential, then common mode, at 50 Hz
+ac lin 1 50 50
+let adm = v(out) / (v(bp) - v(bn))
+alter @vdp[acmag] = 0
+alter @vcm[acmag] = 1
+ac lin 1 50 50
+let acm = v(out) / v(cm)
+let adm = ac1.adm
+wrdata cmrr.dat adm acm
+.endc
+.end

@@ -1,0 +1,46 @@
+* pace_bridge gain and bandwidth testbench
+.include circuits/pace_bridge.spice
+.param vcm=1.0
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* bridge model, differential drive split between both sides
+Vcm cm 0 {vcm}
+Vdp bp cm dc 0 ac 0.5
+Edn bn cm bp cm -1
+Rbp bp inp 1.75k
+Rbn bn inn 1.75k
+
+* reference and load
+Vref refsource 0 1.5
+Rref refsource ref 10
+Cload out 0 10p
+Rload out 0 1Meg
+
+Xdut vdd 0 inp inn ref en out pace_bridge
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the bias
+op
+let idd = -i(vdd)
+echo "idd $&idd" > gain.par
+echo "low 10e-6" >> gain.par
+echo "high 50e-6" >> gain.par
+
+* sweep +-10 mV differential
+dc vdp -5m 5m 0.5m
+let vdiff = v(bp) - v(bn)
+let out = v(out)
+wrdata gain_dc.dat vdiff out
+
+* small-signal response
+ac dec 20 10 10Meg
+let adm = v(out) / (v(bp) - v(bn))
+wrdata gain_ac.dat adm
+.endc
+.end

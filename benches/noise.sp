@@ -1,0 +1,36 @@
+* pace_bridge noise testbench
+.include circuits/pace_bridge.spice
+.param vcm=1.0
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* bridge model, noiseless, whole differential source on one side
+Vcm cm 0 {vcm}
+Vd bp cm dc 0 ac 1
+Rbp bp inp 1.75k noisy=0
+Rbn cm inn 1.75k noisy=0
+
+* reference and load, noiseless
+Vref refsource 0 1.5
+Rref refsource ref 10 noisy=0
+Cload out 0 10p
+Rload out 0 1Meg noisy=0
+
+Xdut vdd 0 inp inn ref en out pace_bridge
+
+.control
+* check the bias
+op
+let idd = -i(vdd)
+echo "idd $&idd" > noise.par
+echo "low 10e-6" >> noise.par
+echo "high 50e-6" >> noise.par
+
+* noise at 1 kHz with each device listed
+noise v(out) vd dec 1 1k 1k 1
+setplot noise1
+print all > noise.txt
+.endc
+.end

@@ -1,0 +1,125 @@
+* pace_bridge stability testbench
+.param vcm=1.0
+
+* supply with a step for the booster record, and enable
+Vdd vdd 0 dc {vdd} pwl(0 {vdd} 50u {vdd} 51u {vdd+0.05})
+Ven en 0 {vdd}
+
+* bridge model
+Vcm cm 0 {vcm}
+Vdp bp cm 0
+Edn bn cm bp cm -1
+Rbp bp inp 1.75k
+Rbn bn inn 1.75k
+
+* reference and load
+Vref refsource 0 1.5
+Rref refsource ref 10
+Cload out 0 10p
+Rload out 0 1Meg
+
+* leaves wired as in pace_bridge, probes at oa, ob and out
+Xbias vdd 0 en ib_a ib_b ib_d bias_ref
+Xampa vdd 0 inp fbp oa ib_a opamp_in
+Xampb vdd 0 inn fbn ob ib_b opamp_in
+Xnet outp fbp fbn outn 0 gain_net
+Xdiff vdd 0 outp outn ref out fb ib_d diff_stage
+
+* Tian probes: source from driver to load side, current into the load side
+Vpra outp oa dc 0 ac 0
+Ipra 0 outp dc 0 ac 0
+Vprb outn ob dc 0 ac 0
+Iprb 0 outn dc 0 ac 0
+Vprd fb out dc 0 ac 0
+Iprd 0 fb dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Create the loop counters before the first analysis, so they live in the
+* const plot and stay visible from every later plot.
+let k = 1
+let j = 1
+
+* check the bias
+op
+let idd = -i(vdd)
+echo "idd $&idd" > stability.par
+echo "low 10e-6" >> stability.par
+echo "high 50e-6" >> stability.par
+echo "step 50e-6" >> stability.par
+
+* rest, then the two worst output-current points
+set points = ( rest low high )
+set vcms = ( 1.0 1.3 0.7 )
+set halves = ( 0 -5m 5m )
+repeat 3
+  set point = $points[$&k]
+  alter vcm dc = $vcms[$&k]
+  alter vdp dc = $halves[$&k]
+
+  * input amplifiers, in phase then in antiphase
+  set loops = ( cm dm )
+  set signs = ( 1 -1 )
+  let j = 1
+  repeat 2
+    set loop = $loops[$&j]
+    set sign = $signs[$&j]
+    alter @vpra[acmag] = 1
+    alter @vprb[acmag] = $sign
+    ac dec 20 1 100Meg
+    let va_a = v(oa)
+    let vb_a = v(outp)
+    let ve_a = v(inp) - v(fbp)
+    let va_b = v(ob)
+    let vb_b = v(outn)
+    let ve_b = v(inn) - v(fbn)
+    set voltage_plot = $curplot
+    alter @vpra[acmag] = 0
+    alter @vprb[acmag] = 0
+    alter @ipra[acmag] = 1
+    alter @iprb[acmag] = $sign
+    ac dec 20 1 100Meg
+    let ip_a = i(vpra)
+    let ip_b = i(vprb)
+    let va_a = {$voltage_plot}.va_a
+    let vb_a = {$voltage_plot}.vb_a
+    let ve_a = {$voltage_plot}.ve_a
+    let va_b = {$voltage_plot}.va_b
+    let vb_b = {$voltage_plot}.vb_b
+    let ve_b = {$voltage_plot}.ve_b
+    wrdata loop_{$point}_{$loop}.dat va_a vb_a ip_a ve_a va_b vb_b ip_b ve_b
+    alter @ipra[acmag] = 0
+    alter @iprb[acmag] = 0
+    let j = j + 1
+  end
+
+  * difference stage between out and fb
+  alter @vprd[acmag] = 1
+  ac dec 20 1 100Meg
+  let va_d = v(out)
+  let vb_d = v(fb)
+  let ve_d = v(xdiff.np) - v(xdiff.nn)
+  set voltage_plot = $curplot
+  alter @vprd[acmag] = 0
+  alter @iprd[acmag] = 1
+  ac dec 20 1 100Meg
+  let ip_d = i(vprd)
+  let va_d = {$voltage_plot}.va_d
+  let vb_d = {$voltage_plot}.vb_d
+  let ve_d = {$voltage_plot}.ve_d
+  wrdata loop_{$point}_diff.dat va_d vb_d ip_d ve_d
+  alter @iprd[acmag] = 0
+  destroy all
+  let k = k + 1
+end
+
+* booster loop: 50 mV supply step at rest
+alter vcm dc = 1.0
+alter vdp dc = 0
+tran 0.1u 150u 0 0.5u
+let headroom = v(vdd) - v(xampa.x)
+wrdata booster.dat headroom
+.endc
+.end

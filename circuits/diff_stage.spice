@@ -1,0 +1,84 @@
+* Difference stage
+
+.subckt opamp_out vdd vss inp inn out ib
+
+* bias mirror
+XMB0 ib ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two 0.25 uA units for the 0.5 uA reference
+XMB1 nb ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ; one unit feeds the NMOS bias
+XMNB nb nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; strong inversion sets nb near 1 V for the load cascodes
+
+* regulated-cascode tail
+XM5 x ib vdd vdd sg13_hv_pmos w=28u l=4u ng=7 ; 1.75 uA, pair tail plus the shift current
+XM5C s y x x sg13_hv_pmos w=10u l=1u ng=1 ; wide for low Vsd at ss_cold
+XMBST y gb vdd vdd sg13_hv_pmos w=1u l=4u ng=1 ; strong inversion, Vsg 0.3 V above the shift
+XMBSK y nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; 0.25 uA booster load
+XMSH gb gb x x sg13_hv_pmos w=10u l=1u ng=1 ; weak inversion level shift
+XMSHK gb nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; 0.25 uA shift sink
+
+* Keep XCY. It makes y the dominant pole of the booster loop, which rings
+* by about 60 % after a tail current step without it.
+XCY y vdd cap_cmim w=11.5u l=11.5u ; 0.2 pF
+
+* input pair
+XM1 d1 inn s s sg13_hv_pmos w=20u l=2u ng=2 ; moderate inversion, 13 uS at 0.75 uA
+XM2 out1 inp s s sg13_hv_pmos w=20u l=2u ng=2 ; matches XM1
+
+* cascoded mirror load
+XM3C d1 nb m3 vss sg13_hv_nmos w=8u l=2u ng=1 ; low Vgs leaves about 0.3 V on XM3
+XM3 m3 d1 vss vss sg13_hv_nmos w=4u l=4u ng=1 ; 16 um2 for offset, Vdsat about 0.15 V
+XM4C out1 nb m4 vss sg13_hv_nmos w=8u l=2u ng=1 ; matches XM3C
+XM4 m4 d1 vss vss sg13_hv_nmos w=4u l=4u ng=1 ; matches XM3
+
+* output stage
+XM6 out out1 vss vss sg13_hv_nmos w=10u l=2u ng=1 ; narrow to lift out1 so XM4C stays saturated at ff_hot
+XM7 out ib vdd vdd sg13_hv_pmos w=112u l=4u ng=28 ; 7 uA, 4.9 uA at ss_cold covers 1.5x the 3.3 uA peak load
+
+* compensation
+XRZ out1 cz vss rppd w=1u l=60u b=0 ; 16 kohm, about 1/gm of XM6
+XCC cz out cap_cmim w=45u l=45u ; 3 pF for 650 kHz with 10 pF
+
+.ends opamp_out
+
+
+.subckt diff_stage vdd vss inp inn ref out fb ib
+
+XAMP vdd vss np nn out ib opamp_out
+
+* Every resistor is one 200 kohm unit (w=1u l=192u b=3, about 770 squares).
+
+* input resistors
+XR1 inn nn vss rppd w=1u l=192u b=3
+XR3 inp np vss rppd w=1u l=192u b=3
+
+* feedback resistor
+XR2A nn f1 vss rppd w=1u l=192u b=3
+XR2B f1 f2 vss rppd w=1u l=192u b=3
+XR2C f2 f3 vss rppd w=1u l=192u b=3
+XR2D f3 f4 vss rppd w=1u l=192u b=3
+XR2E f4 f5 vss rppd w=1u l=192u b=3
+XR2F f5 f6 vss rppd w=1u l=192u b=3
+XR2G f6 f7 vss rppd w=1u l=192u b=3
+XR2H f7 f8 vss rppd w=1u l=192u b=3
+XR2I f8 f9 vss rppd w=1u l=192u b=3
+XR2J f9 fb vss rppd w=1u l=192u b=3
+
+* reference resistor
+XR4A np r1 vss rppd w=1u l=192u b=3
+XR4B r1 r2 vss rppd w=1u l=192u b=3
+XR4C r2 r3 vss rppd w=1u l=192u b=3
+XR4D r3 r4 vss rppd w=1u l=192u b=3
+XR4E r4 r5 vss rppd w=1u l=192u b=3
+XR4F r5 r6 vss rppd w=1u l=192u b=3
+XR4G r6 r7 vss rppd w=1u l=192u b=3
+XR4H r7 r8 vss rppd w=1u l=192u b=3
+XR4I r8 r9 vss rppd w=1u l=192u b=3
+XR4J r9 ref vss rppd w=1u l=192u b=3
+
+* wire loads
+XCW1 nn vss cparasitic c=20f
+XCW2 np vss cparasitic c=20f
+XCW3 fb vss cparasitic c=50f
+XCW4 out vss cparasitic c=50f
+XCW5 ref vss cparasitic c=20f
+
+.ends diff_stage

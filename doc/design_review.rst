@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of pace_bridge was reviewed before any circuit was drawn, by reading the
+specification and the plan and working concrete cases by hand. A second reading of the
+plan later added one more case (S1). Every case below was shown to fail the plan as it
+stood, and the plan was changed. The last column names the test or run that now covers
+each case. Runs named there are schematic runs of ``signoff run
+signoff/pace_bridge.toml`` unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt and a common mode of 1.0 V, each input amplifier drives its share of the gain
+       network and the difference stage, so its second stage gives a gain of only 2 to 5. A
+       plain pair and mirror leave the gain 0.5 to 1.2 % low.
+     - Serious
+     - Open-loop gain budgeted at 4000 or more with the real load, a cascoded NMOS mirror,
+       10 kohm units in the gain network and 200 kohm units in the difference stage.
+     - Rows ``gain`` and ``function`` at every corner and both common-mode ends, and the
+       open-loop gains ``a0_*`` printed by the stability testbench.
+   * - R2
+     - At ss_cold a constant-gm reference falls to 0.45 to 0.71 of its tt current while the
+       resistive loads barely change, so the class-A output sources starve at the worst
+       output-current points.
+     - Serious
+     - Weak-inversion reference (current as T/R) and every output source sized for ss_cold
+       with 1.5 times its peak load.
+     - Row ``gain`` at both common-mode ends at ss_cold, rows ``pm_input`` and ``pm_diff`` at
+       the worst output-current points. The corner crossing runs are not built yet and are
+       listed in ``signoff/pending``.
+   * - R3
+     - Flicker noise of sg13_hv devices (about 350 nV/rtHz for 1 um2 of PMOS at 1 kHz) puts a
+       200 um2 input pair at about 84 nV/rtHz for the amplifier.
+     - Serious
+     - Input pair of about 1000 um2 per device, mirror of about 300 um2, budget redone at
+       ff_hot.
+     - Row ``noise`` at every corner, with the contribution of each device group printed
+       next to ``en_nv``.
+   * - R4
+     - A start-up figure taken as the time until the supply current stays within 5 % of its
+       final value passes a reference that never starts, and a dead bias also passes the
+       power row.
+     - Serious
+     - Static start-up gated by ``en``. Start-up counts only when the supply current is in
+       its working window and ``out`` has settled. Every AC and noise testbench checks the
+       supply current and prints no figure when the bias is dead.
+     - Row ``startup`` at every corner, the planted fault ``tests/faults/no_startup.patch``,
+       and the idle-current guard tested in ``tests/*.test``.
+   * - R5
+     - A Tian probe at one input amplifier's output reads a margin of about 112 degrees for a
+       common-mode loop whose true margin is 47 degrees.
+     - Serious
+     - Probes at both outputs, injected in phase and in antiphase. The lower margin of each
+       amplifier is printed, read at the only 0 dB crossing.
+     - Rows ``pm_input`` and ``pm_diff`` at rest and at the worst output-current points, and
+       ``tests/stability.test``.
+   * - R6
+     - A 30-sample 3 sigma scatters, so a true 3 sigma of 160 uV/V exceeds the limit in
+       about 3 % of the six corner and common-mode points.
+     - Minor
+     - True 3 sigma budgeted at 140 uV/V or less.
+     - Rows ``cmrr_*``. The 200-sample Monte Carlo at tt is not built yet and is listed in
+       ``signoff/pending``.
+   * - R7
+     - The model rows compare magnitudes only, so a model with every sign reversed would
+       pass.
+     - Minor
+     - Model rows at the same common-mode points as the cmrr rows, a signed known answer in
+       the tests of the extraction, and a planted model fault that changes a magnitude.
+     - Not built yet. The model, its rows and its fault are listed in ``signoff/pending``.
+   * - R8
+     - The CPU time of CI was not estimated.
+     - Minor
+     - The CI log prints its wall time.
+     - The wall time printed at the end of ``.ci/run``.
+   * - S1
+     - No row holds the extracted difference stage. A layout that leaves one of the ten
+       units of R4 out of the chain gives about 60 dB, while the schematic still gives about
+       78 dB and every row passes.
+     - Serious
+     - A configuration of kind analog for ``diff_stage`` with DRC and LVS, and the gain,
+       bandwidth and CMRR rows with mismatch on its extracted netlist at every corner.
+     - Not built yet, because the difference stage is not drawn. Listed in
+       ``signoff/pending`` as ``diff_stage_analog``.

@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. All runs are schematic runs.
+
+Input amplifier
+---------------
+
+Load of the block testbench
+   A 50 kohm load returned to a fixed 1.0 V needs 6 uA sourced when ``out`` sits at
+   1.3 V, more than the 3.5 uA output source. In the amplifier the gain network's
+   midpoint follows the common mode, so the block testbench returns the load to ``vcm``.
+
+Tail current
+   The level shift of the booster draws its 0.25 uA from node ``x``, so the pair received
+   only 2.24 uA. The tail device XM5 was widened to 11 units (2.75 uA).
+
+Cascode bias branch
+   The load cascodes need their own 0.25 uA branch, which also feeds the booster sinks.
+   The amplifier draws 7.26 uA instead of the planned 6.5 uA.
+
+Mirror load
+   A single hv NMOS of 300 um2 with L of 10 um or less runs at gm/Id near 14, and a stack
+   of W/L 0.2 put ``da`` at 0.93 V at ff_hot, which pushed the input pair towards triode
+   (gain 2700, 62 dB own CMRR). The load is now three 10u/10u devices in series with a
+   raised cascode bias. gm3/gm1 is 0.29 instead of 0.2.
+
+Common-mode loop margin
+   The block was compensated as a follower with a 50 kohm load (3.5 pF, 72 degrees). In the
+   amplifier the common-mode loop of the two input amplifiers is a follower whose load is
+   only the difference stage's input and the wires, because no current flows through the
+   gain network in common mode. With that light load the loop crossed near 740 kHz, next to
+   the mirror pole, with 44 to 46 degrees at tt (stability testbench). The Miller capacitor
+   was raised to 6.5 pF, which gives 58 degrees or more at every corner.
+
+Difference stage
+----------------
+
+Input common mode of opamp_out
+   The plan gave (vcm + 10 ref)/11, 1.43 to 1.5 V. With R3 from ``inp`` and R4 to ``ref``
+   the node sits at (10 vcm + ref)/11, 0.77 to 1.32 V. The headroom check was redone on
+   that range and passes at ss_cold and 3.0 V.
+
+Supply current
+   The level shift's current leaves node ``x``, so the tail device supplies 1.75 uA for a
+   1.5 uA pair, and the booster sinks need their own bias branch. Taking that bias from the
+   load mirror deadlocks at start-up, because the cascode stays off until the booster sink
+   conducts. The stage draws 9.77 uA instead of 9 uA.
+
+Booster loop ringing
+   With only the cascode's gate capacitance at its output, the booster loop rang by 61 %
+   after a tail-current step. A 0.2 pF cap_cmim from ``y`` to ``vdd`` makes that node the
+   dominant pole, and ringing falls to 1 to 3 %.
+
+Bandwidth
+   A 500 kHz GBW would leave about 36 kHz of stage bandwidth at ff_hot with a weak
+   reference. The Miller capacitor was set to 3 pF for about 650 kHz, with 71 degrees or
+   more of margin.
+
+Cascode saturation at ff_hot
+   At ff_hot and ``out`` = 2.5 V, XM4C lost saturation by 18 mV, because the wide second
+   stage needed little gate voltage. XM6 was narrowed from 20u/2u to 10u/2u and the NMOS
+   bias devices lengthened, which leaves 46 mV.
+
+Bias reference
+--------------
+
+Injector on the wrong gate
+   The first injector pulled ``pbias`` down while the sense watched ``pbias``, so at ss_cold
+   the sense released the injector before the core ran. The injector now drives ``nbias``.
+
+Start-up by coupling and leakage
+   Without the start-up device the core still started, from the supply ramp at tt and
+   ff_hot (13 to 75 us) and from leakage at 125 C (58 to 230 us), so its start-up time
+   depended on ramp rate and temperature. Capacitors on both core gates and keepers
+   released by ``sense`` now hold the core off until XMSU injects.
+
+Keeper against the core
+   A two-device keeper on ``pbias`` stalled start-up at ss_cold. The keeper is now three
+   long devices (0.5 uA) and XMSU was made stronger.
+
+Near-zero operating point
+   The DC solution found a state at a few picoamps while the keepers and XMSU switched at
+   the same inverter threshold. The gate of XMSU now comes straight from ``sense``, so the
+   injector stays on longer than the keepers.
+
+Sense current
+   A single sense device drew 78 nA at tt and 122 nA at ff_hot. Three in series with a
+   five-diode load bring it to 0.03 nA and 6 nA.
+
+Testbenches and measurements
+----------------------------
+
+One probe per amplifier
+   Reading the loop gain at each input amplifier's own probe, with both probes injecting,
+   gave a low-frequency phase of -180 degrees at the points where the two amplifiers carry
+   different output currents, because the other probe's injection dominates the tiny load
+   current. The two probes are now added (common-mode loop) or subtracted (differential
+   loop), and the phase branch follows the voltage-injection loop gain, which is well
+   defined at low frequency.
+
+Antiphase current injection
+   The first loop-gain formula assumed an injected current of +1, so the antiphase run
+   read the differential loop of amplifier B with the wrong sign. The injected amplitude
+   is now an argument of the formula.
+
+ngspice loop counters
+   Counters created with ``let`` after the first analysis live in that analysis's plot and
+   vanish from the next one, which broke the loops of the stability testbench. They are
+   now created before the first analysis.

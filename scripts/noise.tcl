@@ -1,0 +1,117 @@
+# input noise and its contributors from the noise1 plot
+
+source [file join [file dirname [info script]] wrdata.tcl]
+
+namespace eval noise {}
+
+# Read the "name = value" lines that 'print all' writes
+proc noise::load {path} {
+    if {![file readable $path]} {
+        error "noise: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "noise: $path has a garbled line '$line'"
+        }
+        dict set result $name $value
+    }
+    foreach name {inoise_spectrum onoise_spectrum} {
+        if {![dict exists $result $name]} {
+            error "noise: $path has no $name"
+        }
+    }
+    return $result
+}
+
+# Output noise of each device: its total, without the partial sources
+# that ngspice lists under the same name with a suffix
+proc noise::devices {values} {
+    set names {}
+    foreach name [dict keys $values] {
+        if {[string match onoise_* $name] && $name ne "onoise_spectrum"} {
+            lappend names [string range $name 7 end]
+        }
+    }
+    set totals [dict create]
+    foreach name [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $names] {
+        set partial 0
+        foreach total [dict keys $totals] {
+            if {[string first ${total}_ $name] == 0} {
+                set partial 1
+                break
+            }
+        }
+        if {!$partial} {
+            dict set totals $name [dict get $values onoise_$name]
+        }
+    }
+    return $totals
+}
+
+# Group of a device: the block instance under the top level
+proc noise::group {device blocks} {
+    foreach {pattern group} $blocks {
+        if {[regexp -nocase $pattern $device]} {
+            return $group
+        }
+    }
+    return other
+}
+
+proc noise::main {dir} {
+    set params [wrdata::params [file join $dir noise.par]]
+    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
+    if {![wrdata::bias_alive $params]} {
+        puts "noise: supply current outside its working window, so the bias is dead and no figure is printed"
+        return
+    }
+    set values [noise::load [file join $dir noise.txt]]
+    set input [dict get $values inoise_spectrum]
+    set output [dict get $values onoise_spectrum]
+    if {$input <= 0.0 || $output <= 0.0} {
+        error "noise: zero noise density"
+    }
+    set gain [expr {$output / $input}]
+
+    # sum the devices by group, input-referred
+    set blocks {
+        {\.xamp[ab]\.xm[12]\.} input_pair
+        {\.xamp[ab]\.xm(c?[34])} input_mirror
+        {\.xamp[ab]\.xm(5|s|b|n[sb])} input_tail
+        {\.xamp[ab]\.xm[67]\.} input_second_stage
+        {\.xamp[ab]\.} input_other
+        {\.xnet\.} gain_net
+        {\.xdiff\.xr} diff_resistors
+        {\.xdiff\.} diff_amplifier
+        {\.xbias\.} bias
+    }
+    set groups [dict create]
+    set squares 0.0
+    dict for {device density} [noise::devices $values] {
+        set group [noise::group $device $blocks]
+        if {![dict exists $groups $group]} {
+            dict set groups $group 0.0
+        }
+        dict set groups $group [expr {[dict get $groups $group] + $density * $density}]
+        set squares [expr {$squares + $density * $density}]
+    }
+    if {abs(sqrt($squares) / $output - 1.0) > 0.01} {
+        error [format "noise: device totals of %.4g V/rtHz do not add up to %.4g" [expr {sqrt($squares)}] $output]
+    }
+    foreach group [lsort [dict keys $groups]] {
+        puts [format "%s_nv = %.4g" $group [expr {1e9 * sqrt([dict get $groups $group]) / $gain}]]
+    }
+    puts [format "en_nv = %.5g" [expr {$input * 1e9}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {noise::main [wrdata::rundir $argv]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,172 @@
+# phase-margin tests
+
+source [file join $root scripts stability.tcl]
+
+# Probe quantities that give the loop gain T exactly: Tv = Ti = 2T + 1
+proc probe_row {frequency gain} {
+    set t [cx::add [cx::mul {2.0 0.0} $gain] {1.0 0.0}]
+    set va [cx::mul {-1.0 0.0} $t]
+    set ip [cx::div $t [cx::add $t {1.0 0.0}]]
+    list $frequency {*}$va 1.0 0.0 {*}$ip -1.0 0.0
+}
+
+# Two-pole loop gain a0 / ((1 + jf/f1)(1 + jf/f2))
+proc two_pole {a0 f1 f2 f} {
+    cx::div [list $a0 0.0] [cx::mul [list 1.0 [expr {$f / $f1}]] [list 1.0 [expr {$f / $f2}]]]
+}
+
+# Analytic margin of the same loop
+proc two_pole_margin {a0 f1 f2} {
+    set low 1.0
+    set high 1e12
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[cx::abs [two_pole $a0 $f1 $f2 $middle]] > 1.0} { set low $middle } else { set high $middle }
+    }
+    expr {180.0 - (atan($low / $f1) + atan($low / $f2)) * 180.0 / acos(-1.0)}
+}
+
+# Compare regexp matches {line value ...} with expected margins within 0.2 deg
+proc close_to {matches expected} {
+    set result {}
+    foreach {line value} $matches margin $expected {
+        lappend result [expr {$value ne "" && abs($value - $margin) < 0.2}]
+    }
+    return $result
+}
+
+# Loop file from two-pole parameters: probes a and b alike (cm), in
+# antiphase (dm), or probe d alone (diff)
+proc loop_file {loop a0 f1 f2} {
+    set probes [expr {$loop eq "diff" ? {d} : {a b}}]
+    set header frequency
+    foreach probe $probes {
+        foreach name {va vb ip ve} {
+            append header " ${name}_$probe ${name}_$probe"
+        }
+    }
+    set rows {}
+    for {set index 0} {$index <= 160} {incr index} {
+        set f [expr {10.0 ** ($index / 20.0)}]
+        set quantities [lrange [probe_row $f [two_pole $a0 $f1 $f2 $f]] 1 end]
+        set row [list $f {*}$quantities]
+        if {$loop eq "cm"} {
+            lappend row {*}$quantities
+        } elseif {$loop eq "dm"} {
+            foreach value $quantities {
+                lappend row [expr {-$value}]
+            }
+        }
+        lappend rows $row
+    }
+    table $header $rows
+}
+
+# Run folder with every loop file
+proc stability_run {cm dm diff} {
+    set files [list stability.par "idd 20e-6\nlow 10e-6\nhigh 50e-6\nstep 50e-6\n"]
+    foreach point {rest low high} {
+        lappend files loop_${point}_cm.dat [loop_file cm {*}$cm]
+        lappend files loop_${point}_dm.dat [loop_file dm {*}$dm]
+        lappend files loop_${point}_diff.dat [loop_file diff {*}$diff]
+    }
+    set rows {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set t [expr {$index / 1e6}]
+        set headroom [expr {$t < 49.5e-6 ? 0.3 : 0.3 + 0.02 * exp(-($t - 50e-6) / 5e-6)}]
+        lappend rows [list $t $headroom]
+    }
+    lappend files booster.dat [table "time headroom" $rows]
+    make_run $files
+}
+
+test stability-1 {Tian probe on an ideal two-pole follower gives the analytic margin} -body {
+    set dir [tcltest::makeDirectory ngspice_loop]
+    file copy -force [file join $cases two_pole_loop.sp] $dir
+    exec sh -c "cd $dir && ngspice -b two_pole_loop.sp > two_pole_loop.log 2>&1"
+    set data [wrdata::load [file join $dir two_pole_loop.dat]]
+    lassign [stability::loop_margin $data diff] margin crossing
+    set expected [two_pole_margin 900.0 1e3 1e6]
+    list [expr {abs($margin - $expected) < 0.5}] [expr {abs($crossing / 727710.0 - 1.0) < 0.02}] \
+        [expr {abs([stability::open_loop_gain $data diff d] / 900.0 - 1.0) < 0.01}]
+} -result {1 1 1}
+
+test stability-2 {margin from a synthetic loop gain} -body {
+    set frequency {}
+    set gain {}
+    for {set index 0} {$index <= 160} {incr index} {
+        set f [expr {10.0 ** ($index / 20.0)}]
+        lappend frequency $f
+        lappend gain [two_pole 1e4 10.0 1e6 $f]
+    }
+    set margin [lindex [stability::phase_margin $frequency $gain] 0]
+    expr {abs($margin - [two_pole_margin 1e4 10.0 1e6]) < 0.5}
+} -result 1
+
+test stability-3 {several 0 dB crossings fail} -body {
+    set frequency {1 10 100 1000 10000}
+    set gain {{10 0} {0.5 -0.1} {2 -0.5} {0.5 -0.5} {0.1 -0.1}}
+    stability::phase_margin $frequency $gain
+} -returnCodes error -match glob -result {*crosses 0 dB 3 times}
+
+test stability-4 {positive feedback at low frequency fails} -body {
+    stability::phase_margin {1 10 100} {{-10 0} {-5 1} {-0.1 0.1}}
+} -returnCodes error -match glob -result {*not negative feedback}
+
+test stability-5 {a loop that never reaches 0 dB fails} -body {
+    stability::phase_margin {1 10 100} {{10 0} {5 -1} {2 -1}}
+} -returnCodes error -match glob -result {*never crosses*}
+
+test stability-6 {the lowest margin of both loops, common mode worse} -body {
+    set dir [stability_run {1e4 100.0 2e5} {1e4 100.0 2e6} {1e3 100.0 5e6}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    close_to [regexp -all -inline {pm_input = ([0-9.]+)} $output] [list [two_pole_margin 1e4 100.0 2e5]]
+} -result 1
+
+test stability-7 {the lowest margin of both loops, differential worse} -body {
+    set dir [stability_run {1e4 100.0 2e6} {1e4 100.0 2e5} {1e3 100.0 5e6}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    close_to [regexp -all -inline {pm_input = ([0-9.]+)} $output] [list [two_pole_margin 1e4 100.0 2e5]]
+} -result 1
+
+test stability-8 {a failed loop removes the whole pm_input figure} -body {
+    set dir [stability_run {0.5 100.0 2e5} {1e4 100.0 2e6} {1e3 100.0 5e6}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    list [regexp {pm_input =} $output] [regexp {no pm_input figure} $output] [regexp {pm_diff = } $output]
+} -result {0 1 1}
+
+test stability-8b {the antiphase loop is read from the difference of the probes} -body {
+    set dir [stability_run {1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    regexp {pm_rest_dm = ([0-9.]+)} $output -> margin
+    expr {abs($margin - [two_pole_margin 1e4 100.0 2e6]) < 0.2}
+} -result 1
+
+test stability-9 {booster step: peak and settling} -body {
+    set dir [stability_run {1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    regexp {booster_peak_mv = ([0-9.]+)} $output -> peak
+    regexp {booster_settle_us = ([0-9.]+)} $output -> settle
+    list [expr {abs($peak - 20.0) < 1.0}] [expr {$settle > 10.0 && $settle < 13.0}]
+} -result {1 1}
+
+test stability-10 {a missing loop file fails} -body {
+    set dir [stability_run {1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}]
+    file delete [file join $dir loop_high_dm.dat]
+    run_script stability.tcl $dir
+} -match glob -result {1 *cannot read*loop_high_dm.dat*}
+
+test stability-11 {the phase branch follows the reference where the loop gain turns over} -body {
+    set frequency {}
+    set gain {}
+    set reference {}
+    for {set index 0} {$index <= 160} {incr index} {
+        set f [expr {10.0 ** ($index / 20.0)}]
+        set value [two_pole 1e4 10.0 1e6 $f]
+        lappend frequency $f
+        lappend reference $value
+        lappend gain [expr {$index < 20 ? [cx::mul {-1.0 0.0} $value] : $value}]
+    }
+    set margin [lindex [stability::phase_margin $frequency $gain $reference] 0]
+    expr {abs($margin - [two_pole_margin 1e4 10.0 1e6]) < 0.5}
+} -result 1
