@@ -15,10 +15,8 @@ proc cmrr::signed_uvv {adm acm} {
 }
 
 proc cmrr::main {dir} {
-    set params [wrdata::params [file join $dir cmrr.par]]
-    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
-    if {![wrdata::bias_alive $params]} {
-        puts "cmrr: supply current outside its working window, so the bias is dead and no figure is printed"
+    set params [wrdata::guarded_params $dir cmrr]
+    if {[dict size $params] == 0} {
         return
     }
     set data [wrdata::load [file join $dir cmrr.dat]]

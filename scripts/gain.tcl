@@ -32,10 +32,8 @@ proc gain::bandwidth {frequency response} {
 }
 
 proc gain::main {dir} {
-    set params [wrdata::params [file join $dir gain.par]]
-    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
-    if {![wrdata::bias_alive $params]} {
-        puts "gain: supply current outside its working window, so the bias is dead and no figure is printed"
+    set params [wrdata::guarded_params $dir gain]
+    if {[dict size $params] == 0} {
         return
     }
     set sweep [wrdata::load [file join $dir gain_dc.dat]]

@@ -6,12 +6,7 @@ namespace eval noise {}
 
 # Read the "name = value" lines that 'print all' writes
 proc noise::load {path} {
-    if {![file readable $path]} {
-        error "noise: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wrdata::slurp $path noise]
     set result [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
@@ -64,10 +59,8 @@ proc noise::group {device blocks} {
 }
 
 proc noise::main {dir} {
-    set params [wrdata::params [file join $dir noise.par]]
-    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
-    if {![wrdata::bias_alive $params]} {
-        puts "noise: supply current outside its working window, so the bias is dead and no figure is printed"
+    set params [wrdata::guarded_params $dir noise]
+    if {[dict size $params] == 0} {
         return
     }
     set values [noise::load [file join $dir noise.txt]]

@@ -171,10 +171,8 @@ proc stability::booster_step {time headroom step} {
 
 proc stability::main {dir} {
     variable points
-    set params [wrdata::params [file join $dir stability.par]]
-    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
-    if {![wrdata::bias_alive $params]} {
-        puts "stability: supply current outside its working window, so the bias is dead and no figure is printed"
+    set params [wrdata::guarded_params $dir stability]
+    if {[dict size $params] == 0} {
         return
     }
 

@@ -2,16 +2,22 @@
 
 namespace eval wrdata {}
 
-# Read a file written with wr_singlescale and wr_vecnames. A complex vector
-# appears twice in the header (real, imaginary). Returns a dict of
-# name -> list of values, or of {re im} pairs for complex vectors.
-proc wrdata::load {path} {
+# Whole text of a file, failing when it cannot be read
+proc wrdata::slurp {path reader} {
     if {![file readable $path]} {
-        error "wrdata: cannot read $path"
+        error "$reader: cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a file written with wr_singlescale and wr_vecnames. A complex vector
+# appears twice in the header (real, imaginary). Returns a dict of
+# name -> list of values, or of {re im} pairs for complex vectors.
+proc wrdata::load {path} {
+    set text [wrdata::slurp $path wrdata]
 
     set lines {}
     foreach line [split $text \n] {
@@ -86,12 +92,7 @@ proc wrdata::vector {data name} {
 
 # Read a parameter file of "key value" lines
 proc wrdata::params {path} {
-    if {![file readable $path]} {
-        error "params: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wrdata::slurp $path params]
     set result [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
@@ -155,6 +156,18 @@ proc wrdata::bias_alive {params} {
     }
     set idd [dict get $params idd]
     expr {$idd >= [dict get $params low] && $idd <= [dict get $params high]}
+}
+
+# Read a bench's parameter file and print its supply current. Returns the
+# parameters, or an empty dict when the bias is dead, after saying so.
+proc wrdata::guarded_params {dir bench} {
+    set params [wrdata::params [file join $dir $bench.par]]
+    puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
+    if {![wrdata::bias_alive $params]} {
+        puts "$bench: supply current outside its working window, so the bias is dead and no figure is printed"
+        return {}
+    }
+    return $params
 }
 
 # Value of a sampled real vector at time t, by linear interpolation
