@@ -162,8 +162,9 @@ proc wrdata::bias_alive {params} {
 # parameters, or an empty dict when the bias is dead, after saying so.
 proc wrdata::guarded_params {dir bench} {
     set params [wrdata::params [file join $dir $bench.par]]
+    set alive [wrdata::bias_alive $params]
     puts [format "idd_ua = %.4g" [expr {[dict get $params idd] * 1e6}]]
-    if {![wrdata::bias_alive $params]} {
+    if {!$alive} {
         puts "$bench: supply current outside its working window, so the bias is dead and no figure is printed"
         return {}
     }

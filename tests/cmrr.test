@@ -34,3 +34,8 @@ test cmrr-7 {a missing record fails} -body {
     set dir [make_run [list cmrr.par "idd 20e-6\nlow 10e-6\nhigh 50e-6\n"]]
     lindex [run_script cmrr.tcl $dir] 0
 } -result 1
+
+test cmrr-8 {a parameter file without the supply current fails} -body {
+    set dir [make_run [list cmrr.par "low 10e-6\nhigh 50e-6\n"]]
+    run_script cmrr.tcl $dir
+} -match glob -result {1 *bias guard: no idd*}
