@@ -12,10 +12,10 @@ XMP2 pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 ; matches XMP1
 * Set the current with the weak-inversion pair
 XMN1 nbias nbias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; W/L 10 keeps 0.5 uA near weak inversion (gm/Id 24 /V)
 XMN2 pbias nbias src vss sg13_hv_nmos w=160u l=2u ng=16 ; K = 8 in the same 10u/2u fingers as XMN1
-XR1 src r1 vss rppd w=1u l=120u b=0 ; four 120-square segments give 125 kohm for 0.5 uA at tt
-XR2 r1 r2 vss rppd w=1u l=120u b=0 ; as XR1
-XR3 r2 r3 vss rppd w=1u l=120u b=0 ; as XR1
-XR4 r3 vss vss rppd w=1u l=120u b=0 ; as XR1
+XR1 src r1 vss rppd w=1u l=126u b=0 ; four 126-square segments give 131 kohm, so the 0.25 uA outputs land on target at tt
+XR2 r1 r2 vss rppd w=1u l=126u b=0 ; as XR1
+XR3 r2 r3 vss rppd w=1u l=126u b=0 ; as XR1
+XR4 r3 vss vss rppd w=1u l=126u b=0 ; as XR1
 
 * Hold the core gates during supply ramps
 * Ramp coupling would otherwise start the core at a rate-dependent moment, so start-up is left to XMSU alone.
@@ -23,13 +23,13 @@ XC1 vdd pbias cap_cmim w=18u l=18u ; 0.49 pF, several times the pbias node capac
 XC2 nbias vss cap_cmim w=18u l=18u ; 0.49 pF, keeps nbias at vss while vdd rises
 
 * Copy the core current into the output reference
-XMP3 nmir pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 ; matches XMP1
-XMN3 nmir nmir vss vss sg13_hv_nmos w=2u l=10u ng=1 ; strong inversion (gm/Id 7.5 /V) for better output matching than the core
+XMP3 nmir pbias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ; half of XMP1, 0.25 uA
+XMN3 nmir nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; strong inversion for better output matching than the core
 
 * Sink the output currents
-XMNA ib_a nmir vss vss sg13_hv_nmos w=2u l=10u ng=1 ; 1:1 with XMN3, L 10u for 2 % change from 1.5 V to vdd
-XMNB ib_b nmir vss vss sg13_hv_nmos w=2u l=10u ng=1 ; as XMNA
-XMND ib_d nmir vss vss sg13_hv_nmos w=2u l=10u ng=1 ; as XMNA
+XMNA ib_a nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; 1:1 with XMN3 at 0.25 uA, L 10u for 2 % change from 1.5 V to vdd
+XMNB ib_b nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; as XMNA
+XMND ib_d nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; as XMNA
 
 * Clamp the gates when disabled
 XMSN1 nbias enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; switch

@@ -3,31 +3,35 @@
 .subckt opamp_out vdd vss inp inn out ib
 
 * bias mirror
-XMB0 ib ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two 0.25 uA units for the 0.5 uA reference
+XMB0 ib ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ; one unit at the 0.25 uA reference
 XMB1 nb ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ; one unit feeds the NMOS bias
 XMNB nb nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; strong inversion sets nb near 1 V for the load cascodes
 
 * regulated-cascode tail
-XM5 x ib vdd vdd sg13_hv_pmos w=28u l=4u ng=7 ; 1.75 uA, pair tail plus the shift current
+XM5 x ib vdd vdd sg13_hv_pmos w=26u l=4u ng=4 ; 1.625 uA, pair tail plus the shift current
 XM5C s y x x sg13_hv_pmos w=10u l=1u ng=1 ; wide for low Vsd at ss_cold
 XMBST y gb vdd vdd sg13_hv_pmos w=1u l=4u ng=1 ; strong inversion, Vsg 0.3 V above the shift
-XMBSK y nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; 0.25 uA booster load
+XMBSKA y nb yk vss sg13_hv_nmos w=0.4u l=10u ng=1 ; two in series give the 0.125 uA booster load
+XMBSKB yk nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1
 XMSH gb gb x x sg13_hv_pmos w=10u l=1u ng=1 ; weak inversion level shift
-XMSHK gb nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1 ; 0.25 uA shift sink
+XMSHKA gb nb gk vss sg13_hv_nmos w=0.4u l=10u ng=1 ; two in series give the 0.125 uA shift sink
+XMSHKB gk nb vss vss sg13_hv_nmos w=0.4u l=10u ng=1
 
 * Keep XCY. It makes y the dominant pole of the booster loop, which rings
 * by about 60 % after a tail current step without it.
 XCY y vdd cap_cmim w=11.5u l=11.5u ; 0.2 pF
 
 * input pair
-XM1 d1 inn s s sg13_hv_pmos w=20u l=2u ng=2 ; moderate inversion, 13 uS at 0.75 uA
-XM2 out1 inp s s sg13_hv_pmos w=20u l=2u ng=2 ; matches XM1
+XM1 d1 inn s s sg13_hv_pmos w=80u l=5u ng=8 ; 400 um2 for flicker noise, weak inversion at 0.75 uA
+XM2 out1 inp s s sg13_hv_pmos w=80u l=5u ng=8 ; matches XM1
 
 * cascoded mirror load
 XM3C d1 nb m3 vss sg13_hv_nmos w=8u l=2u ng=1 ; low Vgs leaves about 0.3 V on XM3
-XM3 m3 d1 vss vss sg13_hv_nmos w=4u l=4u ng=1 ; 16 um2 for offset, Vdsat about 0.15 V
+XM3A m3 d1 m3b vss sg13_hv_nmos w=5u l=10u ng=1 ; two in series act as 5u/20u, 100 um2 at W/L 0.25 for flicker noise
+XM3B m3b d1 vss vss sg13_hv_nmos w=5u l=10u ng=1
 XM4C out1 nb m4 vss sg13_hv_nmos w=8u l=2u ng=1 ; matches XM3C
-XM4 m4 d1 vss vss sg13_hv_nmos w=4u l=4u ng=1 ; matches XM3
+XM4A m4 d1 m4b vss sg13_hv_nmos w=5u l=10u ng=1 ; matches XM3A
+XM4B m4b d1 vss vss sg13_hv_nmos w=5u l=10u ng=1
 
 * output stage
 XM6 out out1 vss vss sg13_hv_nmos w=10u l=2u ng=1 ; narrow to lift out1 so XM4C stays saturated at ff_hot
