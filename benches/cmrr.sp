@@ -29,8 +29,6 @@ set wr_vecnames
 op
 let idd = -i(vdd)
 echo "idd $&idd" > cmrr.par
-echo "low 10e-6" >> cmrr.par
-echo "high 50e-6" >> cmrr.par
 
 * differential, then common mode, at 50 Hz
 ac lin 1 50 50

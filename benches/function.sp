@@ -31,9 +31,7 @@ let vdiff = v(bp) - v(bn)
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat idd out vdiff
-echo "low 10e-6" > function.par
-echo "high 50e-6" >> function.par
-echo "settled 19e-3" >> function.par
+echo "settled 19e-3" > function.par
 echo "sample1 10e-3" >> function.par
 echo "sample2 20e-3" >> function.par
 .endc

@@ -29,8 +29,6 @@ set wr_vecnames
 op
 let idd = -i(vdd)
 echo "idd $&idd" > gain.par
-echo "low 10e-6" >> gain.par
-echo "high 50e-6" >> gain.par
 
 * sweep +-10 mV differential
 dc vdp -5m 5m 0.5m

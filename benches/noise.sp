@@ -25,8 +25,6 @@ Xdut vdd 0 inp inn ref en out pace_bridge
 op
 let idd = -i(vdd)
 echo "idd $&idd" > noise.par
-echo "low 10e-6" >> noise.par
-echo "high 50e-6" >> noise.par
 
 * noise at 1 kHz with each device listed
 noise v(out) vd dec 1 1k 1k 1

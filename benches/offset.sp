@@ -27,9 +27,7 @@ let ref = v(ref)
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat idd out ref
-echo "low 10e-6" > offset.par
-echo "high 50e-6" >> offset.par
-echo "settled 220e-6" >> offset.par
+echo "settled 220e-6" > offset.par
 echo "gain 100" >> offset.par
 .endc
 .end

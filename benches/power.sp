@@ -26,8 +26,6 @@ let power = v(vdd) * idd
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat idd power
-echo "low 10e-6" > power.par
-echo "high 50e-6" >> power.par
-echo "settled 200e-6" >> power.par
+echo "settled 200e-6" > power.par
 .endc
 .end

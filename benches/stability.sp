@@ -46,8 +46,6 @@ let j = 1
 op
 let idd = -i(vdd)
 echo "idd $&idd" > stability.par
-echo "low 10e-6" >> stability.par
-echo "high 50e-6" >> stability.par
 echo "step 50e-6" >> stability.par
 
 * rest, then the two worst output-current points

@@ -22,9 +22,7 @@ Xdut vdd 0 inp inn ref en out pace_bridge
 .control
 set wr_singlescale
 set wr_vecnames
-echo "low 10e-6" > startup.par
-echo "high 50e-6" >> startup.par
-echo "tolerance 0.02" >> startup.par
+echo "tolerance 0.02" > startup.par
 echo "tail 30e-6" >> startup.par
 
 * enable with the supply ramp

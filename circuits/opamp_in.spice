@@ -23,19 +23,17 @@ XM1 da inn cs cs sg13_hv_pmos w=200u l=5u ng=20 ; 1000 um2 for flicker noise and
 XM2 n1 inp cs cs sg13_hv_pmos w=200u l=5u ng=20 ; 1000 um2 for flicker noise and offset, L for gain
 
 * mirror load, diode side
-* Four 10 um devices in series act as one 10u/40u device, because L stops at 10 um.
+* Three 10 um devices in series act as one 10u/30u device, because L stops at 10 um.
 XMC3 da vbn a3 vss sg13_hv_nmos w=20u l=4u ng=2 ; long for output resistance
-XM3A a3 da m3a vss sg13_hv_nmos w=10u l=10u ng=1 ; 400 um2 stack at W/L 0.25 for flicker noise, da still low enough for XM1 at ff_hot
+XM3A a3 da m3a vss sg13_hv_nmos w=10u l=10u ng=1 ; 300 um2 stack, W/L 0.33 keeps da low enough for XM1 at ff_hot and the stack saturated
 XM3B m3a da m3b vss sg13_hv_nmos w=10u l=10u ng=1
-XM3C m3b da m3c vss sg13_hv_nmos w=10u l=10u ng=1
-XM3D m3c da vss vss sg13_hv_nmos w=10u l=10u ng=1
+XM3C m3b da vss vss sg13_hv_nmos w=10u l=10u ng=1
 
 * mirror load, output side
 XMC4 n1 vbn a4 vss sg13_hv_nmos w=20u l=4u ng=2 ; matches XMC3
 XM4A a4 da m4a vss sg13_hv_nmos w=10u l=10u ng=1 ; matches the XM3 stack
 XM4B m4a da m4b vss sg13_hv_nmos w=10u l=10u ng=1
-XM4C m4b da m4c vss sg13_hv_nmos w=10u l=10u ng=1
-XM4D m4c da vss vss sg13_hv_nmos w=10u l=10u ng=1
+XM4C m4b da vss vss sg13_hv_nmos w=10u l=10u ng=1
 
 * second stage
 XM6 out n1 vss vss sg13_hv_nmos w=20u l=1u ng=2 ; weak inversion, about 60 uS at rest keeps the output pole well above the unity-gain frequency

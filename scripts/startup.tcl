@@ -56,7 +56,8 @@ proc startup::settle_time {time idd out edge low high tolerance tail} {
 
 proc startup::main {dir} {
     set params [wrdata::params [file join $dir startup.par]]
-    foreach key {low high tolerance tail} {
+    lassign [window::current] low high
+    foreach key {tolerance tail} {
         if {![dict exists $params $key]} {
             error "startup: startup.par has no $key"
         }
@@ -71,7 +72,7 @@ proc startup::main {dir} {
         }
         set status [catch {startup::settle_time \
             [wrdata::vector $data time] [wrdata::vector $data idd] [wrdata::vector $data out] \
-            [dict get $params edge_$case] [dict get $params low] [dict get $params high] \
+            [dict get $params edge_$case] $low $high \
             [dict get $params tolerance] [dict get $params tail]} seconds options]
         if {$status == 0} {
             lappend figures $case [expr {$seconds * 1e6}]

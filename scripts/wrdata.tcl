@@ -1,5 +1,7 @@
 # ngspice wrdata reader
 
+source [file join [file dirname [info script]] window.tcl]
+
 namespace eval wrdata {}
 
 # Whole text of a file, failing when it cannot be read
@@ -147,15 +149,14 @@ proc cx::real {value} {
     list [expr {double($value)}] 0.0
 }
 
-# Idle-current guard: true when the bias runs inside its working window
+# Idle-current guard: true when the bias runs inside its corner's window
 proc wrdata::bias_alive {params} {
-    foreach key {idd low high} {
-        if {![dict exists $params $key]} {
-            error "bias guard: no $key in the parameter file"
-        }
+    if {![dict exists $params idd]} {
+        error "bias guard: no idd in the parameter file"
     }
+    lassign [window::current] low high
     set idd [dict get $params idd]
-    expr {$idd >= [dict get $params low] && $idd <= [dict get $params high]}
+    expr {$idd >= $low && $idd <= $high}
 }
 
 # Read a bench's parameter file and print its supply current. Returns the

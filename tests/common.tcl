@@ -3,6 +3,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
+# Judge the bias guard at the typical corner, as signoff names it
+set ::env(SIGNOFF_CORNER) tt
+
 # Write a temporary run folder holding the given files
 proc make_run {files} {
     set dir [tcltest::makeDirectory run[incr ::run_count]]

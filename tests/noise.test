@@ -15,7 +15,7 @@ test noise-1 {device totals leave out their partial sources} -body {
 } -result {n.xdut.xnet.xrg1.nr1 4e-06 n.xdut.xampa.xm1.nsg13_hv_pmos 3e-06}
 
 test noise-2 {groups are referred to the input} -body {
-    set dir [make_run [list noise.par "idd 20e-6\nlow 10e-6\nhigh 50e-6\n" noise.txt [join {
+    set dir [make_run [list noise.par "idd 20e-6\n" noise.txt [join {
         "inoise_spectrum = 5e-08"
         "onoise_spectrum = 5e-06"
         "onoise_n.xdut.xampa.xm1.nsg13_hv_pmos = 3e-06"
@@ -25,7 +25,7 @@ test noise-2 {groups are referred to the input} -body {
 } -result "idd_ua = 20\ngain_net_nv = 40\ninput_pair_nv = 30\nen_nv = 50"
 
 test noise-3 {totals that do not add up fail} -body {
-    set dir [make_run [list noise.par "idd 20e-6\nlow 10e-6\nhigh 50e-6\n" noise.txt [join {
+    set dir [make_run [list noise.par "idd 20e-6\n" noise.txt [join {
         "inoise_spectrum = 5e-08"
         "onoise_spectrum = 5e-06"
         "onoise_n.xdut.xampa.xm1.nsg13_hv_pmos = 3e-06"
@@ -39,6 +39,6 @@ test noise-4 {a garbled line fails} -body {
 } -returnCodes error -match glob -result {*garbled line*}
 
 test noise-5 {a dead bias prints no figure} -body {
-    set dir [make_run [list noise.par "idd 1e-9\nlow 10e-6\nhigh 50e-6\n"]]
+    set dir [make_run [list noise.par "idd 1e-9\n"]]
     lindex [run_script noise.tcl $dir] 1
 } -match glob -result "idd_ua = 0.001\nnoise: supply current outside*"

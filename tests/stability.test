@@ -64,7 +64,7 @@ proc loop_file {loop a0 f1 f2} {
 
 # Run folder with every loop file
 proc stability_run {cm dm diff} {
-    set files [list stability.par "idd 20e-6\nlow 10e-6\nhigh 50e-6\nstep 50e-6\n"]
+    set files [list stability.par "idd 20e-6\nstep 50e-6\n"]
     foreach point {rest low high} {
         lappend files loop_${point}_cm.dat [loop_file cm {*}$cm]
         lappend files loop_${point}_dm.dat [loop_file dm {*}$dm]

@@ -47,7 +47,7 @@ test startup-6 {an output still moving at the end gives no figure} -body {
 } -returnCodes error -match glob -result {*still moves*}
 
 proc startup_files {ramp enable} {
-    set params "low 10e-6\nhigh 50e-6\ntolerance 0.02\ntail 30e-6\nedge_ramp 0\nedge_enable 100e-6\n"
+    set params "tolerance 0.02\ntail 30e-6\nedge_ramp 0\nedge_enable 100e-6\n"
     set files [list startup.par $params]
     foreach case {ramp enable} times [list $ramp $enable] {
         lassign [startup_record {*}$times] time idd out

@@ -37,11 +37,39 @@ test wrdata-7 {a garbled parameter line fails} -body {
     wrdata::params [file join $dir a.par]
 } -returnCodes error -match glob -result {params: * garbled line 'high'}
 
-test wrdata-8 {the bias guard takes the window from both sides} -body {
-    list [wrdata::bias_alive {idd 20e-6 low 10e-6 high 50e-6}] \
-        [wrdata::bias_alive {idd 5e-6 low 10e-6 high 50e-6}] \
-        [wrdata::bias_alive {idd 60e-6 low 10e-6 high 50e-6}]
+test wrdata-8 {the bias guard takes the corner's window from both sides} -body {
+    list [wrdata::bias_alive {idd 21e-6}] \
+        [wrdata::bias_alive {idd 17e-6}] \
+        [wrdata::bias_alive {idd 25e-6}]
 } -result {1 0 0}
+
+test wrdata-8a {losing one input amplifier at any corner falls outside its window} -body {
+    set saved $::env(SIGNOFF_CORNER)
+    set result {}
+    foreach {corner total amplifier} {tt 21.2e-6 5.4e-6 ss_cold 15.4e-6 3.9e-6 ff_hot 30.1e-6 7.6e-6} {
+        set ::env(SIGNOFF_CORNER) $corner
+        lappend result [wrdata::bias_alive [list idd $total]] \
+            [wrdata::bias_alive [list idd [expr {$total - $amplifier}]]]
+    }
+    set ::env(SIGNOFF_CORNER) $saved
+    set result
+} -result {1 0 1 0 1 0}
+
+test wrdata-8b {a corner without a window fails} -body {
+    set saved $::env(SIGNOFF_CORNER)
+    set ::env(SIGNOFF_CORNER) nocorner
+    set status [catch {wrdata::bias_alive {idd 21e-6}} message]
+    set ::env(SIGNOFF_CORNER) $saved
+    list $status $message
+} -result {1 {window: no supply-current window for corner 'nocorner'}}
+
+test wrdata-8c {no corner named fails} -body {
+    set saved $::env(SIGNOFF_CORNER)
+    unset ::env(SIGNOFF_CORNER)
+    set status [catch {wrdata::bias_alive {idd 21e-6}} message]
+    set ::env(SIGNOFF_CORNER) $saved
+    list $status $message
+} -result {1 {window: SIGNOFF_CORNER is not set}}
 
 test wrdata-9 {interpolation and tail mean} -body {
     set time {0 1 2 3 4}
