@@ -1,5 +1,5 @@
 diff_stage bias, gain, offset, bandwidth and start-up
-.param vcm=1.0 vd=0 ibias=0.5u
+.param vcm=1.0 vd=0 ibias=0.25u
 
 * supplies and inputs
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -1,5 +1,5 @@
 diff_stage loop stability and tail regulator steps
-.param vcm=1.0 vd=0 ibias=0.5u
+.param vcm=1.0 vd=0 ibias=0.25u
 
 * supplies and inputs
 VDD vdd 0 dc {vdd} pwl(0 {vdd} 80u {vdd} 80.01u {vdd+0.05})

@@ -1,5 +1,5 @@
 opamp_in open-loop gain, follower stability, noise and headroom
-.param vcm=1.0 ibias=0.5u
+.param vcm=1.0 ibias=0.25u
 .param vload={vcm}
 
 * supply and reference sinks

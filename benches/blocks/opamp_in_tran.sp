@@ -1,5 +1,5 @@
 opamp_in start-up and cascode booster step response
-.param vcm=1.0 ibias=0.5u
+.param vcm=1.0 ibias=0.25u
 .param vload={vcm}
 
 * supply and reference, which turns on at 1 us and steps up 10 % at 250 us
