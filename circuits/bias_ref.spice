@@ -47,19 +47,7 @@ XMD4 d3 d3 d4 vss sg13_hv_nmos w=0.3u l=10u ng=1 ; as XMD1
 XMD5 d4 d4 vss vss sg13_hv_nmos w=0.3u l=10u ng=1 ; as XMD1
 XMSN3 sense enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; switch
 
-* Keep the idle core off
-* The weak-inversion pair regenerates from leakage at 125 C, so both gates are held at their rails
-* until sense rises. XMSU overrides these keepers, and nothing else starts the core.
-XMIP2 senseb sense vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 ; logic only
-XMIN2 senseb sense vss vss sg13_hv_nmos w=0.3u l=2u ng=1 ; logic only
-XMK1 nbias senseb k1 vss sg13_hv_nmos w=0.3u l=10u ng=1 ; three in series sink under 2 uA at 0.6 V
-XMK2 k1 senseb k2 vss sg13_hv_nmos w=0.3u l=10u ng=1 ; as XMK1
-XMK3 k2 senseb vss vss sg13_hv_nmos w=0.3u l=10u ng=1 ; as XMK1
-XMK4 pbias sense k4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ; three in series give 0.5 uA at 0.5 V drop, which XMN2 overrides during start-up
-XMK5 k4 sense k5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ; as XMK4
-XMK6 k5 sense vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 ; as XMK4
-
 * Inject start-up current
 XMSE inj enb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 ; switch
-XMSU nbias sense inj vdd sg13_hv_pmos w=1u l=1u ng=1 ; 4 to 6 uA at 1.2 V gate drive, over twice the XMK1 keeper current
+XMSU nbias sense inj vdd sg13_hv_pmos w=1u l=1u ng=1 ; 4 to 6 uA at 1.2 V gate drive, off once sense rises
 .ends

@@ -33,6 +33,26 @@ Common-mode loop margin
    the mirror pole, with 44 to 46 degrees at tt (stability testbench). The Miller capacitor
    was raised to 6.5 pF, which gives 58 degrees or more at every corner.
 
+Second-stage current and the common-mode loop
+   Cutting the second stage from 3.5 to 2.25 uA, for the 22 uA supply target, lowered
+   gm6 and moved the output pole down. The common-mode loop fell to 46 degrees at ff_hot
+   at its low output-current point. The nulling resistor went from 34 to 50 kohm, which
+   puts a left-half-plane zero near 1 MHz, and the Miller capacitor from 6.5 to 8 pF.
+   The lowest margin of either loop is now 68 degrees (ff_hot).
+
+Noise target at ff_hot
+   The target of 72 nV/rtHz at every corner was not reached, and 76.5 nV/rtHz remains at
+   ff_hot against the limit of 80. Three changes were tried. Input pairs of 2000 um2 per
+   device cut their share from 60 to 54 nV/rtHz, but ngspice then found no operating
+   point at ss_cold with a common mode of 1.3 V. A mirror stack of four 10u/10u devices
+   (W/L 0.25) brought the total to 74.0 nV/rtHz, but the stack's top device left
+   saturation, so the open-loop gain at ff_hot fell from 3900 to 1500 at the worst point
+   and the 3 sigma CMRR at ff_hot rose from 58 to 97 uV/V. A higher cascode bias for that
+   stack restored the gain but raised the mirror's own noise again. The three-device
+   stack stays, because CMRR and gain are binding rows and the noise row keeps 4 % of
+   margin. The difference amplifier's share fell from 26 to 9 nV/rtHz with a 400 um2
+   pair and a two-device 5u/20u mirror.
+
 Difference stage
 ----------------
 
@@ -87,6 +107,21 @@ Near-zero operating point
 Sense current
    A single sense device drew 78 nA at tt and 122 nA at ff_hot. Three in series with a
    five-diode load bring it to 0.03 nA and 6 nA.
+
+Transient fallback of the operating point
+   In about one run in sixty at tt and ss_cold, ngspice reached the operating point only
+   through its transient fallback, and at ss_cold one such run returned a state in which
+   the difference stage was still slewing (``out`` at 1.0 V instead of 1.53 V). The keepers
+   formed a latch with ``sense``, a node that carries only 0.2 nA at tt, and every gmin
+   step of the solver could flip it. With the keepers' gates tied off (same netlist and
+   mismatch draws) no run of the 180 at three corners needed the fallback, so the keepers
+   and their inverter were removed. The capacitors on the core gates still hold the core
+   during supply ramps, and without XMSU the core stays off at tt and ss_cold and starts
+   from leakage only after 159 us at ff_hot, so the start-up fault is still caught at every
+   corner. One run in 180 still fell back at ss_cold with the new mismatch draws, so the
+   configuration also sets ngspice's ``noopiter``, which starts the operating point with
+   gmin stepping instead of a plain Newton iteration from zero volts. No run of any
+   testbench at any corner or sample needs the fallback now.
 
 Testbenches and measurements
 ----------------------------
