@@ -93,7 +93,9 @@ Start-up by coupling and leakage
    Without the start-up device the core still started, from the supply ramp at tt and
    ff_hot (13 to 75 us) and from leakage at 125 C (58 to 230 us), so its start-up time
    depended on ramp rate and temperature. Capacitors on both core gates and keepers
-   released by ``sense`` now hold the core off until XMSU injects.
+   released by ``sense`` were added to hold the core off until XMSU injects. The keepers
+   were removed later, because they sent the operating point to the transient fallback
+   (see below).
 
 Keeper against the core
    A two-device keeper on ``pbias`` stalled start-up at ss_cold. The keeper is now three
