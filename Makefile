@@ -3,8 +3,10 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all function sim blocks test tcltest signoff pending clean
+.PHONY: all function sim blocks budget montecarlo layout layout-png rules test tcltest signoff pending clean
 
 all: function
 
@@ -23,7 +25,40 @@ blocks:
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER); \
 	done
 
-test: tcltest signoff pending
+# CMRR and offset at tt with mismatch on one device group at a time
+budget:
+	@set -e; groups=$$(tclsh scripts/budget.tcl groups); for group in $$groups; do \
+		tclsh scripts/budget.tcl prepare $$group; \
+		$(SIGNOFF) sim build/budget/$$group/$$group.toml cmrr offset --corner tt -j 3 --schematic \
+			--out build/budget/$$group/run || echo "budget: signoff sim failed for $$group, see its report line"; \
+	done
+	tclsh scripts/budget.tcl report
+
+# 200-sample CMRR at tt, both common-mode ends
+montecarlo:
+	$(SIGNOFF) sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j 3 --out build/montecarlo
+	tclsh scripts/montecarlo.tcl build/montecarlo 200
+
+# drawn difference stage, then EXTBlock over the resistors, which Magic leaves out
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/diff_stage.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/diff_stage.tcl </dev/null
+	test -s build/gds/diff_stage.gds
+	$(PYTHON_EXE) layout/extblock.py build/gds/diff_stage.gds
+
+# picture of the drawn difference stage for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/diff_stage.gds doc/diff_stage_layout.png
+
+# own LU.b and wide-line spacing measurement of the drawn difference stage
+rules: layout
+	tclsh scripts/rules.tcl build/gds/diff_stage.gds diff_stage > build/rules.log
+	cat build/rules.log
+	@awk '$$1 == "lu_b_max_um" && $$3 <= 20 {lu = 1} $$1 == "spacing_violations" && $$3 == 0 {space = 1} \
+		END {if (!(lu && space)) {print "rules: LU.b or the wide-line spacing is missed"; exit 1}}' build/rules.log
+
+test: tcltest rules signoff pending
 
 tcltest:
 	tclsh tests/all.tcl

@@ -48,41 +48,34 @@ XCC cz out cap_cmim w=45u l=45u ; 3 pF for 650 kHz with 10 pF
 
 XAMP vdd vss np nn out ib opamp_out
 
-* Every resistor is one 200 kohm unit (w=1u l=192u b=3, about 770 squares).
+* Every resistor is one 200 kohm unit, drawn straight (about 770 squares).
 
 * input resistors
-XR1 inn nn vss rppd w=1u l=192u b=3
-XR3 inp np vss rppd w=1u l=192u b=3
+XR1 inn nn vss rppd w=1u l=771.8u b=0
+XR3 inp np vss rppd w=1u l=771.8u b=0
 
 * feedback resistor
-XR2A nn f1 vss rppd w=1u l=192u b=3
-XR2B f1 f2 vss rppd w=1u l=192u b=3
-XR2C f2 f3 vss rppd w=1u l=192u b=3
-XR2D f3 f4 vss rppd w=1u l=192u b=3
-XR2E f4 f5 vss rppd w=1u l=192u b=3
-XR2F f5 f6 vss rppd w=1u l=192u b=3
-XR2G f6 f7 vss rppd w=1u l=192u b=3
-XR2H f7 f8 vss rppd w=1u l=192u b=3
-XR2I f8 f9 vss rppd w=1u l=192u b=3
-XR2J f9 fb vss rppd w=1u l=192u b=3
+XR2A nn f1 vss rppd w=1u l=771.8u b=0
+XR2B f1 f2 vss rppd w=1u l=771.8u b=0
+XR2C f2 f3 vss rppd w=1u l=771.8u b=0
+XR2D f3 f4 vss rppd w=1u l=771.8u b=0
+XR2E f4 f5 vss rppd w=1u l=771.8u b=0
+XR2F f5 f6 vss rppd w=1u l=771.8u b=0
+XR2G f6 f7 vss rppd w=1u l=771.8u b=0
+XR2H f7 f8 vss rppd w=1u l=771.8u b=0
+XR2I f8 f9 vss rppd w=1u l=771.8u b=0
+XR2J f9 fb vss rppd w=1u l=771.8u b=0
 
 * reference resistor
-XR4A np r1 vss rppd w=1u l=192u b=3
-XR4B r1 r2 vss rppd w=1u l=192u b=3
-XR4C r2 r3 vss rppd w=1u l=192u b=3
-XR4D r3 r4 vss rppd w=1u l=192u b=3
-XR4E r4 r5 vss rppd w=1u l=192u b=3
-XR4F r5 r6 vss rppd w=1u l=192u b=3
-XR4G r6 r7 vss rppd w=1u l=192u b=3
-XR4H r7 r8 vss rppd w=1u l=192u b=3
-XR4I r8 r9 vss rppd w=1u l=192u b=3
-XR4J r9 ref vss rppd w=1u l=192u b=3
-
-* wire loads
-XCW1 nn vss cparasitic c=20f
-XCW2 np vss cparasitic c=20f
-XCW3 fb vss cparasitic c=50f
-XCW4 out vss cparasitic c=50f
-XCW5 ref vss cparasitic c=20f
+XR4A np r1 vss rppd w=1u l=771.8u b=0
+XR4B r1 r2 vss rppd w=1u l=771.8u b=0
+XR4C r2 r3 vss rppd w=1u l=771.8u b=0
+XR4D r3 r4 vss rppd w=1u l=771.8u b=0
+XR4E r4 r5 vss rppd w=1u l=771.8u b=0
+XR4F r5 r6 vss rppd w=1u l=771.8u b=0
+XR4G r6 r7 vss rppd w=1u l=771.8u b=0
+XR4H r7 r8 vss rppd w=1u l=771.8u b=0
+XR4I r8 r9 vss rppd w=1u l=771.8u b=0
+XR4J r9 ref vss rppd w=1u l=771.8u b=0
 
 .ends diff_stage

@@ -4,9 +4,8 @@ Error budget
 The CMRR and offset of pace_bridge are split below among the three mechanisms that set
 them: the tail impedance of the input amplifiers, the mismatch of the input pairs and
 their loads, and the mismatch of the resistor ratios. Estimates use the PDK's mismatch
-parameters and the device sizes of the schematic. The fixed-seed runs that vary one
-device group at a time, which will check each line, are not built yet and are listed in
-``signoff/pending`` (``error_budget_runs``).
+parameters and the device sizes of the schematic. Each estimate is checked by a
+fixed-seed run at tt in which only one device group keeps its mismatch (`Group runs`_).
 
 Mismatch parameters
 -------------------
@@ -17,7 +16,40 @@ Device                 Threshold or sheet resistance        Current factor or ge
 sg13_hv_pmos           4.5 mV / sqrt(W L / um2)             0.4 % / sqrt(W L / um2)
 sg13_hv_nmos           7 mV / sqrt(W L / um2)               0.5 % / sqrt(W L / um2)
 rppd                   1.5 % / sqrt(W L / um2)              10 nm / sqrt(L) on W, 10 nm / sqrt(W) on L
+cap_cmim               1 % / sqrt(W L / um2)                on capacitance
 =====================  ===================================  ====================================
+
+Group runs
+----------
+
+``make budget`` runs the ``cmrr`` and ``offset`` testbenches at tt with their 30 fixed-seed
+samples, once for each device group below. For each group, ``scripts/budget.tcl`` writes
+copies of the cells into ``build/budget/GROUP/`` with ``mm_ok=0`` on every sg13_hv_pmos,
+sg13_hv_nmos, rppd and cap_cmim outside the group, and a configuration that includes the
+locked limits and points at the copies. It then runs ``signoff sim CONFIG cmrr offset
+--corner tt -j 3 --schematic --out build/budget/GROUP/run`` and prints one line per group. The 3 sigma figures are
+read from each run's ``spec/values.csv`` as half the distance between the row's two
+bounds. signoff writes no row when every sample gives the same figure. The script then
+reads the samples' own figures and reports zero only if they are all equal. The run takes
+about seven minutes.
+
+======================  ================================================================
+Group                   Devices that keep their mismatch
+======================  ================================================================
+input_pairs             opamp_in XM1, XM2
+input_mirrors           opamp_in XM3A to XM3C, XM4A to XM4C, XMC3, XMC4
+tails_boosters          opamp_in XM5, XM5C, XMS, XMB, XMNS, XMNB and the bias mirror
+                        XMP0, XMP1, XMN0
+second_stages           opamp_in XM6, XM7, XRZ, XCC
+gain_network            every device of gain_net
+difference_resistors    diff_stage XR1, XR2A to XR2J, XR3, XR4A to XR4J
+opamp_out               every device of opamp_out
+bias_ref                every device of bias_ref
+======================  ================================================================
+
+The groups cover every device with mismatch exactly once. The estimated wire loads
+(cparasitic) have no mismatch and are left as they are. Every figure in the tables below
+comes from the schematic.
 
 CMRR
 ----
@@ -32,55 +64,162 @@ G2/(1 + G2) times the difference between the relative errors of R4/R3 and R2/R1.
 to the input it is divided by G1 G2, so a ratio error d gives d/110.
 
 Each resistor of the difference stage is one or ten units of rppd, 1 um wide and about
-772 squares long (w = 1 um, l = 192 um, three bends). One unit has a sheet-resistance
-sigma of 1.5 %/sqrt(772) = 0.054 % and a width sigma of 0.036 %, so 0.065 % in all. A ratio
-of ten units to one unit scatters by 1.05 times that, and the difference of two ratios by
-1.48 times, which is 0.096 %. At 3 sigma that is 0.29 %, or 26 uV/V at the input.
+772 squares long. One unit has a sheet-resistance sigma of 1.5 %/sqrt(772) = 0.054 % and
+a width sigma of 0.036 %, so 0.065 % in all. A ratio of ten units to one unit scatters by
+1.05 times that, and the difference of two ratios by 1.48 times, which is 0.096 %. At
+3 sigma that is 0.29 %, or 26 uV/V at the input.
 
 The input amplifiers add their own common-mode errors, and only the difference between
-amplifier A and amplifier B reaches the output. Two effects dominate:
+amplifier A and amplifier B reaches the output. Three effects were considered:
 
 * The source node of each input pair follows the common mode, so the drain-source
   voltage of each pair device moves with it. A mismatch of the pair's output conductance
-  then turns the common mode into a differential current. It is held down by the long
-  pair devices (L = 5 um).
+  then turns the common mode into a differential current. Each amplifier's loop sets its
+  pair to equal currents, the pair's bulk is tied to its source, and the mirror nodes do
+  not follow the common mode, so the pairs and mirrors should give less than 1 uV/V.
 * The tail current changes with the common mode through the tail's finite impedance,
   and a mismatch of pair or mirror turns that change into an input error. The
   regulated-cascode tail multiplies the cascode's output impedance by the booster's
   gain, so at 50 Hz the capacitance of the pair's common source, not the cascode, sets
-  the tail impedance.
+  the tail impedance, and this effect is small.
+* Each amplifier follows the common mode with an error of 1/A. At 50 Hz that is about
+  1.7e-4, because the opamp_in_ac testbench gives A0 = 9660 and a unity-gain frequency of
+  0.36 MHz at tt, which puts the first pole near 37 Hz. A difference in tail current
+  between A and B changes gm1, and so 1/A, of one amplifier against the other. XMP0
+  (16 um2, 1.1 mV) and XM5 (168 um2, 0.35 mV) at an assumed gm/Id of 15 /V give 1.8 % of
+  tail current for each amplifier, 2.5 % between A and B, and 13 uV/V at 3 sigma. In
+  bias_ref only the output devices XMNA and XMNB differ between A and B (10 um2 of NMOS,
+  2.2 mV at about 8 /V), with about the same result. XM7 (144 um2, 0.38 mV) changes the
+  second stage's gain by about 0.6 %, which acts on the in-phase part 1/A0 = 1.0e-4 and
+  gives 2.4 uV/V.
 
-opamp_out's own common-mode error is divided by G1 = 10 before it reaches the input.
+opamp_out's own common-mode error is of the same kind and is divided by G1 = 10 before it
+reaches the input.
 
-==========================================  ===================  =====================
-Contributor                                 Budget (3 sigma)     Estimate (3 sigma)
-==========================================  ===================  =====================
-Difference-stage resistor ratios            30 uV/V              26 uV/V
-Input amplifiers, A against B               120 uV/V             not yet run
-opamp_out common-mode error                 20 uV/V              not yet run
-Root sum of squares                         126 uV/V             26 uV/V or more
-==========================================  ===================  =====================
+The measured column is 3 sigma of 30 samples from ``make budget``, at each common-mode end.
+All figures are in uV/V at the input.
 
-The whole amplifier, with every device group's mismatch on, gives a 3 sigma of
-about 26 uV/V at tt (``signoff sim signoff/pace_bridge.toml cmrr --corner tt``, 30
-samples, schematic), so the resistor ratios dominate and the amplifiers' share is
-small. The group runs will show this directly.
+==========================================  ========  ==========  ==========  ==========
+Group                                       Budget    Estimate    vcm 0.7 V   vcm 1.3 V
+==========================================  ========  ==========  ==========  ==========
+Input pairs                                           under 1     0.62        0.30
+Input mirrors                                         under 1     0.82        0.39
+Tails and boosters                                    13          4.37        2.27
+Second stages                                         2.4         1.81        0.50
+Bias reference                                        13          9.17        3.27
+Input amplifiers, A against B (the above)   120       19          10.4        4.0
+Gain network                                          0           0.01        0.00
+Difference-stage resistor ratios            30        26          30.03       30.03
+opamp_out                                   20        under 1     0.23        0.08
+Root sum of squares                         126       32          31.8        30.3
+==========================================  ========  ==========  ==========  ==========
+
+The resistor ratios dominate, as planned, and the amplifiers' share is well inside its
+budget. The runs disagree with the estimates in these places:
+
+* The resistor ratios measure 30.0 uV/V against an estimate of 26 uV/V. The 3 sigma of
+  30 samples has a standard error of about 13 %, so the two agree. The 200-sample run of
+  the whole amplifier below, 25.8 and 23.6 uV/V, is closer to the estimate.
+* The tails and boosters and the bias reference measure 1.4 to 6 times less than
+  estimated. A tail-current difference moves each amplifier's first pole, and at 50 Hz,
+  above that pole, the resulting error is mostly in quadrature. The row's figure is the
+  magnitude of the common-mode gain with the sign of its in-phase part. With all mismatch
+  off except the gain network, that gain is 4.1 uV/V at 0.7 V and 1.2 uV/V at 1.3 V, and
+  the complex records of that run (``cmrr.dat``) show it almost entirely in phase. A quadrature error adds to it as a root sum of squares and barely spreads the
+  figure, so the estimate is an upper bound for this statistic. The assumed gm/Id is not
+  checked by these runs.
+* Every amplifier group gives a larger figure at 0.7 V than at 1.3 V. The in-phase part
+  depends on the open-loop gain, which the opamp_in_ac testbench puts at 7850 at 0.7 V
+  and 11000 at 1.3 V (tt), but that ratio alone does not explain the factor of 2 to 4.
+  The runs do not separate the gain from the loading of the amplifiers at the low end.
+* The gain network gives no scatter, because the first stage's common-mode gain does not
+  depend on its resistors.
+
+The whole amplifier, with every group's mismatch on, gives the figures below at tt. The
+30-sample figures come from ``signoff sim signoff/pace_bridge.toml cmrr --corner tt
+--schematic -j 3 --out build/corner_runs/cmrr30`` and ``tclsh scripts/montecarlo.tcl
+build/corner_runs/cmrr30 30``. The 200-sample figures come from ``make montecarlo``, which
+runs ``signoff sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j 3
+--out build/montecarlo`` and ``scripts/montecarlo.tcl``. Mean and sigma are taken over the
+cm_uvv figure of every sample, sigma with n - 1 as signoff takes it. The worst bound is the
+row's figure from ``spec/values.csv``. All are in uV/V and come from the schematic.
+
+===========  =======  ======  ======  ========  ============
+vcm          Samples  Mean    Sigma   3 sigma   Worst bound
+===========  =======  ======  ======  ========  ============
+0.7 V        30       6.31    9.56    28.67     34.98
+0.7 V        200      4.18    8.59    25.76     29.93
+1.3 V        30       3.02    8.53    25.60     28.62
+1.3 V        200      0.99    7.88    23.63     24.63
+===========  =======  ======  ======  ========  ============
+
+The 200-sample 3 sigma is 10 % lower than the 30-sample one at 0.7 V and 8 % lower at
+1.3 V, inside the scatter expected of 30 samples. Both meet the 140 uV/V budget and the
+stretch limit of 50.1 uV/V (86 dB) at tt.
 
 Offset
 ------
 
-The limit is 9 mV at 3 sigma, referred to the input, before trim.
+The limit is 9 mV at 3 sigma, referred to the input, before trim. The measured column is
+3 sigma of 30 samples from ``make budget``, in mV at the input.
 
-==========================================  =====================================  ==============
-Contributor                                 Estimate (1 sigma)                     3 sigma
-==========================================  =====================================  ==============
-Input pair, each amplifier                  sqrt(2) x 4.5 mV / sqrt(1000) = 0.20 mV
-Mirror load, each amplifier                 sqrt(2) x 7 mV / sqrt(300) x 0.29
-                                            = 0.17 mV
-Both input amplifiers                       sqrt(2) x 0.26 mV = 0.37 mV            1.1 mV
-Difference stage, referred to the input     about 1.6 mV x 11 / 100 = 0.18 mV      0.54 mV
-Total                                                                              1.2 mV
-==========================================  =====================================  ==============
+==========================  =====================================  ========  ===========
+Group                       Estimate (1 sigma)                     3 sigma   Measured
+==========================  =====================================  ========  ===========
+Input pairs                 sqrt(2) x 4.5 mV / sqrt(1000) = 0.20   0.85      0.769
+                            mV each, sqrt(2) x 0.20 for both
+Input mirrors               sqrt(2) x 7 mV / sqrt(300) x 0.29      0.72      1.035
+                            = 0.17 mV each, sqrt(2) x 0.17 for
+                            both
+Tails and boosters          second order                           about 0   0.010
+Second stages               divided by the first-stage gain        about 0   0.002
+Bias reference              second order                           about 0   0.003
+Gain network                no offset to scale                     0         0 (every
+                                                                             sample equal)
+Difference-stage resistors  0.91 x 0.096 % x 0.5 V / 100           0.013     0.015
+                            = 4.4 uV
+opamp_out                   pair 0.32 mV and mirror 0.30 mV,       0.15      0.171
+                            0.44 mV x 11 / 100 = 0.048 mV
+Root sum of squares                                                1.12      1.30
+==========================  =====================================  ========  ===========
 
-The offset row gives 1.42 mV at 3 sigma at tt (``signoff run``, schematic, 30 samples),
-in line with this estimate.
+The offset testbench runs at a common mode of 1.0 V against the 1.5 V reference, so the
+resistor ratios turn that 0.5 V difference into a small offset. For opamp_out, gm3/gm1 is
+taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.13 mV at 3 sigma with
+a mean of 0.06 mV (``signoff sim signoff/pace_bridge.toml offset --corner tt --schematic -j 3
+--out build/corner_runs/offset30``, 30 samples, schematic), in line with the sum of the
+groups.
+
+The runs disagree with the estimates in two places:
+
+* The input mirrors measure 1.04 mV against 0.72 mV. Their share scales with gm3/gm1, so
+  the run points to a ratio near 0.42 at tt rather than the 0.29 assumed.
+* opamp_out measures 0.17 mV. An earlier estimate of 0.54 mV took 1.6 mV as the stage's
+  own 1 sigma offset. From the device sizes above it is 0.44 mV, and the run agrees with
+  that.
+
+Supply current
+--------------
+
+The table gives the supply current of each block at each corner, from ``signoff sim
+benches/blocks/blocks.toml currents --corner CORNER`` (schematic, common mode 1.0 V, no
+differential input). Each block draws from the supply through its own meter, so the
+amplifiers' currents include the reference currents that they mirror. The ``ref`` column
+is the current that the bench's 1.5 V reference source supplies, which is not part of the
+total. ``doc/corners.rst`` describes the corners. All figures are in uA.
+
+=============  ========  ==========  ==========  ==========  =======  =====
+Corner         bias_ref  opamp_in A  opamp_in B  diff_stage  Total    ref
+=============  ========  ==========  ==========  ==========  =======  =====
+tt             1.19      5.36        5.36        9.25        21.17    0.23
+ss_cold        0.85      3.90        3.90        6.73        15.38    0.21
+ff_hot         1.71      7.63        7.63        13.16       30.15    0.25
+ff_hot_low     1.68      7.47        7.47        12.86       29.48    0.25
+ss_cold_bcs    1.06      4.82        4.82        8.32        19.02    0.26
+ff_hot_wcs     1.39      6.19        6.19        10.68       24.46    0.20
+=============  ========  ==========  ==========  ==========  =======  =====
+
+At tt and 3.3 V the total of 21.17 uA meets the design target of 22 uA, or about 70 uW. The
+current follows the reference, which goes as T/R, so it is highest with fast devices,
+high temperature and bcs resistors, and lowest at ss_cold. The supply itself changes the
+total by only 2 % between ff_hot and ff_hot_low.

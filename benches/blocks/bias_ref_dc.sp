@@ -25,7 +25,7 @@ echo "ib_b_ua = $&ib_ua"
 echo "ib_d_ua = $&id_ua"
 echo "isup_block_ua = $&isup_ua"
 echo "istartup_na = $&istart_na"
-print v(xdut.nbias) v(xdut.pbias) v(xdut.src) v(xdut.nmir) v(xdut.sense) v(xdut.senseb) v(na)
+print v(xdut.nbias) v(xdut.pbias) v(xdut.src) v(xdut.nmir) v(xdut.sense) v(na)
 print @n.xdut.xmn1.nsg13_hv_nmos[ids] @n.xdut.xmn2.nsg13_hv_nmos[ids] @n.xdut.xmn3.nsg13_hv_nmos[ids] @n.xdut.xmp2.nsg13_hv_pmos[ids]
 print @n.xdut.xmn1.nsg13_hv_nmos[gm] @n.xdut.xmn2.nsg13_hv_nmos[gm] @n.xdut.xmn3.nsg13_hv_nmos[gm] @n.xdut.xmp2.nsg13_hv_pmos[gm]
 

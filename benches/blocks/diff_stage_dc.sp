@@ -38,7 +38,7 @@ foreach dev xmb0 xmb1 xm5 xm5c xmbst xmsh xm1 xm2 xm7
     set sat_worst = $dev
   end
 end
-foreach dev xmnb xmbsk xmshk xm3c xm3 xm4c xm4 xm6
+foreach dev xmnb xm3c xm4c xm6
   let margin = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vds] - @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vdss]
   let current = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[ids]
   echo "$dev id=$&current margin=$&margin"
@@ -47,6 +47,13 @@ foreach dev xmnb xmbsk xmshk xm3c xm3 xm4c xm4 xm6
     set sat_worst = $dev
   end
 end
+
+* list the series stacks, which act as one long device each
+foreach dev xmbska xmbskb xmshka xmshkb xm3a xm3b xm4a xm4b
+  let vds = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vds]
+  echo "$dev vds=$&vds"
+end
+echo "note: the load stacks are judged as one device from v(xdut.xamp.m3) and v(xdut.xamp.m4)"
 echo "sat_min = $&sat_min"
 echo "sat_worst: $sat_worst"
 

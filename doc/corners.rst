@@ -1,0 +1,192 @@
+Corner behaviour
+================
+
+pace_bridge is signed off at the three corners of its locked limits. Each ties supply and
+passives to the process in the direction that hurts most. ss_cold puts slow devices at
+-40 C on the lowest supply with wcs passives, where headroom and bias current are
+smallest, and ff_hot puts fast devices at 125 C on the highest supply with bcs passives,
+where current and leakage are largest. The specification's ranges also allow the
+crossings of those choices. Fast and hot devices can meet the lowest supply, and the
+rppd and cap_cmim corners move independently of the transistors. Three crossings are
+defined in ``benches/blocks/blocks.toml`` beside the locked corners. They are run by hand
+on the block testbenches, outside CI.
+
+=============  =======  ======  ============  ======================  ============
+Corner         Process  Supply  Temperature   rppd, cap_cmim and HBT  Defined in
+=============  =======  ======  ============  ======================  ============
+tt             tt       3.3 V   27 C          typical                 limits
+ss_cold        ss       3.0 V   -40 C         wcs                     limits
+ff_hot         ff       3.6 V   125 C         bcs                     limits
+ff_hot_low     ff       3.0 V   125 C         bcs                     blocks.toml
+ss_cold_bcs    ss       3.0 V   -40 C         bcs                     blocks.toml
+ff_hot_wcs     ff       3.6 V   125 C         wcs                     blocks.toml
+=============  =======  ======  ============  ======================  ============
+
+Running the crossings
+---------------------
+
+Every figure in this document comes from the schematic (transistors with junction areas
+and estimated wire loads, no extracted layout). The block figures come from one command
+for all six corners::
+
+    signoff sim benches/blocks/blocks.toml bias_ref_dc bias_ref_start opamp_in_ac \
+        opamp_in_tran diff_stage_dc diff_stage_loop \
+        --corner tt,ss_cold,ff_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 3 \
+        --out build/corner_runs/blocks
+
+Two more runs of the same form add the start-up after ``en`` rises (``bias_ref_start
+--at mode=1``, out ``build/corner_runs/bias_ref_enable``) and the input amplifier at both
+common-mode ends (``opamp_in_ac --at vcm=0.7,1.3``, out
+``build/corner_runs/opamp_in_ac_vcm``). The supply current of each block at each corner is
+given in ``doc/error_budget.rst``.
+
+The amplifier block testbenches (``opamp_in_*`` and ``diff_stage_*``) feed ``ib`` from an
+ideal 0.25 uA source. They show the effect of process, temperature, supply and passives on
+each amplifier, but not the drift of the reference, which ``bias_ref_dc`` shows.
+
+Bias reference
+--------------
+
+=====================================  =======  =======  =======  ==========  ===========  ==========
+Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss_cold_bcs  ff_hot_wcs
+=====================================  =======  =======  =======  ==========  ===========  ==========
+ib_a (uA)                              0.250    0.182    0.354    0.347       0.225        0.287
+ib_a relative to tt                    1.00     0.73     1.42     1.39        0.90         1.15
+ib_d (uA)                              0.254    0.184    0.362    0.350       0.228        0.294
+Block supply current (uA)              1.19     0.85     1.71     1.68        1.06         1.39
+Start-up device current, running (nA)  0.028    0.000    5.97     1.56        0.000        5.92
+Line, 3.0 to 3.6 V (%/V)               4.31     4.20     3.45     see below   4.27         3.63
+ib_d from 1.5 V to vdd (%)             2.46     1.85     3.28     1.23        1.74         3.49
+ib_a with en low (pA)                  0.009    0.003    4.44     4.29        0.003        4.44
+Start-up after the supply ramp (us)    10.35    10.58    10.16    10.11       10.36        10.34
+Start-up after en rises (us)           3.21     3.51     3.04     2.99        2.91         3.62
+=====================================  =======  =======  =======  ==========  ===========  ==========
+
+The rows come from ``bias_ref_dc`` and ``bias_ref_start`` in the block run above, and the
+last row from the run with ``--at mode=1``. The reference starts within 11 us of the start of the 10 us supply ramp, and within 4 us of
+``en``, at every corner. Its current stays at 0.73 of its tt value at ss_cold, just above
+the 0.7 that the amplifiers' output sources are sized for. At ss_cold_bcs the
+lower-resistance rppd lifts it to 0.90, so ss_cold remains the corner with the least
+current.
+
+Input amplifier
+---------------
+
+The open-loop figures use the testbench's 50 kohm load, returned to the common mode.
+``m5_vsd`` is the voltage across the tail device, which the booster holds near 0.3 V, and
+the cascode margin is the room left on XM5C above its saturation voltage at a common mode
+of 1.3 V, where the pair's source is highest.
+
+=====================================  =======  =======  =======  ==========  ===========  ==========
+Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss_cold_bcs  ff_hot_wcs
+=====================================  =======  =======  =======  ==========  ===========  ==========
+Supply current (uA)                    5.37     5.36     5.38     5.38        5.36         5.38
+Open-loop gain at vcm 0.7 V            7850     14000    2400     2390        11500        2920
+Open-loop gain at vcm 1.0 V            9660     17500    2670     2660        14400        3250
+Open-loop gain at vcm 1.3 V            11000    20200    2800     2800        16600        3420
+Unity-gain frequency (MHz)             0.360    0.522    0.255    0.255       0.494        0.237
+Follower phase margin (deg)            94.6     107.9    82.4     82.4        94.8         91.2
+Follower error at 50 Hz (dB)           76.3     78.3     69.3     69.3        79.2         70.3
+Tail device m5_vsd (V)                 0.279    0.235    0.351    0.351       0.235        0.351
+XM5C margin at vcm 1.3 V (V)           0.96     0.59     1.36     0.76        0.59         1.36
+Least saturation margin (V)            0.138    0.117    0.056    0.056       0.117        0.056
+Device with the least margin           XM5      XM5      XMC4     XMC4        XM5          XMC4
+Input noise at 1 kHz (nV/rtHz)         45.0     36.5     58.3     58.3        36.5         58.3
+Supply current, ib off (nA)            0.13     0.11     1.11     0.80        0.11         1.11
+x after a 0.1 V common-mode step (mV)  7.3      25.3     4.7      4.7         16.7         5.1
+x ringing after a 10 % tail step (%)   0.7      0.0      13.6     14.2        196          0.1
+=====================================  =======  =======  =======  ==========  ===========  ==========
+
+The last three rows come from ``opamp_in_tran`` and the others from ``opamp_in_ac``, the
+gains at 0.7 V and 1.3 V and the XM5C margin from the run with ``--at vcm=0.7,1.3``. The
+step figures are peak to peak at node ``x`` over the 10 us after the step, and ringing is
+the overshoot as a share of the step.
+
+Difference stage
+----------------
+
+=====================================  =======  =======  =======  ==========  ===========  ==========
+Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss_cold_bcs  ff_hot_wcs
+=====================================  =======  =======  =======  ==========  ===========  ==========
+Supply current (uA)                    9.26     9.24     9.28     9.27        9.24         9.28
+Gain error (%)                         -0.005   -0.003   -0.010   -0.010      -0.004       -0.008
+Open-loop gain (dB)                    106.3    109.4    100.7    100.7       107.8        102.7
+Bandwidth (kHz)                        106      127      84       84          157          68
+CMRR at 50 Hz, no mismatch (dB)        93.8     96.9     88.6     88.6        96.3         89.2
+Offset at the stage input (uV)         -21.8    -16.1    -38.7    -38.8       -17.0        -36.5
+Least saturation margin (V)            0.107    0.093    0.124    0.124       0.093        0.131
+Start-up with supply and bias (us)     17.9     17.1     19.7     19.7        17.6         22.1
+Loop phase margin (deg)                70.1     67.2     72.9     72.9        66.4         73.6
+Loop crossover (kHz)                   64.1     70.4     55.4     55.4        85.4         45.7
+Tail headroom vdd - x (V)              0.249    0.210    0.311    0.311       0.210        0.311
+x ringing after a bias kick (%)        0.01     0.05     0.00     0.00        0.36         -0.01
+=====================================  =======  =======  =======  ==========  ===========  ==========
+
+The first eight rows come from ``diff_stage_dc`` and the rest from ``diff_stage_loop``,
+both with the output load of 10 pF and 1 Mohm. The least saturation margin falls on XM5
+at tt and the ss corners and on XM4C at the ff corners. The series stacks of the load
+mirror are left out of it, because their lower devices run in triode by design.
+
+Whole amplifier at ss_cold
+--------------------------
+
+The gain and stability testbenches of the whole amplifier were run at ss_cold at their
+worst output-current points by ``signoff sim signoff/pace_bridge.toml gain stability
+--corner ss_cold --schematic -j 3 --out build/corner_runs/amp_ss_cold``. The point ``low``
+is a common mode of 1.3 V with -10 mV of input, and ``high`` is 0.7 V with +10 mV.
+
+==================================  =====================  =======  =======  =======
+Figure                              Limit                  rest     low      high
+==================================  =====================  =======  =======  =======
+Gain (V/V)                          99 to 101                       99.953   99.942
+Bandwidth (kHz)                     10 or more                      29.1     29.6
+Input amplifiers, common-mode PM    55 deg or more         83.7     76.5     84.8
+Input amplifiers, differential PM   55 deg or more         93.4     94.3     92.8
+Difference stage PM                 55 deg or more         71.4     72.9     68.8
+Open-loop gain of A                                        21670    17960    18630
+Open-loop gain of B                                        21680    18170    17780
+==================================  =====================  =======  =======  =======
+
+The gain testbench sweeps the input at each common-mode end, and its figures stand under
+the stability point with the same common mode. The booster
+of the input amplifiers rings by 0.94 % after the supply step in the same run. Every
+figure meets its limit, and the open-loop gains stay above the 4000 that the plan
+budgets at the worst point.
+
+Where a corner misses
+---------------------
+
+Open-loop gain of the input amplifier at the fast corners
+   The plan budgets an open-loop gain of 4000 (72 dB) for each input amplifier at its
+   worst point. With the testbench's 50 kohm load the gain is 2390 to 3420 at ff_hot,
+   ff_hot_low and ff_hot_wcs, and lowest at a common mode of 0.7 V. The load cascode XMC4
+   keeps only 54 to 58 mV above its saturation voltage there, which costs the mirror its
+   output resistance. The budget is therefore missed at ff_hot, a locked corner, as well as
+   at the two fast crossings. The whole amplifier's gain row was not run at the crossings,
+   because those corners exist only in ``benches/blocks/blocks.toml``.
+
+Follower oscillation in opamp_in_tran at ss_cold_bcs
+   After the 0.1 V common-mode step at 150 us the follower does not settle, and it is still
+   swinging when the tail-current step comes at 250 us, so the ringing figure reads 196 %.
+   The testbench returns its 50 kohm load to a fixed 1.0 V. At an output of 1.1 V, with
+   rppd at its bcs sheet resistance of about 234 ohm per square, the load takes about
+   2.2 uA, nearly the whole 2.26 uA of the output source XM7 (``opamp_in_ac`` at
+   ss_cold_bcs), so XM6 is starved. The 14 % ringing at ff_hot and ff_hot_low has the same
+   cause to a smaller degree. In the amplifier the peak load is 0.9 uA, so this is a case
+   that the testbench creates, but the output stage has no margin left for a load of that
+   size at the bcs corners.
+
+Line sweep of bias_ref_dc at ff_hot_low
+   The testbench holds ``en`` at the corner's supply (3.0 V) while it sweeps ``vdd`` from
+   3.0 to 3.6 V. At ff and 125 C the reference turns off before the end of the sweep, and
+   ``ib_a`` reads 0.010 uA at 3.6 V, so no line figure is given. ``en`` then sits 0.6 V
+   below ``vdd``, outside its range of 0 or ``vdd``, and the enable inverter's PMOS starts
+   to conduct. The ss corners at 3.0 V keep running through the same sweep. The reference
+   itself runs at 3.0 V at ff_hot_low, as the other rows show.
+
+The crossings of passives against transistors move the difference stage's bandwidth and
+loop crossover beyond the locked corners (157 kHz and 85 kHz at ss_cold_bcs, 68 kHz and
+46 kHz at ff_hot_wcs), because its Miller capacitor and nulling resistor follow the
+passives. Its loop keeps 66 degrees or more, and its bandwidth stays far above what the
+whole amplifier needs. Apart from the three cases above, no block stops working or misses
+a limit at a crossing.

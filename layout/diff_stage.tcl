@@ -1,0 +1,440 @@
+# diff_stage layout
+
+# Devices: name, generator, parameters, lower-left corner of the bounding box (um).
+# The resistor array is one column of units every 2 um. R2 and R4 units
+# alternate, R1 and R3 sit in the centre and a dummy closes each end.
+set devices {
+    XRD0   rppd          {w 1 l 771.8}           0.00    0.00
+    XR2A   rppd          {w 1 l 771.8}           2.00    0.00
+    XR4A   rppd          {w 1 l 771.8}           4.00    0.00
+    XR2B   rppd          {w 1 l 771.8}           6.00    0.00
+    XR4B   rppd          {w 1 l 771.8}           8.00    0.00
+    XR2C   rppd          {w 1 l 771.8}          10.00    0.00
+    XR4C   rppd          {w 1 l 771.8}          12.00    0.00
+    XR2D   rppd          {w 1 l 771.8}          14.00    0.00
+    XR4D   rppd          {w 1 l 771.8}          16.00    0.00
+    XR2E   rppd          {w 1 l 771.8}          18.00    0.00
+    XR4E   rppd          {w 1 l 771.8}          20.00    0.00
+    XR1    rppd          {w 1 l 771.8}          22.00    0.00
+    XR3    rppd          {w 1 l 771.8}          24.00    0.00
+    XR4F   rppd          {w 1 l 771.8}          26.00    0.00
+    XR2F   rppd          {w 1 l 771.8}          28.00    0.00
+    XR4G   rppd          {w 1 l 771.8}          30.00    0.00
+    XR2G   rppd          {w 1 l 771.8}          32.00    0.00
+    XR4H   rppd          {w 1 l 771.8}          34.00    0.00
+    XR2H   rppd          {w 1 l 771.8}          36.00    0.00
+    XR4I   rppd          {w 1 l 771.8}          38.00    0.00
+    XR2I   rppd          {w 1 l 771.8}          40.00    0.00
+    XR4J   rppd          {w 1 l 771.8}          42.00    0.00
+    XR2J   rppd          {w 1 l 771.8}          44.00    0.00
+    XRD1   rppd          {w 1 l 771.8}          46.00    0.00
+
+    XM3A   sg13_hv_nmos  {w 5 l 10 nf 1}        55.00    0.00
+    XM4A   sg13_hv_nmos  {w 5 l 10 nf 1}        68.82    0.00
+    XM4B   sg13_hv_nmos  {w 5 l 10 nf 1}        82.64    0.00
+    XM3B   sg13_hv_nmos  {w 5 l 10 nf 1}        96.46    0.00
+    XM6    sg13_hv_nmos  {w 10 l 2 nf 1}       110.28    0.00
+    XMSHKA sg13_hv_nmos  {w 0.4 l 10 nf 1}     116.10    0.00
+    XMSHKB sg13_hv_nmos  {w 0.4 l 10 nf 1}     129.92    0.00
+
+    XM3C   sg13_hv_nmos  {w 8 l 2 nf 1}         55.00   20.00
+    XM4C   sg13_hv_nmos  {w 8 l 2 nf 1}         60.82   20.00
+    XMNB   sg13_hv_nmos  {w 0.4 l 10 nf 1}      66.64   20.00
+    XMBSKA sg13_hv_nmos  {w 0.4 l 10 nf 1}      80.46   20.00
+    XMBSKB sg13_hv_nmos  {w 0.4 l 10 nf 1}      94.28   20.00
+
+    XM1A   sg13_hv_pmos  {w 10 l 5 nf 4}        55.00   40.00
+    XM2A   sg13_hv_pmos  {w 10 l 5 nf 4}        80.58   40.00
+    XM2B   sg13_hv_pmos  {w 10 l 5 nf 4}       106.16   40.00
+    XM1B   sg13_hv_pmos  {w 10 l 5 nf 4}       131.74   40.00
+
+    XM7A   sg13_hv_pmos  {w 4 l 4 nf 14}        55.00   62.00
+    XM5    sg13_hv_pmos  {w 6.5 l 4 nf 4}      120.38   62.00
+    XM5C   sg13_hv_pmos  {w 10 l 1 nf 1}       143.50   62.00
+    XMSH   sg13_hv_pmos  {w 10 l 1 nf 1}       149.00   62.00
+
+    XM7B   sg13_hv_pmos  {w 4 l 4 nf 14}        55.00   84.00
+    XMB0   sg13_hv_pmos  {w 4 l 4 nf 1}        120.38   84.00
+    XMB1   sg13_hv_pmos  {w 4 l 4 nf 1}        128.82   84.00
+    XMBST  sg13_hv_pmos  {w 1 l 4 nf 1}        137.26   84.00
+
+    XCC    cap_cmim      {w 45 l 45}            55.00  100.00
+    XCY    cap_cmim      {w 11.5 l 11.5}       118.00  100.00
+    XRZ    rppd          {w 1 l 60}            158.00  100.00
+}
+
+# Options that every device of a generator takes. Gates are contacted at
+# the top only, so the sources reach the ring below on metal1, and the ring
+# is moved out to keep the implant clear of the uncontacted gate ends.
+set options {
+    sg13_hv_nmos {guard 1 botc 0 set_y_to_guard 0.8}
+    sg13_hv_pmos {guard 1 botc 0 set_y_to_guard 0.8}
+    rppd         {nx 1 bar 0 guard 0}
+    cap_cmim     {}
+}
+
+# Paint helpers, all in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
+        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Manhattan wire through the points, each end extended by half the width
+proc wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias from metal$from up to metal$to, with pads on the metals between
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level > $from} {
+            square metal$level $x $y 0.45
+        }
+        square via$level $x $y 0.3
+    }
+}
+
+# Terminal positions, filled in when a device is placed
+proc pin {name label} {
+    return $::pins($name.$label)
+}
+
+proc xof {name label} {
+    lindex [pin $name $label] 0
+}
+
+proc yof {name label} {
+    lindex [pin $name $label] 1
+}
+
+# Strips of one terminal of a multi-finger device. With an even finger
+# count the generator leaves the last drain unlabelled, one pitch on.
+proc strips {name prefix} {
+    set xs {}
+    foreach key [lsort -dictionary [array names ::pins $name.$prefix*]] {
+        lappend xs [lindex $::pins($key) 0]
+    }
+    set xs [lsort -real $xs]
+    if {$prefix eq "D" && [llength $xs] > 1 && [llength [array names ::pins $name.S*]] == [llength $xs]} {
+        lappend xs [expr {2 * [lindex $xs end] - [lindex $xs end-1]}]
+    }
+    return $xs
+}
+
+# Metal3 bar across strips at height y, with a via2 on each strip
+proc bar {xs y} {
+    foreach x $xs {
+        square via2 $x $y 0.3
+    }
+    wire metal3 0.3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Gate of a device, as a point for comb: a metal3 bar over the gate
+# contacts of a multi-finger device, or the single contact on metal2
+proc gate {name} {
+    set xs [strips $name G]
+    if {[llength $xs] == 1} {
+        return [pin $name G]
+    }
+    set y [yof $name G0]
+    bar $xs $y
+    return [list [lindex $xs 0] $y m3]
+}
+
+# Metal3 track at height y joining points {x y} on metal2 or {x y m3} on
+# metal3, each reached by a metal4 drop where it lies off the track
+proc comb {track args} {
+    set xs {}
+    foreach point $args {
+        lassign $point x y layer
+        if {$layer ne "m3"} {
+            square via2 $x $y 0.3
+            square metal3 $x $y 0.45
+        }
+        if {abs($y - $track) > 0.01} {
+            square via3 $x $y 0.3
+            wire metal4 0.3 $x $y $x $track
+            square via3 $x $track 0.3
+        }
+        lappend xs $x
+    }
+    wire metal3 0.3 [tcl::mathfunc::min {*}$xs] $track [tcl::mathfunc::max {*}$xs] $track
+}
+
+# Source strips tied to the device's own guard ring on metal1
+proc tie {name} {
+    set ring [yof $name B]
+    foreach key [array names ::pins $name.S*] {
+        lassign $::pins($key) x y
+        rect metal1 [expr {$x - 0.15}] $ring [expr {$x + 0.15}] $y
+    }
+}
+
+# Metal1 rail along the bottom edges of guard rings, 0.3 um wide so that it
+# stays clear of the wide-line spacing rule
+proc rail {y x1 x2} {
+    rect metal1 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.08}]
+}
+
+proc terminal {name index layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make $index
+}
+
+# Terminal labels that the generators write
+proc labels {device parameters} {
+    switch $device {
+        rppd {return {R1 R2}}
+        cap_cmim {return {C1 C2}}
+    }
+    set fingers [dict get $parameters nf]
+    if {$fingers == 1} {
+        return {D S G B}
+    }
+    set names {B}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lappend names [expr {$finger % 2 ? "S" : "D"}]$finger G$finger
+    }
+    return $names
+}
+
+# Place devices in a scratch cell
+puts "diff_stage: placing devices"
+cellname create diff_stage_parts
+load diff_stage_parts
+foreach {name device parameters x y} $devices {
+    box values 0 0 0 0
+    set extra [dict get $options $device]
+    if {$device eq "cap_cmim"} {
+        # lift the generator's 30 um limit to the size asked for
+        lappend extra wmax [dict get $parameters w] lmax [dict get $parameters l]
+    }
+
+    # draw each distinct device once and place copies of its cell
+    set key "$device $parameters"
+    if {[info exists drawn($key)]} {
+        # away from the copies already placed, which Magic refuses to overlap exactly
+        select clear
+        box values -1000 -1000 -1000 -1000
+        getcell $drawn($key) 0
+        identify $name
+    } else {
+        magic::gencell sg13g2::$device $name {*}$parameters {*}$extra
+        set drawn($key) [instance list celldef $name]
+    }
+    select cell $name
+    move to ${x}um ${y}um
+}
+
+# Record every terminal position
+foreach {name device parameters x y} $devices {
+    foreach label [labels $device $parameters] {
+        box values -1000 -1000 -1000 -1000
+        findlabel $name/$label
+        lassign [box values] label_x label_y
+        if {$label_x == -1000} {
+            error "diff_stage: no label $name/$label"
+        }
+        set pins($name.$label) [list $label_x $label_y]
+    }
+}
+
+# Flatten into the top cell
+select top cell
+flatten -nolabels diff_stage
+load diff_stage
+puts "diff_stage: routing"
+
+# Resistor array: links at both ends, R2 on the inner track and R4 on the outer
+set bottom(R2) -1.5
+set bottom(R4) -2.5
+set top(R2) 774.0
+set top(R4) 775.0
+proc link {end track first second} {
+    lassign [pin $first $end] x1 y1
+    lassign [pin $second $end] x2 y2
+    wire metal2 0.3 $x1 $y1 $x1 $track
+    wire metal2 0.3 $x2 $y2 $x2 $track
+    bar [list $x1 $x2] $track
+}
+foreach {first second} {XR2A XR2B  XR2C XR2D  XR2E XR2F  XR2G XR2H  XR2I XR2J} {
+    link R1 $top(R2) $first $second
+}
+foreach {first second} {XR2B XR2C  XR2D XR2E  XR2F XR2G  XR2H XR2I} {
+    link R2 $bottom(R2) $first $second
+}
+foreach {first second} {XR4A XR4B  XR4C XR4D  XR4E XR4F  XR4G XR4H  XR4I XR4J} {
+    link R1 $top(R4) $first $second
+}
+foreach {first second} {XR4B XR4C  XR4D XR4E  XR4F XR4G  XR4H XR4I} {
+    link R2 $bottom(R4) $first $second
+}
+
+# Array ends: nn and np to the risers at x = 52 and 51, fb and ref out to
+# their ports, the dummies to vss at both ends
+foreach {net track names end} {
+    nn  -3.5 {XR2A XR1}   52.0
+    np  -4.5 {XR4A XR3}   51.0
+    fb  -5.5 {XR2J}       49.0
+    ref -6.5 {XR4J}       49.0
+    vss -7.5 {XRD0 XRD1}  53.0
+} {
+    set xs {}
+    foreach name $names {
+        lassign [pin $name R2] x y
+        wire metal2 0.3 $x $y $x $track
+        lappend xs $x
+    }
+    bar $xs $track
+    wire metal3 0.3 [lindex $xs 0] $track $end $track
+}
+foreach name {XRD0 XRD1} {
+    lassign [pin $name R1] x y
+    stack $x $y 2 4
+    wire metal4 0.3 $x $y $x -7.5
+    square via3 $x -7.5 0.3
+}
+foreach {name track} {XR1 776.5 XR3 777.5} {
+    lassign [pin $name R1] x y
+    wire metal2 0.3 $x $y $x $track
+    square via2 $x $track 0.3
+    square metal3 $x $track 0.45
+}
+
+# Supply rails along the guard rings
+puts "diff_stage: supplies"
+rail [yof XM3A B] 52.85 [xof XMSHKB B]
+rail [yof XM3C B] 52.85 [xof XMBSKB B]
+rail [yof XM7A B] 52.85 [xof XM5 B]
+rail [yof XM7B B] 52.85 [xof XMBST B]
+wire metal1 0.3 53.0 -7.5 53.0 [yof XM3C B]
+wire metal1 0.3 53.0 [yof XM7A B] 53.0 [yof XM7B B]
+stack 53.0 -7.5 1 3
+
+# Widen the short strips of the 0.4 um devices below their centre, away
+# from the gate contacts, to reach the minimum metal1 and metal2 areas,
+# and take their terminals from there
+foreach name {XMNB XMBSKA XMBSKB XMSHKA XMSHKB} {
+    foreach label {D S} {
+        lassign [pin $name $label] x y
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.45}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.45}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        set pins($name.$label) [list $x [expr {$y - 0.2}]]
+    }
+}
+
+# Sources tied to their rings
+foreach name {XM4B XM3B XM6 XMSHKB XMNB XMBSKB XM7A XM7B XM5 XMB0 XMB1 XMBST XM1A XM2A XM2B XM1B XM5C XMSH} {
+    tie $name
+}
+
+# Input pair: sources and wells on one rail, drains on bars
+rail [yof XM1A B] [xof XM1A B] [xof XM1B B]
+rail [yof XM5C B] [xof XM5C B] [xof XMSH B]
+foreach name {XM1A XM2A XM2B XM1B} {
+    bar [strips $name D] [expr {[yof $name D0] + 2.5}]
+}
+set pair_bar [expr {[yof XM1A D0] + 2.5}]
+
+# Mirror and cascode nodes
+puts "diff_stage: signal nets"
+comb 13.0 [pin XM3A D] [pin XM3C S]
+comb 14.0 [pin XM4A D] [pin XM4C S]
+comb 15.0 [pin XM3A S] [pin XM3B D]
+comb [yof XM4A S] [pin XM4A S] [pin XM4B D]
+comb [yof XMBSKA S] [pin XMBSKA S] [pin XMBSKB D]
+comb [yof XMSHKA S] [pin XMSHKA S] [pin XMSHKB D]
+
+# d1: pair drains, cascode drain and mirror gates
+comb 38.0 [list 70.0 $pair_bar m3] [list 136.0 $pair_bar m3] [pin XM3C D]
+comb 17.0 [pin XM3C D] [pin XM3A G] [pin XM4A G] [pin XM4B G] [pin XM3B G]
+
+# out1: pair drains, cascode drain, output gate and nulling resistor
+comb 37.0 [list 95.0 $pair_bar m3] [list 121.0 $pair_bar m3] [pin XM4C D] [pin XM6 G] [pin XRZ R2]
+
+# nb, y and gb
+comb 31.0 [pin XM3C G] [pin XM4C G] [pin XMNB D] [pin XMNB G] [pin XMBSKA G] [pin XMBSKB G] \
+    [pin XMSHKA G] [pin XMSHKB G] [pin XMB1 D]
+comb 32.0 [pin XMBSKA D] [pin XM5C G] [pin XMBST D]
+comb 33.0 [pin XMSHKA D] [pin XMSH D] [pin XMSH G] [pin XMBST G]
+
+# ib
+comb 92.0 [gate XM7B] [gate XM7A] [pin XMB0 D] [pin XMB0 G] [pin XMB1 G] [gate XM5]
+
+# x: tail drain to the cascode source, s: cascode drain down to the pair rail
+bar [concat [strips XM5 D] [xof XM5C S]] [expr {[yof XM5 D0] - 1.6}]
+stack {*}[pin XM5C D] 2 4
+wire metal4 0.3 [xof XM5C D] [yof XM5C D] [xof XM5C D] [yof XM1B B]
+stack [xof XM5C D] [yof XM1B B] 1 4
+
+# nn and np from the array risers to the pair gates
+comb 55.0 [list 52.0 -3.5 m3] [gate XM1A] [gate XM1B]
+comb 56.0 [list 51.0 -4.5 m3] [gate XM2A] [gate XM2B]
+
+# out: output drains on one metal4 line up to the Miller capacitor
+set out_x 111.25
+bar [strips XM7A D] [expr {[yof XM7A D0] + 1.0}]
+bar [strips XM7B D] [expr {[yof XM7B D0] + 1.0}]
+stack {*}[pin XM6 D] 2 4
+wire metal4 0.3 $out_x [yof XM6 D] $out_x 120.0
+square via3 $out_x [expr {[yof XM7A D0] + 1.0}] 0.3
+square via3 $out_x [expr {[yof XM7B D0] + 1.0}] 0.3
+
+# out: Miller capacitor bottom plate (metal5) by a tab
+puts "diff_stage: capacitors"
+rect metal5 101.0 119.7 [expr {$out_x + 0.35}] 120.3
+square via4 $out_x 120.0 0.3
+
+# cz: Miller capacitor top plate to the nulling resistor. A top plate is
+# TopMetal1 (metal6 in Magic) and comes down through a via5 beyond the
+# bottom plate.
+rect metal6 77.68 140.0 79.32 150.5
+square via5 78.5 149.5 0.62
+square via4 78.5 149.5 0.3
+wire metal4 0.3 78.5 149.5 [xof XRZ R1] 149.5 [xof XRZ R1] [yof XRZ R1]
+stack {*}[pin XRZ R1] 2 4
+
+# y: booster capacitor top plate down to the booster drain
+rect metal6 125.0 105.53 139.4 107.17
+square via5 [xof XMBST D] 106.35 0.62
+square via4 [xof XMBST D] 106.35 0.3
+wire metal4 0.3 [xof XMBST D] [yof XMBST D] [xof XMBST D] 106.35
+
+# vdd: booster capacitor bottom plate down to the rail
+rect metal5 127.7 98.2 128.3 100.3
+square via4 128.0 98.5 0.3
+wire metal4 0.3 128.0 98.5 128.0 [yof XMB0 B]
+stack 128.0 [yof XMB0 B] 1 4
+
+# Ports in the schematic's order, and the summing nodes for probes
+puts "diff_stage: ports"
+terminal vdd 1 metal1 53.0 [yof XM7B B]
+terminal vss 2 metal1 53.0 [yof XM3A B]
+terminal inp 3 metal3 [xof XR3 R1] 777.5
+terminal inn 4 metal3 [xof XR1 R1] 776.5
+terminal ref 5 metal3 49.0 -6.5
+terminal out 6 metal4 $out_x 95.0
+terminal fb 7 metal3 49.0 -5.5
+terminal ib 8 metal3 [xof XM7B G0] 92.0
+box values 52.0 20.0 52.0 20.0
+label nn c metal4
+box values 51.0 20.0 51.0 20.0
+label np c metal4
+
+# Write GDS
+file mkdir build/gds
+gds write build/gds/diff_stage.gds
+puts "diff_stage: wrote build/gds/diff_stage.gds"
+quit -noprompt

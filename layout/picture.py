@@ -1,0 +1,32 @@
+"""Picture of a GDS in the kit's layer colours, turned to lie wide"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# Turn a tall cell by 90 degrees inside a wrapper cell
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+angle = 1 if box.height() > box.width() else 0
+view_cell = layout.create_cell("picture")
+view_cell.insert(db.DCellInstArray(top.cell_index(), db.DTrans(angle, False, 0, 0)))
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.create_layout(True)
+view.cellview(index).layout().assign(layout)
+view.select_cell(view_cell.cell_index(), index)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1600, 400)
+print(f"picture: wrote {png}")
