@@ -36,12 +36,12 @@ XM4B m4a da m4b vss sg13_hv_nmos w=10u l=10u ng=1
 XM4C m4b da vss vss sg13_hv_nmos w=10u l=10u ng=1
 
 * second stage
-XM6 out n1 vss vss sg13_hv_nmos w=20u l=1u ng=2 ; weak inversion, about 60 uS at rest keeps the output pole well above the unity-gain frequency
+XM6 out n1 vss vss sg13_hv_nmos w=10u l=2u ng=1 ; W/L 5 lifts n1 so XMC4 stays saturated at ff_hot, still weak inversion
 XM7 out ib vdd vdd sg13_hv_pmos w=36u l=4u ng=9 ; nine units, 2.25 uA, so 1.6 uA at ss_cold covers 1.5x the 0.9 uA peak load
 
 * miller compensation
 XRZ n1 nz vss rppd w=1u l=190u b=0 ; 50 kohm, left-half-plane zero near 1 MHz recovers the phase that the 2.5 uA second stage loses
-XCC nz out cap_cmim w=73u l=73u ; 8 pF keeps the common-mode follower loop above 65 deg at its low output-current point
+XCC nz out cap_cmim w=80u l=80u ; 9.6 pF keeps the common-mode follower loop above 60 deg at its low output-current point
 
 
 * estimated wire loads

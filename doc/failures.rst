@@ -38,7 +38,17 @@ Second-stage current and the common-mode loop
    gm6 and moved the output pole down. The common-mode loop fell to 46 degrees at ff_hot
    at its low output-current point. The nulling resistor went from 34 to 50 kohm, which
    puts a left-half-plane zero near 1 MHz, and the Miller capacitor from 6.5 to 8 pF.
-   The lowest margin of either loop is now 68 degrees (ff_hot).
+   The lowest margin of either loop was then 68 degrees (ff_hot).
+
+Load cascode at the fast corners
+   With the smaller second stage, ``n1`` sat at 0.46 V at ff_hot and left the load cascode
+   XMC4 only 54 to 58 mV of saturation margin, so the open-loop gain at the worst output
+   point fell to 2100 against the plan's 4000 (crossing runs in ``doc/corners.rst``). XM6
+   went from 20u/1u to 10u/2u, which lifts ``n1`` by about 60 mV, leaves 118 mV of margin
+   and restores 3700 at the worst point. Its larger gate voltage swing lowered the
+   common-mode loop's margin to 57 degrees at ff_hot, so the Miller capacitor went to
+   9.6 pF, for 62 degrees. The whole amplifier keeps 22 kHz of bandwidth at the slowest
+   point.
 
 Noise target at ff_hot
    The target of 72 nV/rtHz at every corner was not reached, and 76.5 nV/rtHz remains at
