@@ -34,6 +34,11 @@ for all six corners::
         --corner tt,ss_cold,ff_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 3 \
         --out build/corner_runs/blocks
 
+After the second stage of the input amplifier was changed (XM6 at 10u/2u, 9.6 pF) and
+two testbenches were mended (see the last section), ``bias_ref_dc``, ``opamp_in_ac`` and
+``opamp_in_tran`` were run again in the same way, with ``--out
+build/corner_runs/blocks2``, and the tables below give those runs.
+
 Two more runs of the same form add the start-up after ``en`` rises (``bias_ref_start
 --at mode=1``, out ``build/corner_runs/bias_ref_enable``) and the input amplifier at both
 common-mode ends (``opamp_in_ac --at vcm=0.7,1.3``, out
@@ -55,7 +60,7 @@ ib_a relative to tt                    1.00     0.73     1.42     1.39        0.
 ib_d (uA)                              0.254    0.184    0.362    0.350       0.228        0.294
 Block supply current (uA)              1.19     0.85     1.71     1.68        1.06         1.39
 Start-up device current, running (nA)  0.028    0.000    5.97     1.56        0.000        5.92
-Line, 3.0 to 3.6 V (%/V)               4.31     4.20     3.45     see below   4.27         3.63
+Line, 3.0 to 3.6 V (%/V)               4.34     5.24     3.49     3.49        5.13         3.68
 ib_d from 1.5 V to vdd (%)             2.46     1.85     3.28     1.23        1.74         3.49
 ib_a with en low (pA)                  0.009    0.003    4.44     4.29        0.003        4.44
 Start-up after the supply ramp (us)    10.35    10.58    10.16    10.11       10.36        10.34
@@ -81,20 +86,20 @@ of 1.3 V, where the pair's source is highest.
 Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss_cold_bcs  ff_hot_wcs
 =====================================  =======  =======  =======  ==========  ===========  ==========
 Supply current (uA)                    5.37     5.36     5.38     5.38        5.36         5.38
-Open-loop gain at vcm 0.7 V            7850     14000    2400     2390        11500        2920
-Open-loop gain at vcm 1.0 V            9660     17500    2670     2660        14400        3250
-Open-loop gain at vcm 1.3 V            11000    20200    2800     2800        16600        3420
-Unity-gain frequency (MHz)             0.360    0.522    0.255    0.255       0.494        0.237
-Follower phase margin (deg)            94.6     107.9    82.4     82.4        94.8         91.2
-Follower error at 50 Hz (dB)           76.3     78.3     69.3     69.3        79.2         70.3
+Open-loop gain at vcm 0.7 V            5150     8600     2210     2210        7050         2700
+Open-loop gain at vcm 1.0 V            6500     10900    2700     2690        8960         3290
+Open-loop gain at vcm 1.3 V            7520     12800    3020     3020        10500        3690
+Unity-gain frequency (MHz)             0.253    0.329    0.188    0.188       0.338        0.172
+Follower phase margin (deg)            88.1     98.6     79.0     79.0        86.5         86.5
+Follower error at 50 Hz (dB)           72.9     75.1     68.1     68.1        75.5         68.7
 Tail device m5_vsd (V)                 0.279    0.235    0.351    0.351       0.235        0.351
 XM5C margin at vcm 1.3 V (V)           0.96     0.59     1.36     0.76        0.59         1.36
-Least saturation margin (V)            0.138    0.117    0.056    0.056       0.117        0.056
+Least saturation margin (V)            0.138    0.117    0.118    0.118       0.117        0.118
 Device with the least margin           XM5      XM5      XMC4     XMC4        XM5          XMC4
 Input noise at 1 kHz (nV/rtHz)         45.0     36.5     58.3     58.3        36.5         58.3
-Supply current, ib off (nA)            0.13     0.11     1.11     0.80        0.11         1.11
-x after a 0.1 V common-mode step (mV)  7.3      25.3     4.7      4.7         16.7         5.1
-x ringing after a 10 % tail step (%)   0.7      0.0      13.6     14.2        196          0.1
+Supply current, ib off (nA)            0.001    0.11     1.11     0.80        0.11         1.11
+x after a 0.1 V common-mode step (mV)  3.0      3.2      2.8      2.8         3.3          2.8
+x ringing after a 10 % tail step (%)   0.0      0.0      0.0      0.0         0.0          0.0
 =====================================  =======  =======  =======  ==========  ===========  ==========
 
 The last three rows come from ``opamp_in_tran`` and the others from ``opamp_in_ac``, the
@@ -133,56 +138,55 @@ Whole amplifier at ss_cold
 The gain and stability testbenches of the whole amplifier were run at ss_cold at their
 worst output-current points by ``signoff sim signoff/pace_bridge.toml gain stability
 --corner ss_cold --schematic -j 3 --out build/corner_runs/amp_ss_cold``. The point ``low``
-is a common mode of 1.3 V with -10 mV of input, and ``high`` is 0.7 V with +10 mV.
+is a common mode of 1.3 V with -10 mV of input, and ``high`` is 0.7 V with +10 mV. The
+table gives the run after the change of XM6.
 
 ==================================  =====================  =======  =======  =======
 Figure                              Limit                  rest     low      high
 ==================================  =====================  =======  =======  =======
-Gain (V/V)                          99 to 101                       99.953   99.942
-Bandwidth (kHz)                     10 or more                      29.1     29.6
-Input amplifiers, common-mode PM    55 deg or more         83.7     76.5     84.8
-Input amplifiers, differential PM   55 deg or more         93.4     94.3     92.8
-Difference stage PM                 55 deg or more         71.4     72.9     68.8
-Open-loop gain of A                                        21670    17960    18630
-Open-loop gain of B                                        21680    18170    17780
+Gain (V/V)                          99 to 101                       99.931   99.909
+Bandwidth (kHz)                     10 or more                      22.6     23.1
+Input amplifiers, common-mode PM    55 deg or more         77.3     67.1     79.5
+Input amplifiers, differential PM   55 deg or more         92.7     93.8     91.8
+Difference stage PM                 55 deg or more         70.9     72.2     68.3
+Open-loop gain of A                                        13810    12280    11570
+Open-loop gain of B                                        13820    12350    11220
 ==================================  =====================  =======  =======  =======
 
 The gain testbench sweeps the input at each common-mode end, and its figures stand under
-the stability point with the same common mode. The booster
-of the input amplifiers rings by 0.94 % after the supply step in the same run. Every
-figure meets its limit, and the open-loop gains stay above the 4000 that the plan
-budgets at the worst point.
+the stability point with the same common mode. Every figure meets its limit, and the
+open-loop gains stay above the 4000 that the plan budgets at the worst point.
 
 Where a corner misses
 ---------------------
 
 Open-loop gain of the input amplifier at the fast corners
    The plan budgets an open-loop gain of 4000 (72 dB) for each input amplifier at its
-   worst point. With the testbench's 50 kohm load the gain is 2390 to 3420 at ff_hot,
-   ff_hot_low and ff_hot_wcs, and lowest at a common mode of 0.7 V. The load cascode XMC4
-   keeps only 54 to 58 mV above its saturation voltage there, which costs the mirror its
-   output resistance. The budget is therefore missed at ff_hot, a locked corner, as well as
-   at the two fast crossings. The whole amplifier's gain row was not run at the crossings,
-   because those corners exist only in ``benches/blocks/blocks.toml``.
+   worst point. In the first crossing runs the load cascode XMC4 kept only 54 to 58 mV
+   above its saturation voltage at ff_hot, ff_hot_low and ff_hot_wcs, and the gain with
+   the testbench's 50 kohm load was 2390 to 3420. XM6 was then changed from 20u/1u to
+   10u/2u, which lifts ``n1`` and leaves XMC4 118 mV. The block testbench now gives 2210 to
+   3690 at the fast corners with its 50 kohm load, which is heavier than the amplifier's
+   own (the gain network and R1, about 67 kohm at rest). In the whole amplifier the stability
+   testbench gives 3710 at the worst point of ff_hot (``signoff sim signoff/pace_bridge.toml
+   stability --corner ff_hot --schematic``), so the budget is still missed by 7 % there.
+   The gain row holds at ff_hot with 99.76 V/V. The whole amplifier's rows were not run at
+   the crossings, because those corners exist only in ``benches/blocks/blocks.toml``.
 
-Follower oscillation in opamp_in_tran at ss_cold_bcs
-   After the 0.1 V common-mode step at 150 us the follower does not settle, and it is still
-   swinging when the tail-current step comes at 250 us, so the ringing figure reads 196 %.
-   The testbench returns its 50 kohm load to a fixed 1.0 V. At an output of 1.1 V, with
-   rppd at its bcs sheet resistance of about 234 ohm per square, the load takes about
-   2.2 uA, nearly the whole 2.26 uA of the output source XM7 (``opamp_in_ac`` at
-   ss_cold_bcs), so XM6 is starved. The 14 % ringing at ff_hot and ff_hot_low has the same
-   cause to a smaller degree. In the amplifier the peak load is 0.9 uA, so this is a case
-   that the testbench creates, but the output stage has no margin left for a load of that
-   size at the bcs corners.
+Follower ringing in opamp_in_tran
+   In the first runs the follower did not settle after the 0.1 V common-mode step at
+   ss_cold_bcs, and the ringing figure read 196 % (14 % at ff_hot and ff_hot_low). The
+   testbench returned its 50 kohm load to a fixed 1.0 V, so at 1.1 V and bcs rppd the load
+   took about 2.2 uA of the 2.26 uA output source. In the amplifier the gain network's
+   midpoint follows the common mode, so the load now returns to the input's common mode
+   and follows its step. The ringing figure is 0.0 % at every corner.
 
 Line sweep of bias_ref_dc at ff_hot_low
-   The testbench holds ``en`` at the corner's supply (3.0 V) while it sweeps ``vdd`` from
-   3.0 to 3.6 V. At ff and 125 C the reference turns off before the end of the sweep, and
-   ``ib_a`` reads 0.010 uA at 3.6 V, so no line figure is given. ``en`` then sits 0.6 V
-   below ``vdd``, outside its range of 0 or ``vdd``, and the enable inverter's PMOS starts
-   to conduct. The ss corners at 3.0 V keep running through the same sweep. The reference
-   itself runs at 3.0 V at ff_hot_low, as the other rows show.
+   The first testbench held ``en`` at the corner's supply (3.0 V) while it swept ``vdd``
+   from 3.0 to 3.6 V, and at ff and 125 C the reference turned off before the end of the
+   sweep (``ib_a`` 0.010 uA at 3.6 V), because the enable inverter's PMOS started to conduct
+   with ``en`` 0.6 V below ``vdd``. ``en`` is specified as 0 or ``vdd``, so the testbench now
+   ties it to ``vdd`` and the line figure at ff_hot_low is 3.49 %/V.
 
 The crossings of passives against transistors move the difference stage's bandwidth and
 loop crossover beyond the locked corners (157 kHz and 85 kHz at ss_cold_bcs, 68 kHz and

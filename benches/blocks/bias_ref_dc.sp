@@ -1,7 +1,7 @@
 bias_ref operating point, line, output compliance and disable
 Vdd vdd 0 {vdd}
 Vld vdd vld 0
-Ven en 0 {vdd}
+Ven en vdd 0
 Vfd fd 0 {vdd}
 Xdut vdd 0 en ia ib id bias_ref
 Va ia na 0
@@ -53,7 +53,7 @@ echo "compliance_pct = $&comp_pct"
 
 * Disable and check leakage
 echo "operating point with en low"
-alter Ven dc=0
+alter Ven dc=-$vt
 op
 let off_a_pa=-i(va)*1e12
 let off_d_pa=-i(vd)*1e12

@@ -6,12 +6,12 @@ opamp_in start-up and cascode booster step response
 Vdd vdd 0 {vdd}
 Iref ib 0 pwl(0 0 1u 0 2u {ibias} 250u {ibias} 250.01u {1.1*ibias})
 
-* follower with a 0.1 V common-mode ramp at 150 us
+* follower with a 0.1 V common-mode ramp at 150 us, its load returning to the common mode as the gain network does
 Vinp inp 0 pwl(0 {vcm} 150u {vcm} 151u {vcm+0.1})
 X1 vdd 0 inp out out ib opamp_in
 XRL out nl 0 rppd w=1u l=190u b=0
 XCL out 0 cap_cmim w=36.5u l=36.5u
-Vload nl 0 {vload}
+Vload nl 0 pwl(0 {vload} 150u {vload} 151u {vload+0.1})
 
 .control
 echo "step: transient"
