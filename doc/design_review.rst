@@ -3,10 +3,12 @@ Design review
 
 The plan of pace_bridge was reviewed before any circuit was drawn, by reading the
 specification and the plan and working concrete cases by hand. A second reading of the
-plan later added one more case (S1). Every case below was shown to fail the plan as it
-stood, and the plan was changed. The last column names the test or run that now covers
-each case. Runs named there are schematic runs of ``signoff run
-signoff/pace_bridge.toml`` unless stated otherwise.
+plan later added one more case (S1), and a review of the first schematic and its CI
+records added the cases D1 to D6. Every case below was shown to fail the design as it
+stood, and the design was changed. The last column names the test or run that now covers
+each case. Runs named there are runs of ``signoff run signoff/pace_bridge.toml``, with
+the difference stage extracted from its layout and the other blocks as schematics,
+unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +36,8 @@ signoff/pace_bridge.toml`` unless stated otherwise.
      - Weak-inversion reference (current as T/R) and every output source sized for ss_cold
        with 1.5 times its peak load.
      - Row ``gain`` at both common-mode ends at ss_cold, rows ``pm_input`` and ``pm_diff`` at
-       the worst output-current points. The corner crossing runs are not built yet and are
-       listed in ``signoff/pending``.
+       the worst output-current points, and the crossing runs of the block testbenches in
+       ``doc/corners.rst``.
    * - R3
      - Flicker noise of sg13_hv devices (about 350 nV/rtHz for 1 um2 of PMOS at 1 kHz) puts a
        200 um2 input pair at about 84 nV/rtHz for the amplifier.
@@ -53,7 +55,7 @@ signoff/pace_bridge.toml`` unless stated otherwise.
        its working window and ``out`` has settled. Every AC and noise testbench checks the
        supply current and prints no figure when the bias is dead.
      - Row ``startup`` at every corner, the planted fault ``tests/faults/no_startup.patch``,
-       and the idle-current guard tested in ``tests/*.test``.
+       and the idle-current guard with its window by corner, tested in ``tests/*.test``.
    * - R5
      - A Tian probe at one input amplifier's output reads a margin of about 112 degrees for a
        common-mode loop whose true margin is 47 degrees.
@@ -67,8 +69,8 @@ signoff/pace_bridge.toml`` unless stated otherwise.
        about 3 % of the six corner and common-mode points.
      - Minor
      - True 3 sigma budgeted at 140 uV/V or less.
-     - Rows ``cmrr_*``. The 200-sample Monte Carlo at tt is not built yet and is listed in
-       ``signoff/pending``.
+     - Rows ``cmrr_*``, and ``make montecarlo`` (200 samples at tt, recorded in
+       ``doc/error_budget.rst``).
    * - R7
      - The model rows compare magnitudes only, so a model with every sign reversed would
        pass.
@@ -88,5 +90,46 @@ signoff/pace_bridge.toml`` unless stated otherwise.
      - Serious
      - A configuration of kind analog for ``diff_stage`` with DRC and LVS, and the gain,
        bandwidth and CMRR rows with mismatch on its extracted netlist at every corner.
-     - Not built yet, because the difference stage is not drawn. Listed in
-       ``signoff/pending`` as ``diff_stage_analog``.
+     - Every row of ``signoff/pace_bridge.toml`` simulates the extracted difference stage,
+       CMRR with its 30 samples included. ``signoff/diff_stage.toml`` holds DRC, LVS and
+       ``pm_diff`` of the drawn block. The planted layout fault
+       ``tests/faults/r4_short_unit.patch`` (one R4 unit drawn at half length) fails
+       ``cmrr_tt`` on the extracted core.
+   * - D1
+     - Noise at ff_hot was 79.9 nV/rtHz against 80, because the input mirrors (40.6) and the
+       difference amplifier (25.8) added to the input pairs (60.1).
+     - Serious
+     - Difference amplifier with a 400 um2 pair and a 5u/20u mirror (9 nV/rtHz). The target
+       of 72 nV/rtHz was not reached without costing CMRR and gain at ff_hot, so 76.5 remains
+       (``doc/failures.rst``).
+     - Row ``noise`` at every corner, with each device group's share printed.
+   * - D2
+     - The amplifier drew 25.9 uA at tt against the budget of about 20 uA.
+     - Minor
+     - 0.25 uA references, lighter booster and bias branches, a 2.25 uA second stage in
+       each input amplifier. 21.2 uA at tt.
+     - Row ``power``, and the current table of ``doc/error_budget.rst``.
+   * - D3
+     - ``pm_input`` had 58.4 degrees at ff_hot, little margin for the changes of D2.
+     - Minor
+     - Nulling resistor of 50 kohm and a 9.6 pF Miller capacitor.
+     - Rows ``pm_input`` and ``pm_diff`` at every point (62 degrees or more).
+   * - D4
+     - One CMRR sample reached its operating point only through ngspice's transient
+       fallback, which can return a state that is still settling.
+     - Serious
+     - Start-up keepers of ``bias_ref`` removed, and ``noopiter`` and ``rshunt`` in the
+       simulator options (``doc/failures.rst``).
+     - Every testbench at every corner and sample, read in the CI log.
+   * - D5
+     - ``opamp_in`` and ``bias_ref`` carried no estimated wire loads on their long nets.
+     - Minor
+     - Wire loads on the common source, mirror gate, first-stage output and output of
+       ``opamp_in``, and on the bias lines of ``bias_ref``.
+     - Every row, on the schematic.
+   * - D6
+     - The supply-current window of 10 to 50 uA, typed into eight testbenches, passed an
+       amplifier with one input amplifier dead.
+     - Minor
+     - One window for each corner in ``scripts/window.tcl``, 15 % about the typical current.
+     - Test ``wrdata-8a``, which removes one input amplifier's current at every corner.

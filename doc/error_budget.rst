@@ -83,15 +83,15 @@ amplifier A and amplifier B reaches the output. Three effects were considered:
   gain, so at 50 Hz the capacitance of the pair's common source, not the cascode, sets
   the tail impedance, and this effect is small.
 * Each amplifier follows the common mode with an error of 1/A. At 50 Hz that is about
-  1.7e-4, because the opamp_in_ac testbench gives A0 = 9660 and a unity-gain frequency of
-  0.36 MHz at tt, which puts the first pole near 37 Hz. A difference in tail current
+  2.0e-4, because the opamp_in_ac testbench gives A0 = 6500 and a unity-gain frequency of
+  0.25 MHz at tt, which puts the first pole near 39 Hz. A difference in tail current
   between A and B changes gm1, and so 1/A, of one amplifier against the other. XMP0
   (16 um2, 1.1 mV) and XM5 (168 um2, 0.35 mV) at an assumed gm/Id of 15 /V give 1.8 % of
   tail current for each amplifier, 2.5 % between A and B, and 13 uV/V at 3 sigma. In
   bias_ref only the output devices XMNA and XMNB differ between A and B (10 um2 of NMOS,
   2.2 mV at about 8 /V), with about the same result. XM7 (144 um2, 0.38 mV) changes the
-  second stage's gain by about 0.6 %, which acts on the in-phase part 1/A0 = 1.0e-4 and
-  gives 2.4 uV/V.
+  second stage's gain by about 0.6 %, which acts on the in-phase part 1/A0 = 1.5e-4 and
+  gives about 3.6 uV/V.
 
 opamp_out's own common-mode error is of the same kind and is divided by G1 = 10 before it
 reaches the input.
@@ -102,16 +102,16 @@ All figures are in uV/V at the input.
 ==========================================  ========  ==========  ==========  ==========
 Group                                       Budget    Estimate    vcm 0.7 V   vcm 1.3 V
 ==========================================  ========  ==========  ==========  ==========
-Input pairs                                           under 1     0.62        0.30
-Input mirrors                                         under 1     0.82        0.39
-Tails and boosters                                    13          4.37        2.27
-Second stages                                         2.4         1.81        0.50
-Bias reference                                        13          9.17        3.27
-Input amplifiers, A against B (the above)   120       19          10.4        4.0
+Input pairs                                           under 1     0.97        0.35
+Input mirrors                                         under 1     0.68        0.30
+Tails and boosters                                    13          4.03        2.82
+Second stages                                         3.6         2.13        0.55
+Bias reference                                        13          5.11        4.01
+Input amplifiers, A against B (the above)   120       19          6.95        4.95
 Gain network                                          0           0.01        0.00
-Difference-stage resistor ratios            30        26          30.03       30.03
-opamp_out                                   20        under 1     0.23        0.08
-Root sum of squares                         126       32          31.8        30.3
+Difference-stage resistor ratios            30        26          30.04       30.04
+opamp_out                                   20        under 1     0.24        0.08
+Root sum of squares                         126       32          30.8        30.5
 ==========================================  ========  ==========  ==========  ==========
 
 The resistor ratios dominate, as planned, and the amplifiers' share is well inside its
@@ -120,7 +120,7 @@ budget. The runs disagree with the estimates in these places:
 * The resistor ratios measure 30.0 uV/V against an estimate of 26 uV/V. The 3 sigma of
   30 samples has a standard error of about 13 %, so the two agree. The 200-sample run of
   the whole amplifier below, 25.8 and 23.6 uV/V, is closer to the estimate.
-* The tails and boosters and the bias reference measure 1.4 to 6 times less than
+* The tails and boosters and the bias reference measure 2.5 to 4.6 times less than
   estimated. A tail-current difference moves each amplifier's first pole, and at 50 Hz,
   above that pole, the resulting error is mostly in quadrature. The row's figure is the
   magnitude of the common-mode gain with the sign of its in-phase part. With all mismatch
@@ -129,8 +129,8 @@ budget. The runs disagree with the estimates in these places:
   figure, so the estimate is an upper bound for this statistic. The assumed gm/Id is not
   checked by these runs.
 * Every amplifier group gives a larger figure at 0.7 V than at 1.3 V. The in-phase part
-  depends on the open-loop gain, which the opamp_in_ac testbench puts at 7850 at 0.7 V
-  and 11000 at 1.3 V (tt), but that ratio alone does not explain the factor of 2 to 4.
+  depends on the open-loop gain, which the opamp_in_ac testbench puts at 5150 at 0.7 V
+  and 7520 at 1.3 V (tt), but that ratio alone does not explain the factor of 1.3 to 4.
   The runs do not separate the gain from the loading of the amplifiers at the low end.
 * The gain network gives no scatter, because the first stage's common-mode gain does not
   depend on its resistors.

@@ -132,8 +132,16 @@ Transient fallback of the operating point
    from leakage only after 159 us at ff_hot, so the start-up fault is still caught at every
    corner. One run in 180 still fell back at ss_cold with the new mismatch draws, so the
    configuration also sets ngspice's ``noopiter``, which starts the operating point with
-   gmin stepping instead of a plain Newton iteration from zero volts. No run of any
-   testbench at any corner or sample needs the fallback now.
+   gmin stepping instead of a plain Newton iteration from zero volts.
+
+Floating nodes of the extracted difference stage
+   Magic extracts the body of each rppd unit as a node of its own, which carries only
+   capacitance (about 3 pF over the 24 units) and so has no DC path. With the extracted
+   difference stage, the DC sweep of the gain testbench at tt found no operating point
+   at all, through every gmin and source step and the transient fallback. The
+   configurations set ``rshunt=1e12``, a 1 Tohm conductance from every node to ground,
+   which gives those nodes a DC path and draws at most 3.6 pA from any node. No run of
+   any testbench at any corner or sample needs the fallback now.
 
 Testbenches and measurements
 ----------------------------

@@ -1,6 +1,7 @@
 # Error budget by device group
 
 source [file join [file dirname [info script]] montecarlo.tcl]
+source [file join [file dirname [info script]] wrdata.tcl]
 
 namespace eval budget {
     # Each group names the devices that keep their mismatch, by subcircuit and
@@ -27,16 +28,6 @@ proc budget::group {name} {
         error "budget: unknown group '$name' (have: [dict keys $groups])"
     }
     return [dict get $groups $name]
-}
-
-proc budget::read_file {path} {
-    if {![file readable $path]} {
-        error "budget: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc budget::write_file {path text} {
@@ -215,14 +206,14 @@ proc budget::configuration {config schematic title} {
 proc budget::prepare {name root} {
     set group [budget::group $name]
     set folder [file join build budget $name]
-    set config [budget::read_file [file join $root signoff pace_bridge.toml]]
+    set config [wrdata::slurp [file join $root signoff pace_bridge.toml] budget]
     lassign [budget::library $config] cells pattern
 
     set texts {}
     set own {}
     foreach cell $cells {
         set path [file join $root [string map [list "{cell}" $cell] $pattern]]
-        set text [budget::read_file $path]
+        set text [wrdata::slurp $path budget]
         dict set texts $cell $text
         lappend own {*}[budget::subcircuits $text]
     }
@@ -290,7 +281,7 @@ proc budget::csv_fields {line} {
 # Mean and 3 sigma of a 3sigma row from its two bounds in spec/values.csv,
 # or nothing when signoff wrote no such row
 proc budget::bounds {path row where} {
-    set text [budget::read_file $path]
+    set text [wrdata::slurp $path budget]
     set values {}
     foreach line [lrange [split [string trim $text] \n] 1 end] {
         set fields [budget::csv_fields [string trimright $line \r]]
