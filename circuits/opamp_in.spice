@@ -40,7 +40,7 @@ XM6 out n1 vss vss sg13_hv_nmos w=10u l=2u ng=1 ; W/L 5 lifts n1 so XMC4 stays s
 XM7 out ib vdd vdd sg13_hv_pmos w=36u l=4u ng=9 ; nine units, 2.25 uA, so 1.6 uA at ss_cold covers 1.5x the 0.9 uA peak load
 
 * miller compensation
-XRZ n1 nz vss rppd w=1u l=190u b=0 ; 50 kohm, left-half-plane zero near 1 MHz recovers the phase that the 2.5 uA second stage loses
+XRZ n1 nz vss rppd w=1u l=190u b=0 ; 50 kohm, left-half-plane zero near 1 MHz recovers the phase that the 2.25 uA second stage loses
 XCC nz out cap_cmim w=80u l=80u ; 9.6 pF keeps the common-mode follower loop above 60 deg at its low output-current point
 
 
