@@ -119,7 +119,7 @@ budget. The runs disagree with the estimates in these places:
 
 * The resistor ratios measure 30.0 uV/V against an estimate of 26 uV/V. The 3 sigma of
   30 samples has a standard error of about 13 %, so the two agree. The 200-sample run of
-  the whole amplifier below, 25.8 and 23.6 uV/V, is closer to the estimate.
+  the whole amplifier below, 26.1 and 24.3 uV/V, is closer to the estimate.
 * The tails and boosters and the bias reference measure 2.5 to 4.6 times less than
   estimated. A tail-current difference moves each amplifier's first pole, and at 50 Hz,
   above that pole, the resulting error is mostly in quadrature. The row's figure is the
@@ -147,13 +147,13 @@ row's figure from ``spec/values.csv``. All are in uV/V and come from the schemat
 ===========  =======  ======  ======  ========  ============
 vcm          Samples  Mean    Sigma   3 sigma   Worst bound
 ===========  =======  ======  ======  ========  ============
-0.7 V        30       6.31    9.56    28.67     34.98
-0.7 V        200      4.18    8.59    25.76     29.93
-1.3 V        30       3.02    8.53    25.60     28.62
-1.3 V        200      0.99    7.88    23.63     24.63
+0.7 V        30       6.24    9.59    28.78     35.02
+0.7 V        200      4.19    8.69    26.07     30.26
+1.3 V        30       2.96    8.75    26.25     29.21
+1.3 V        200      1.04    8.08    24.25     25.29
 ===========  =======  ======  ======  ========  ============
 
-The 200-sample 3 sigma is 10 % lower than the 30-sample one at 0.7 V and 8 % lower at
+The 200-sample 3 sigma is 9 % lower than the 30-sample one at 0.7 V and 8 % lower at
 1.3 V, inside the scatter expected of 30 samples. Both meet the 140 uV/V budget and the
 stretch limit of 50.1 uV/V (86 dB) at tt.
 
@@ -185,10 +185,9 @@ Root sum of squares                                                1.12      1.3
 
 The offset testbench runs at a common mode of 1.0 V against the 1.5 V reference, so the
 resistor ratios turn that 0.5 V difference into a small offset. For opamp_out, gm3/gm1 is
-taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.13 mV at 3 sigma with
-a mean of 0.06 mV (``signoff sim signoff/pace_bridge.toml offset --corner tt --schematic -j 3
---out build/corner_runs/offset30``, 30 samples, schematic), in line with the sum of the
-groups.
+taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.14 mV at 3 sigma with
+the difference stage extracted (``signoff run signoff/pace_bridge.toml``, 30 samples), in
+line with the sum of the groups.
 
 The runs disagree with the estimates in two places:
 

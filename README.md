@@ -4,7 +4,7 @@ pace_bridge is a microwatt three-op-amp instrumentation amplifier for the bridge
 loop-powered pressure or strain transmitter, on IHP SG13G2 with sg13_hv devices only. It
 amplifies up to ±10 mV from a 3.5 kohm bridge by 100, on a common mode of 0.7 to 1.3 V,
 and rejects 50 Hz common mode by at least 74 dB after mismatch at every corner. It runs
-from 3.0 to 3.6 V over -40 to 125 C and draws about 26 uA at 3.3 V.
+from 3.0 to 3.6 V over -40 to 125 C and draws about 21 uA at 3.3 V.
 
 ```
  inp ──► opamp_in A ──┬── outp ──────────────► inp ┐
@@ -23,7 +23,7 @@ tail node through a PMOS level shift, so the tail device keeps about 0.3 V and t
 amplifier's own common-mode rejection rises towards 2 gm Rtail. The first stage has a
 differential gain of 10 and a common-mode gain of exactly 1. The difference stage uses
 the same op-amp topology, sized for the output load, with a matched array of 200 kohm
-rppd units.
+rppd units. It is the drawn core of the IP.
 
 ## Pins
 
@@ -38,34 +38,51 @@ rppd units.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and
-estimated wire loads, no extracted layout), from `signoff run signoff/pace_bridge.toml`
-at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot
-(3.6 V, 125 C, bcs passives). Where a row has two common-mode points the worse one is
-given. CMRR and offset are mean ± 3 sigma of 30 fixed-seed mismatch samples.
+The rows of the specification come from `signoff run signoff/pace_bridge.toml`, in which
+the difference stage is simulated from its extracted layout (devices and parasitic
+capacitance) and the bias reference, the input amplifiers and the gain network from their
+schematics (junction areas and estimated wire loads). The corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Where a row
+has two common-mode points or two cases, the worse one is given. CMRR and offset are
+mean ± 3 sigma of 30 fixed-seed mismatch samples, and the worse bound is given.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Gain, transient (function) | 99 to 101 V/V | 99.94 | 99.95 | 99.85 |
-| Gain, DC sweep | 99 to 101 V/V | 99.93 | 99.94 | 99.85 |
-| -3 dB bandwidth | ≥ 10 kHz | 40.2 | 33.6 | 47.4 |
-| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 26.5 | 27.8 | -37.5 |
-| Offset before trim | ±9 mV | 1.42 | | |
-| Input noise at 1 kHz | ≤ 80 nV/rtHz | 69.8 | 62.5 | 79.9 |
-| Phase margin, input amplifiers | ≥ 55 deg | 63.2 | 66.0 | 58.4 |
-| Phase margin, difference stage | ≥ 55 deg | 75.8 | 75.1 | 75.6 |
-| Start-up | ≤ 100 us | 24.5 | 31.5 | 19.5 |
-| Power at 3.3 V | ≤ 130 uW | 85.6 | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Gain, transient (function) | 99 to 101 V/V | 99.89 | 99.92 | 99.78 | extracted core |
+| Gain, DC sweep | 99 to 101 V/V | 99.87 | 99.91 | 99.75 | extracted core |
+| -3 dB bandwidth | ≥ 10 kHz | 26.8 | 22.7 | 31.1 | extracted core |
+| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 38.9 | 37.8 | 57.0 | extracted core |
+| Offset before trim | ±9 mV | 1.14 | | | extracted core |
+| Input noise at 1 kHz | ≤ 80 nV/rtHz | 67.0 | 60.0 | 76.5 | extracted core |
+| Phase margin, input amplifiers | ≥ 55 deg | 66.8 | 67.0 | 62.2 | extracted core |
+| Phase margin, difference stage | ≥ 55 deg | 67.8 | 67.7 | 66.9 | extracted core |
+| Phase margin, difference stage alone | ≥ 55 deg | 68.2 | 65.6 | 70.7 | extracted block |
+| Start-up | ≤ 100 us | 25.2 | 31.9 | 21.9 | extracted core |
+| Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted core |
 
-The stretch rows are printed as well: CMRR meets 86 dB (50.1 uV/V) at every corner, and
-noise misses 50 nV/rtHz at every corner. The Verilog-A model and the drawn difference
-stage are not built yet, so the model rows are open and no figure here comes from an
-extracted layout. `signoff/pending` lists every open item with its reason.
+The difference stage alone is judged by `signoff run signoff/diff_stage.toml`, which also
+requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and both
+hold. Its drawn area is 125,200 um2 (`diff_stage.area_um2`, a box of 159 by 786 um set by
+the straight 772 um resistor units). The project's own measurement of two layout rules
+(`make rules`) gives 3.4 um for the largest LU.b distance (limit 20 um) and no wide-line
+spacing violation.
+
+![Drawn difference stage](doc/diff_stage_layout.png)
+
+The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at tt and ss_cold and
+misses it at ff_hot (57.0 uV/V), and noise misses 50 nV/rtHz at every corner. The supply
+current is 21.2 uA at tt, 15.4 uA at ss_cold and 30.2 uA at ff_hot (`doc/error_budget.rst`
+gives it by block). The Verilog-A model is not built yet, so the model rows are open.
+`signoff/pending` lists every open item with its reason.
+
+pace_bridge has no logic (`en` is an analog pin), so no logic testbench, OpenROAD flow or
+logic fault applies.
 
 ## Using the repository
 
 The project needs these tools, all on the IHP SG13G2 PDK under `$PDK_ROOT`: ngspice 45,
-tclsh 8.6, GNU make and `signoff`, the project's sign-off command. Only a run whose last
+Magic, netgen, the KLayout Python module in `$PYTHON_EXE`, tclsh 8.6, GNU make and
+`signoff`, the project's sign-off command. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
@@ -74,7 +91,11 @@ the pending list.
 | `make` | runs the function testbench at tt and prints its figures |
 | `make sim BENCH=cmrr CORNER=ss_cold` | runs one testbench at one corner |
 | `make blocks CORNER=tt` | runs the block testbenches in `benches/blocks/` |
-| `make test` | runs the tcltest cases, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the difference stage into `build/gds/diff_stage.gds` |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn layout |
+| `make budget` | CMRR and offset at tt with mismatch on one device group at a time |
+| `make montecarlo` | CMRR at tt with 200 fixed-seed samples |
+| `make test` | runs the tcltest cases, `make rules`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
