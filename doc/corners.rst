@@ -170,8 +170,12 @@ Open-loop gain of the input amplifier at the fast corners
    own (the gain network and R1, about 67 kohm at rest). In the whole amplifier the stability
    testbench gives 3710 at the worst point of ff_hot (``signoff sim signoff/pace_bridge.toml
    stability --corner ff_hot --schematic``), so the budget is still missed by 7 % there.
-   The gain row holds at ff_hot with 99.76 V/V. The whole amplifier's rows were not run at
-   the crossings, because those corners exist only in ``benches/blocks/blocks.toml``.
+   The gain row holds at ff_hot with 99.76 V/V. Because the fast corners are where this
+   margin is smallest, ``signoff/pace_bridge.toml`` holds two rows of its own at ff_hot
+   with the supply at 3.0 V, the fast-and-hot crossing at the lowest supply:
+   ``gain_ff_low`` (99.75 V/V) and ``pm_input_ff_low`` (61.7 degrees), both on the
+   extracted difference stage. The other crossings exist only in
+   ``benches/blocks/blocks.toml``.
 
 Follower ringing in opamp_in_tran
    In the first runs the follower did not settle after the 0.1 V common-mode step at
