@@ -60,6 +60,10 @@ mean ± 3 sigma of 30 fixed-seed mismatch samples, and the worse bound is given.
 | Start-up | ≤ 100 us | 25.2 | 31.9 | 21.9 | extracted core |
 | Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted core |
 
+Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
+crossing at the lowest supply: the gain is 99.75 V/V and the input amplifiers' phase
+margin 61.7 degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
+
 The difference stage alone is judged by `signoff run signoff/diff_stage.toml`, which also
 requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and both
 hold. Its drawn area is 125,200 um2 (`diff_stage.area_um2`, a box of 159 by 786 um set by
