@@ -96,8 +96,7 @@ proc gds::polygon_rects {xy where} {
         lappend ys $y
     }
     set ys [lsort -real -unique $ys]
-    set rects {}
-    set open [dict create]
+    set bands {}
     for {set k 0} {$k < [llength $ys] - 1} {incr k} {
         set bottom [lindex $ys $k]
         set top [lindex $ys [expr {$k + 1}]]
@@ -111,23 +110,38 @@ proc gds::polygon_rects {xy where} {
         if {[llength $xs] % 2} {
             error "gds: self-crossing boundary $where"
         }
-
-        # extend a rectangle of the band below when the interval repeats
-        set next [dict create]
+        set intervals {}
         foreach {xa xb} [lsort -real $xs] {
-            if {$xa == $xb} {
-                continue
+            if {$xa != $xb} {
+                lappend intervals $xa $xb
             }
-            if {[dict exists $open "$xa $xb"]} {
-                set index [dict get $open "$xa $xb"]
-                lset rects $index 3 $top
+        }
+        lappend bands [list $bottom $top $intervals]
+    }
+    return [gds::band_rects $bands]
+}
+
+# Rectangles of bands {y1 y2 {x1 x2 x3 x4 ...}}, sorted by y. A rectangle
+# grows upward while the next band touches it and repeats its interval.
+proc gds::band_rects {bands} {
+    set rects {}
+    set open [dict create]
+    set previous ""
+    foreach band $bands {
+        lassign $band y1 y2 intervals
+        set next [dict create]
+        foreach {a b} $intervals {
+            if {$previous == $y1 && [dict exists $open "$a $b"]} {
+                set index [dict get $open "$a $b"]
+                lset rects $index 3 $y2
             } else {
                 set index [llength $rects]
-                lappend rects [list $xa $bottom $xb $top]
+                lappend rects [list $a $y1 $b $y2]
             }
-            dict set next "$xa $xb" $index
+            dict set next "$a $b" $index
         }
         set open $next
+        set previous $y2
     }
     return $rects
 }

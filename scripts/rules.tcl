@@ -119,26 +119,7 @@ proc region::from_rects {rects} {
 
 # Split a region into rectangles, joining equal intervals of touching bands
 proc region::rects {region} {
-    set rects {}
-    set open [dict create]
-    set previous ""
-    foreach band $region {
-        lassign $band y1 y2 intervals
-        set next [dict create]
-        foreach {a b} $intervals {
-            if {$previous == $y1 && [dict exists $open "$a $b"]} {
-                set index [dict get $open "$a $b"]
-                lset rects $index 3 $y2
-            } else {
-                set index [llength $rects]
-                lappend rects [list $a $y1 $b $y2]
-            }
-            dict set next "$a $b" $index
-        }
-        set open $next
-        set previous $y2
-    }
-    return $rects
+    gds::band_rects $region
 }
 
 # Swap x and y
