@@ -6,9 +6,16 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all function sim blocks budget montecarlo layout layout-png rules test tcltest signoff pending clean
+.PHONY: all model function sim blocks budget montecarlo layout layout-png rules test tcltest signoff pending clean
 
-all: function
+all: model layout function
+
+# Verilog-A model
+model: build/model/pace_bridge.osdi
+
+build/model/pace_bridge.osdi: model/pace_bridge.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # typical-corner run of the whole amplifier
 function:
@@ -38,6 +45,24 @@ budget:
 montecarlo:
 	$(SIGNOFF) sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j 3 --out build/montecarlo
 	tclsh scripts/montecarlo.tcl build/montecarlo 200
+
+# datasheet records on transistors with the extracted difference stage, then their data files
+.PHONY: records plots
+RECORDS := benches/records/records.toml
+records:
+	$(SIGNOFF) sim $(RECORDS) bode noise_spectrum startup_ramp --corner tt,ss_cold,ff_hot -j 2 --out build/records/corners
+	$(SIGNOFF) sim $(RECORDS) cmrr_sweep --corner tt --samples 30 --at vcm=0.7,0.8,0.9,1.0,1.1,1.2,1.3 -j 2 \
+		--out build/records/cmrr_sweep
+	tclsh scripts/records.tcl build/records build/records/data
+
+# datasheet pictures from build/records/data, beside the layout picture that make layout-png draws
+PLOTS := bode cmrr_frequency cmrr_vcm noise startup
+plots: doc/diff_stage_layout.png
+	mkdir -p doc/plots
+	@set -e; for plot in $(PLOTS); do \
+		echo "gnuplot scripts/plots/$$plot.gp -> doc/plots/$$plot.png"; \
+		gnuplot -e "data = 'build/records/data'; output = 'doc/plots/$$plot.png'" scripts/plots/$$plot.gp; \
+	done
 
 # drawn difference stage, then EXTBlock over the resistors, which Magic leaves out
 layout:
