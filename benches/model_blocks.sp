@@ -71,7 +71,7 @@ ac lin 1 50 50
 let np = v(xdiff.np)
 let nn = v(xdiff.nn)
 wrdata blocks_dm.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)
-ac dec 10 10 10Meg
+ac dec 10 10 100Meg
 let np = v(xdiff.np)
 let nn = v(xdiff.nn)
 wrdata blocks_dm_sweep.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)

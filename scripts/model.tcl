@@ -161,6 +161,9 @@ proc model::amplifier {suffix plus minus out op cm dm sweep dc} {
         lappend gain [cx::div $o [cx::sub $p $m]]
     }
     set fp2 [model::second_pole $frequency $gain $a0 $fp1]
+
+    # refit with the second pole divided out, so the model's gain at 50 Hz is the measured one
+    lassign [model::dominant_pole [cx::mul $gain50 [list 1.0 [expr {$f50 / $fp2}]]]] a0 fp1
     set model_gain [model::two_pole_gain $a0 $fp1 $fp2 $f50]
 
     # offset and own common-mode error
@@ -276,17 +279,19 @@ proc model::card {params} {
     return "$text\n"
 }
 
-# Testbench of the model, fed and loaded as the whole amplifier's benches
-proc model::model_deck {dir osdi vdd vcm} {
-    model::write [file join $dir model.sp] [string map [list @OSDI@ $osdi @VDD@ $vdd @VCM@ $vcm] {* pace_bridge model testbench
-.include model.card
+# Circuit of the model testbench, fed and loaded as the whole amplifier's benches
+proc model::circuit {vdd vcm {common_mode ""}} {
+    if {$common_mode eq ""} {
+        set common_mode "dc $vcm ac 0"
+    }
+    string map [list @VDD@ $vdd @CM@ $common_mode] {.include model.card
 
 * supply and enable
 Vdd vdd 0 @VDD@
 Ven en 0 @VDD@
 
 * bridge model
-Vcm cm 0 dc @VCM@ ac 0
+Vcm cm 0 @CM@
 Vdp bp cm dc 0 ac 0.5
 Edn bn cm bp cm -1
 Rbp bp inp 1.75k
@@ -299,13 +304,17 @@ Cload out 0 10p
 Rload out 0 1Meg
 
 Nmodel vdd 0 inp inn ref en out pbmodel
+}
+}
 
-.control
-pre_osdi @OSDI@
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
+# Start of a control section that loads the compiled model
+proc model::control {osdi} {
+    return ".control\npre_osdi $osdi\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
+}
 
+# Testbench of the model for the bench's figures
+proc model::model_deck {dir osdi vdd vcm} {
+    model::write [file join $dir model.sp] "* pace_bridge model testbench\n[model::circuit $vdd $vcm]\n[model::control $osdi][string trimleft {
 * rest
 op
 let idd = -i(vdd)
@@ -337,7 +346,7 @@ let adm = v(out) / (v(bp) - v(bn))
 wrdata model_ac.dat adm
 .endc
 .end
-}]
+}]"
 }
 
 # Figures of the model run

@@ -1,0 +1,93 @@
+# Synthetic block records for the model tests
+
+# Write the six block records of benches/model_blocks.sp into dir. Each amplifier is an
+# exact two-pole gain with the given own common-mode error (complex, per volt), so the
+# extraction must return these values. The record's R2/R1 at 50 Hz is left in
+# ::model_records_r21.
+proc model_records {dir args} {
+    array set p {
+        a0 5000.0 fp1 20.0 fp2 1e6 cm_a {30e-6 0.0} cm_b {-20e-6 0.0} cm_d {5e-6 0.0}
+        a0_d 2e5 fp1_d 3.0 fp2_d 5e5 r21 {10.0 0.0} r43 {10.0 0.0} swing {0.01 3.25}
+        out_a 1.0 out_b 0.99 vos_a 0.0
+    }
+    array set p $args
+    set gain_a [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) 50.0]
+    set gain_d [model::two_pole_gain $p(a0_d) $p(fp1_d) $p(fp2_d) 50.0]
+
+    # operating point
+    set minus_a [expr {1.0 - ($p(out_a) / $p(a0) - $p(vos_a))}]
+    set minus_b [expr {1.0 - $p(out_b) / $p(a0)}]
+    set np 0.9
+    set nn [expr {$np - 1.5 / $p(a0_d)}]
+    write_table [file join $dir blocks_op.dat] \
+        {vdd idd v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(gp) v(gfp) v(gfn) v(gn) v(dp) v(dn) np nn v(dout)} \
+        [list [list 3.3 21e-6 1.0 $minus_a $p(out_a) 1.0 $minus_b $p(out_b) 1.05 1.005 0.995 0.95 1.0 1.0 $np $nn 1.5]]
+
+    # common mode: out follows, error set by cm_X
+    set row [list 50]
+    foreach cm [list $p(cm_a) $p(cm_b)] {
+        set minus [cx::sub {1.0 0.0} [cx::sub [cx::div {1.0 0.0} $gain_a] $cm]]
+        lappend row 1.0 0.0 {*}$minus 1.0 0.0
+    }
+    set tap_p [cx::div $p(r43) [cx::add {1.0 0.0} $p(r43)]]
+    set out_d {1e-4 0.0}
+    set error_d [cx::mul $p(cm_d) $tap_p]
+    set tap_n [cx::sub $tap_p [cx::sub [cx::div $out_d $gain_d] $error_d]]
+    set r21 [cx::div [cx::sub $tap_n $out_d] [cx::sub {1.0 0.0} $tap_n]]
+    lappend row 1.0 0.0 1.0 0.0 {*}$tap_p {*}$tap_n {*}$out_d
+    write_table [file join $dir blocks_cm.dat] \
+        {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) v(dp) v(dp) v(dn) v(dn) np np nn nn v(dout) v(dout)} \
+        [list $row]
+    set ::model_records_r21 $r21
+
+    # differential at 50 Hz and swept
+    set names {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) np np nn nn v(dout) v(dout)}
+    set rows {}
+    set frequencies [list 50]
+    for {set exponent 10} {$exponent <= 80} {incr exponent} {
+        lappend frequencies [expr {pow(10.0, $exponent / 10.0)}]
+    }
+    foreach f $frequencies {
+        set ga [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) $f]
+        set gd [model::two_pole_gain $p(a0_d) $p(fp1_d) $p(fp2_d) $f]
+        set row [list $f]
+        foreach - {a b} {
+            lappend row 0.5 0.0 {*}[cx::sub {0.5 0.0} [cx::div {5.0 0.0} $ga]] 5.0 0.0
+        }
+        lappend row 0.4 0.0 {*}[cx::sub {0.4 0.0} [cx::div {4.0 0.0} $gd]] 4.0 0.0
+        lappend rows $row
+    }
+    write_table [file join $dir blocks_dm.dat] $names [lrange $rows 0 0]
+    write_table [file join $dir blocks_dm_sweep.dat] $names [lrange $rows 1 end]
+
+    # DC sweep: straight lines, so no nonlinearity
+    set rows {}
+    for {set i -10} {$i <= 10} {incr i} {
+        set vd [expr {$i * 1e-3}]
+        set oa [expr {$p(out_a) + 5 * $vd}]
+        set ob [expr {$p(out_b) - 5 * $vd}]
+        set od [expr {1.5 + 100 * $vd}]
+        set tap [expr {$np - $od / $p(a0_d)}]
+        set n [expr {$tap - ($od - $tap) / [lindex $p(r21) 0]}]
+        lappend rows [list $vd 1.0 [expr {1.0 - $oa / $p(a0) + $p(vos_a)}] $oa 1.0 [expr {1.0 - $ob / $p(a0)}] $ob $n $np $tap $od]
+    }
+    write_table [file join $dir blocks_dc.dat] {v-sweep v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(dn) np nn v(dout)} $rows
+
+    # swing
+    set rows {}
+    set step 0
+    foreach out $p(swing) {
+        lappend rows [list [incr step] $out]
+    }
+    write_table [file join $dir blocks_swing.dat] {v-sweep v(dout)} $rows
+}
+
+# Write a wrdata-style file
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
