@@ -70,7 +70,7 @@ alter @vdm[acmag] = 1
 ac lin 1 50 50
 let np = v(xdiff.np)
 let nn = v(xdiff.nn)
-wrdata blocks_dm.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)
+wrdata blocks_dm.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(dn) np nn v(dout)
 ac dec 10 10 100Meg
 let np = v(xdiff.np)
 let nn = v(xdiff.nn)
@@ -81,6 +81,12 @@ dc vdm -10m 10m 1m
 let np = v(xdiff.np)
 let nn = v(xdiff.nn)
 wrdata blocks_dc.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(dn) np nn v(dout)
+
+* common mode from 0.7 to 1.3 V at DC
+dc vcm 0.7 1.3 0.3
+let np = v(xdiff.np)
+let nn = v(xdiff.nn)
+wrdata blocks_vcm.dat v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)
 
 * output swing
 dc vsw -0.4 0.4 0.05

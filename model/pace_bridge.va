@@ -12,7 +12,7 @@
 module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     inout vdd, vss, inp, inn, ref, en, out;
     electrical vdd, vss, inp, inn, ref, en, out;
-    electrical pole_a, outp, pole_b, outn, pole_d, drive, np, nn;
+    electrical pole_a, outp, pole_b, outn, pole_d, drive;
 
     // Each parameter is measured by scripts/model.tcl from the block testbench
     // benches/model_blocks.sp, at the same corner, common mode and mismatch sample.
@@ -24,8 +24,9 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     parameter real vos_a = 0;                     // input error at rest, out/A0 - (v+ - v-) from the operating point
     parameter real cm_a = 0;                      // own common-mode error per volt, real part at 50 Hz, common-mode test
     parameter real cmq_a = 0;                     // its quadrature part at 50 Hz
-    parameter real nl2_a = 0;                     // input error against output, square term, DC sweep
-    parameter real nl3_a = 0;                     // input error against output, cube term, DC sweep
+    parameter real cm2_a = 0;                     // its curvature per volt squared, DC sweep of the common mode
+    parameter real nl2_a = 0;                     // input error against its differential output shift, square term, DC sweep
+    parameter real nl3_a = 0;                     // the same, cube term
     parameter real out0_a = 1.0;                  // output at rest, operating point
 
     // input amplifier B: opamp_in on the inn side
@@ -35,6 +36,7 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     parameter real vos_b = 0;
     parameter real cm_b = 0;
     parameter real cmq_b = 0;
+    parameter real cm2_b = 0;
     parameter real nl2_b = 0;
     parameter real nl3_b = 0;
     parameter real out0_b = 1.0;
@@ -44,17 +46,18 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     parameter real rf_b = 4.5 from (0:inf);       // (v(fbn) - v(outn)) / (v(fbp) - v(fbn))
 
     // difference stage: resistor ratios R2/R1 and R4/R3 and opamp_out
-    parameter real r21 = 10 from (0:inf);         // (v(nn) - v(out)) / (v(inn) - v(nn)), real part at 50 Hz, common-mode test
-    parameter real r21q = 0;                      // its quadrature part, from the array's capacitance
-    parameter real r21v = 0;                      // its change per volt of out, DC sweep
-    parameter real r43 = 10 from (0:inf);         // (v(np) - v(ref)) / (v(inp) - v(np)), as r21
-    parameter real r43q = 0;
+    parameter real r21 = 10 from (0:inf);         // h/(1 - h), v(nn) = h v(inn) + k v(out), both tests at 50 Hz solved for h and k
+    parameter real h21q = 0;                      // Im(h), from the array's capacitance
+    parameter real k21q = 0;                      // Im(k)
+    parameter real r43 = 10 from (0:inf);         // h/(1 - h), h = Re((v(np) - v(ref)) / (v(inp) - v(ref))), as r21
+    parameter real h43q = 0;
     parameter real a0_d = 1e5 from (0:inf);       // opamp_out DC gain, differential test, out over np - nn
     parameter real fp1_d = 10 from (0:inf);
     parameter real fp2_d = 1e6 from (0:inf);
     parameter real vos_d = 0;
     parameter real cm_d = 0;                      // own common-mode error per volt of np, common-mode test
     parameter real cmq_d = 0;
+    parameter real cm2_d = 0;
     parameter real nl2_d = 0;
     parameter real nl3_d = 0;
     parameter real np0 = 1.0;                     // np at rest, operating point
@@ -68,7 +71,7 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     parameter real vcm0 = 1.0;                    // common mode at which the parameters were measured
     parameter real idd = 21e-6 from [0:inf);      // supply current, operating point of the block testbench
 
-    real w50, enabled, g1, fbp, fbn, shift_a, shift_b, shift_d, error_a, error_b, error_d, swing;
+    real w50, enabled, g1, fbp, fbn, shift_a, shift_b, shift_d, error_a, error_b, error_d, tap_p, tap_n, swing;
 
     analog begin
         w50 = 2 * `M_PI * 50;
@@ -82,14 +85,16 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
 
         // Limit the output shifts that the nonlinear terms see. Newton steps can
         // otherwise take the cube far outside the measured range and stall.
-        shift_a = `soft_clamp(V(outp, vss) - out0_a, -2.0, 2.0, knee);
-        shift_b = `soft_clamp(V(outn, vss) - out0_b, -2.0, 2.0, knee);
+        // The nonlinear terms follow the differential half of each output's shift,
+        // because they are measured with the common mode held.
+        shift_a = `soft_clamp(0.5 * (V(outp, outn) - out0_a + out0_b), -2.0, 2.0, knee);
+        shift_b = -shift_a;
         shift_d = `soft_clamp(V(out, vss) - out0_d, -2.0, 2.0, knee);
 
         // input errors: offset, own common mode, output nonlinearity
-        error_a = vos_a + cm_a * (V(inp, vss) - vcm0) + cmq_a / w50 * ddt(V(inp, vss))
+        error_a = vos_a + cm_a * (V(inp, vss) - vcm0) + cm2_a * pow(V(inp, vss) - vcm0, 2) + cmq_a / w50 * ddt(V(inp, vss))
             + nl2_a * shift_a * shift_a + nl3_a * shift_a * shift_a * shift_a;
-        error_b = vos_b + cm_b * (V(inn, vss) - vcm0) + cmq_b / w50 * ddt(V(inn, vss))
+        error_b = vos_b + cm_b * (V(inn, vss) - vcm0) + cm2_b * pow(V(inn, vss) - vcm0, 2) + cmq_b / w50 * ddt(V(inn, vss))
             + nl2_b * shift_b * shift_b + nl3_b * shift_b * shift_b * shift_b;
 
         // input amplifier A, two poles
@@ -100,16 +105,17 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
         I(pole_b) <+ V(pole_b) - a0_b * (V(inn, vss) - fbn + error_b) + ddt(V(pole_b)) / (2 * `M_PI * fp1_b);
         I(outn) <+ V(outn) - V(pole_b) - V(vss) + ddt(V(outn)) / (2 * `M_PI * fp2_b);
 
-        // difference-stage dividers with their ratio errors
-        I(np) <+ V(np, ref) - r43 * V(outp, np) - r43q / w50 * ddt(V(outp, np));
-        I(nn) <+ V(nn, out) - (r21 + r21v * shift_d) * V(outn, nn) - r21q / w50 * ddt(V(outn, nn));
+        // Give the dividers' quadrature parts as derivatives of their inputs. Within the
+        // divider's own equation they would form a right-half-plane pole in transient.
+        tap_p = V(ref, vss) + r43 / (1 + r43) * V(outp, ref) + h43q / w50 * ddt(V(outp, ref));
+        tap_n = V(out, vss) + r21 / (1 + r21) * V(outn, out) + (h21q * ddt(V(outn, vss)) + k21q * ddt(V(out, vss))) / w50;
 
         // opamp_out, two poles, then the output swing
         // Its pole nodes hold the shift from the output at rest, so that the zero
         // start of the operating point lies inside the swing, where Newton converges.
-        error_d = vos_d + cm_d * (V(np, vss) - np0) + cmq_d / w50 * ddt(V(np, vss))
+        error_d = vos_d + cm_d * (tap_p - np0) + cm2_d * pow(tap_p - np0, 2) + cmq_d / w50 * ddt(tap_p)
             + nl2_d * shift_d * shift_d + nl3_d * shift_d * shift_d * shift_d;
-        I(pole_d) <+ V(pole_d) - (a0_d * (V(np, nn) + error_d) - out0_d) + ddt(V(pole_d)) / (2 * `M_PI * fp1_d);
+        I(pole_d) <+ V(pole_d) - (a0_d * (tap_p - tap_n + error_d) - out0_d) + ddt(V(pole_d)) / (2 * `M_PI * fp1_d);
         I(drive) <+ V(drive) - V(pole_d) + ddt(V(drive)) / (2 * `M_PI * fp2_d);
 
         // Leave the limit a small slope, so that Newton steps can return from overload

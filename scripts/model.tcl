@@ -65,9 +65,30 @@ proc model::input_error {out plus minus gain} {
     cx::sub [cx::div $out $gain] [cx::sub $plus $minus]
 }
 
-# Divider ratio (tap - other) / (input - tap), complex
-proc model::divider_ratio {input tap other} {
-    cx::div [cx::sub $tap $other] [cx::sub $input $tap]
+# Tap fraction (tap - other) / (input - other) of a divider, complex
+proc model::tap_fraction {input tap other} {
+    cx::div [cx::sub $tap $other] [cx::sub $input $other]
+}
+
+# Shares h and k of a tap driven from two inputs, tap = h x + k y, from two tests
+# given as {x y tap}, complex
+proc model::two_inputs {first second} {
+    lassign $first x1 y1 t1
+    lassign $second x2 y2 t2
+    set determinant [cx::sub [cx::mul $x1 $y2] [cx::mul $y1 $x2]]
+    if {[cx::abs $determinant] < 1e-12 * [cx::abs $x1] * [cx::abs $y2] + 1e-300} {
+        error "model: the two divider tests do not tell its inputs apart"
+    }
+    list [cx::div [cx::sub [cx::mul $t1 $y2] [cx::mul $y1 $t2]] $determinant] \
+        [cx::div [cx::sub [cx::mul $x1 $t2] [cx::mul $t1 $x2]] $determinant]
+}
+
+# Ratio h / (1 - h) of the two resistors that give the tap fraction h
+proc model::ratio {fraction} {
+    if {$fraction <= 0.0 || $fraction >= 1.0} {
+        error "model: a tap fraction of $fraction belongs to no divider"
+    }
+    expr {$fraction / (1.0 - $fraction)}
 }
 
 # Least-squares polynomial coefficients c0..cN of y against x
@@ -149,8 +170,19 @@ proc model::point {data name} {
     lindex $values 0
 }
 
+# Curvature of an input error against the common mode, from a DC sweep
+proc model::curvature {record plus minus out a0} {
+    set levels {}
+    set errors {}
+    foreach o [wrdata::vector $record $out] p [wrdata::vector $record $plus] m [wrdata::vector $record $minus] {
+        lappend levels $p
+        lappend errors [expr {$o / $a0 - ($p - $m)}]
+    }
+    lindex [model::polyfit $levels $errors 2] 2
+}
+
 # Parameters of one input amplifier from its pins: plus, minus and out
-proc model::amplifier {suffix plus minus out op cm dm sweep dc} {
+proc model::amplifier {suffix plus minus out op cm dm sweep dc levels} {
     variable f50
     set gain50 [cx::div [model::point $dm $out] [cx::sub [model::point $dm $plus] [model::point $dm $minus]]]
     lassign [model::dominant_pole $gain50] a0 fp1
@@ -180,28 +212,20 @@ proc model::amplifier {suffix plus minus out op cm dm sweep dc} {
         lappend errors [expr {$o / $a0 - ($p - $m)}]
     }
     lassign [model::polyfit $shifts $errors 3] - - nl2 nl3
+    set cm2 [model::curvature $levels $plus $minus $out $a0]
 
     dict create a0_$suffix $a0 fp1_$suffix $fp1 fp2_$suffix $fp2 vos_$suffix $vos \
-        cm_$suffix $cm_re cmq_$suffix $cm_im nl2_$suffix $nl2 nl3_$suffix $nl3 out0_$suffix $out0
+        cm_$suffix $cm_re cmq_$suffix $cm_im cm2_$suffix $cm2 nl2_$suffix $nl2 nl3_$suffix $nl3 out0_$suffix $out0
 }
 
 # Parameters of the difference stage from its pins and its inner nodes np and nn
-proc model::difference {op cm dm sweep dc swing} {
-    set r43 [model::divider_ratio [model::point $cm v(dp)] [model::point $cm np] {0.0 0.0}]
-    set r21 [model::divider_ratio [model::point $cm v(dn)] [model::point $cm nn] [model::point $cm v(dout)]]
+proc model::difference {op cm dm sweep dc levels swing} {
+    set tap_p [model::tap_fraction [model::point $cm v(dp)] [model::point $cm np] {0.0 0.0}]
+    lassign [model::two_inputs [list [model::point $cm v(dn)] [model::point $cm v(dout)] [model::point $cm nn]] \
+        [list [model::point $dm v(dn)] [model::point $dm v(dout)] [model::point $dm nn]]] tap_n share_out
 
     # opamp_out as in model::amplifier, over np and nn
-    set params [model::amplifier d np nn v(dout) $op $cm $dm $sweep $dc]
-    set out0 [dict get $params out0_d]
-
-    # R2/R1 against out over the DC sweep
-    set shifts {}
-    set ratios {}
-    foreach o [wrdata::vector $dc v(dout)] n [wrdata::vector $dc v(dn)] tap [wrdata::vector $dc nn] {
-        lappend shifts [expr {$o - $out0}]
-        lappend ratios [expr {($tap - $o) / ($n - $tap)}]
-    }
-    set r21v [lindex [model::polyfit $shifts $ratios 1] 1]
+    set params [model::amplifier d np nn v(dout) $op $cm $dm $sweep $dc $levels]
 
     # swing
     set outs [wrdata::vector $swing v(dout)]
@@ -211,8 +235,8 @@ proc model::difference {op cm dm sweep dc swing} {
         error "model: the difference stage swings only from $vol to $voh V"
     }
 
-    dict merge $params [dict create r21 [lindex $r21 0] r21q [lindex $r21 1] r21v $r21v \
-        r43 [lindex $r43 0] r43q [lindex $r43 1] np0 [model::point $op np] vol $vol voh $voh]
+    dict merge $params [dict create r21 [model::ratio [lindex $tap_n 0]] h21q [lindex $tap_n 1] k21q [lindex $share_out 1] \
+        r43 [model::ratio [lindex $tap_p 0]] h43q [lindex $tap_p 1] np0 [model::point $op np] vol $vol voh $voh]
 }
 
 # Every model parameter from the block records in dir
@@ -222,10 +246,11 @@ proc model::parameters {dir vcm} {
     set dm [wrdata::load [file join $dir blocks_dm.dat]]
     set sweep [wrdata::load [file join $dir blocks_dm_sweep.dat]]
     set dc [wrdata::load [file join $dir blocks_dc.dat]]
+    set levels [wrdata::load [file join $dir blocks_vcm.dat]]
     set swing [wrdata::load [file join $dir blocks_swing.dat]]
 
-    set params [model::amplifier a v(pa) v(na) v(outa) $op $cm $dm $sweep $dc]
-    set params [dict merge $params [model::amplifier b v(pb) v(nb) v(outb) $op $cm $dm $sweep $dc]]
+    set params [model::amplifier a v(pa) v(na) v(outa) $op $cm $dm $sweep $dc $levels]
+    set params [dict merge $params [model::amplifier b v(pb) v(nb) v(outb) $op $cm $dm $sweep $dc $levels]]
 
     # gain network ratios at DC
     set top [model::point $op v(gp)]
@@ -238,7 +263,7 @@ proc model::parameters {dir vcm} {
     dict set params rf_a [expr {($top - $tap_p) / ($tap_p - $tap_n)}]
     dict set params rf_b [expr {($tap_n - $bottom) / ($tap_p - $tap_n)}]
 
-    set params [dict merge $params [model::difference $op $cm $dm $sweep $dc $swing]]
+    set params [dict merge $params [model::difference $op $cm $dm $sweep $dc $levels $swing]]
     dict set params vcm0 $vcm
     dict set params idd [model::point $op idd]
     return $params

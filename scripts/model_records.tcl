@@ -13,10 +13,15 @@ proc records::runs {dir bench} {
     set result [dict create]
     foreach folder [glob -nocomplain -directory [file join $dir spec $bench] -type d *] {
         set name [file tail $folder]
-        if {![regexp {^([a-z_]+?)_vcm_([0-9.]+)(?:_sample_([0-9]+))?$} $name - corner vcm sample]} {
+        if {![regexp {^([a-z_]+?)_vcm_([0-9.]+)((?:_[a-z]+_[0-9.]+)*?)(?:_sample_([0-9]+))?$} $name - corner vcm other sample]} {
             error "records: unexpected run folder $folder"
         }
-        dict set result [list $corner $vcm [expr {$sample eq "" ? 0 : $sample}]] $folder
+
+        # Keep only the runs at the corner's own supply. A row's own settings, such
+        # as gain_ff_low's vdd of 3.0 V, add runs that no record here reads.
+        if {$other eq ""} {
+            dict set result [list $corner $vcm [expr {$sample eq "" ? 0 : $sample}]] $folder
+        }
     }
     if {[dict size $result] == 0} {
         error "records: no $bench runs under $dir"
@@ -231,9 +236,60 @@ wrdata frequency.dat adm acm}
     }
 }
 
+# Figures that a command run printed as "name = value"
+proc records::printed {folder} {
+    set text [wrdata::slurp [file join $folder command.log] records]
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            if {![string is double -strict $value]} {
+                error "records: $folder printed $name = $value"
+            }
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Model gain and bandwidth at each corner, the worse of both common-mode ends as the
+# transistor rows take them, and the model offset over the tt samples
+proc records::compare {dir data} {
+    variable corners
+    set nominal [records::runs [file join $dir nominal] model]
+    set rows {}
+    foreach corner $corners {
+        set gains {}
+        set bandwidths {}
+        foreach vcm {0.7 1.3} {
+            set figures [records::printed [records::run $nominal $corner $vcm]]
+            lappend gains [dict get $figures gain]
+            lappend bandwidths [dict get $figures bw_khz]
+        }
+        set gain [lindex [lsort -real -command {apply {{a b} {expr {abs($a - 100) < abs($b - 100) ? 1 : -1}}}} $gains] 0]
+        set bandwidth [tcl::mathfunc::min {*}$bandwidths]
+        lappend rows [list [lsearch $corners $corner] $gain $bandwidth]
+        puts [format "model %s: gain %.5g V/V, bandwidth %.4g kHz (nominal, worse of vcm 0.7 and 1.3 V)" $corner $gain $bandwidth]
+    }
+    records::table [file join $data model_compare.dat] {corner gain bw_khz} $rows
+
+    set samples [records::runs [file join $dir samples] model]
+    set offsets {}
+    dict for {key folder} $samples {
+        lassign $key corner vcm sample
+        if {$corner eq "tt" && $vcm == 1.0 && $sample > 0} {
+            lappend offsets [dict get [records::printed $folder] vos_mv]
+        }
+    }
+    lassign [records::spread $offsets] mean sigma
+    set low [expr {$mean - 3 * $sigma}]
+    set high [expr {$mean + 3 * $sigma}]
+    puts [format "model tt offset over %d samples at vcm 1.0 V: %.4g mV (worse of mean +- 3 sigma)" \
+        [llength $offsets] [expr {abs($low) > abs($high) ? $low : $high}]]
+}
+
 proc records::main {argv} {
     if {[llength $argv] != 3} {
-        error "usage: tclsh scripts/model_records.tcl linearity|common_mode|frequency RUNS DATA"
+        error "usage: tclsh scripts/model_records.tcl linearity|common_mode|frequency|compare RUNS DATA"
     }
     lassign $argv record dir data
     file mkdir $data
@@ -241,6 +297,7 @@ proc records::main {argv} {
         linearity { records::linearity $dir $data }
         common_mode { records::common_mode $dir $data }
         frequency { records::frequency $dir $data }
+        compare { records::compare $dir $data }
         default { error "records: unknown record $record" }
     }
 }

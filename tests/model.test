@@ -59,10 +59,24 @@ test model-8 {the input error is out/A less the input difference, with its sign}
     list [format %.6g [lindex $first 0]] [format %.6g [lindex $second 0]]
 } -result {-0.0005 0.0025}
 
-test model-9 {a divider ratio of ten, and of twenty} -body {
-    list [format %.6g [lindex [model::divider_ratio {1.1 0.0} {1.0 0.0} {0.0 0.0}] 0]] \
-        [format %.6g [lindex [model::divider_ratio {1.05 0.0} {1.0 0.0} {0.0 0.0}] 0]]
+test model-9 {tap fractions of ten to one and twenty to one give their ratios} -body {
+    list [format %.6g [model::ratio [lindex [model::tap_fraction {1.1 0.0} {1.0 0.0} {0.0 0.0}] 0]]] \
+        [format %.6g [model::ratio [lindex [model::tap_fraction {1.55 0.0} {1.5 0.0} {0.5 0.0}] 0]]]
 } -result {10 20}
+
+test model-9b {a tap outside its divider fails} -body {
+    model::ratio [lindex [model::tap_fraction {1.0 0.0} {1.1 0.0} {0.0 0.0}] 0]
+} -returnCodes error -match glob -result {*belongs to no divider*}
+
+test model-9c {a tap's two shares come back from two tests} -body {
+    # tap = 0.9 x + (0.1 + 0.002j) y
+    lassign [model::two_inputs {{1.0 0.0} {0.0 0.0} {0.9 0.0}} {{-5.0 0.0} {100.0 0.0} {5.5 0.2}}] h k
+    list [format %.6g [lindex $h 0]] [format %.6g [lindex $k 0]] [format %.6g [lindex $k 1]]
+} -result {0.9 0.1 0.002}
+
+test model-9d {two tests that drive the inputs alike fail} -body {
+    model::two_inputs {{1.0 0.0} {1.0 0.0} {1.0 0.0}} {{2.0 0.0} {2.0 0.0} {2.0 0.0}}
+} -returnCodes error -match glob -result {*do not tell its inputs apart*}
 
 test model-10 {a cubic comes back from its points} -body {
     set xs {}
@@ -114,9 +128,17 @@ test model-15 {gains, poles, offset, ratios and swing come back} -body {
         [near [dict get $params fp1_a] 20.0 1e-3] [near [dict get $params fp2_d] 5e5 0.05] \
         [near [dict get $params vos_a] 2e-4 1e-6] [near [dict get $params r43] 10.002 1e-9] \
         [near [dict get $params r21] [lindex $::model_records_r21 0] 1e-9] \
-        [near [dict get $params rf_a] 4.5 1e-9] [expr {abs([dict get $params r21v]) < 1e-8}] \
+        [near [dict get $params rf_a] 4.5 1e-9] \
         [dict get $params vol] [dict get $params voh]
-} -result {1 1 1 1 1 1 1 1 1 0.01 3.25}
+} -result {1 1 1 1 1 1 1 1 0.01 3.25}
+
+test model-15b {the common-mode curvature comes back with its sign} -body {
+    set dir [makeDirectory model15b]
+    model_records $dir cm2_a 40e-6 cm2_d -10e-6
+    set params [model::parameters $dir 1.0]
+    list [format %.4g [expr {1e6 * [dict get $params cm2_a]}]] [format %.4g [expr {1e6 * [dict get $params cm2_d]}]] \
+        [expr {abs([dict get $params cm2_b]) < 1e-12}]
+} -result {40 -10 1}
 
 test model-16 {the swing limits do not depend on the sweep's direction} -body {
     set dir [makeDirectory model16]

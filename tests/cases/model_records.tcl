@@ -1,6 +1,6 @@
 # Synthetic block records for the model tests
 
-# Write the six block records of benches/model_blocks.sp into dir. Each amplifier is an
+# Write the seven block records of benches/model_blocks.sp into dir. Each amplifier is an
 # exact two-pole gain with the given own common-mode error (complex, per volt), so the
 # extraction must return these values. The record's R2/R1 at 50 Hz is left in
 # ::model_records_r21.
@@ -8,7 +8,7 @@ proc model_records {dir args} {
     array set p {
         a0 5000.0 fp1 20.0 fp2 1e6 cm_a {30e-6 0.0} cm_b {-20e-6 0.0} cm_d {5e-6 0.0}
         a0_d 2e5 fp1_d 3.0 fp2_d 5e5 r21 {10.0 0.0} r43 {10.0 0.0} swing {0.01 3.25}
-        out_a 1.0 out_b 0.99 vos_a 0.0
+        out_a 1.0 out_b 0.99 vos_a 0.0 cm2_a 0.0 cm2_d 0.0
     }
     array set p $args
     set gain_a [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) 50.0]
@@ -41,7 +41,7 @@ proc model_records {dir args} {
     set ::model_records_r21 $r21
 
     # differential at 50 Hz and swept
-    set names {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) np np nn nn v(dout) v(dout)}
+    set names {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) v(dn) v(dn) np np nn nn v(dout) v(dout)}
     set rows {}
     set frequencies [list 50]
     for {set exponent 10} {$exponent <= 80} {incr exponent} {
@@ -54,7 +54,10 @@ proc model_records {dir args} {
         foreach - {a b} {
             lappend row 0.5 0.0 {*}[cx::sub {0.5 0.0} [cx::div {5.0 0.0} $ga]] 5.0 0.0
         }
-        lappend row 0.4 0.0 {*}[cx::sub {0.4 0.0} [cx::div {4.0 0.0} $gd]] 4.0 0.0
+        set tap [cx::sub {0.4 0.0} [cx::div {4.0 0.0} $gd]]
+        set share [cx::div [cx::sub $tap_n $out_d] [cx::sub {1.0 0.0} $out_d]]
+        set input [cx::div [cx::sub $tap [cx::mul [cx::sub {1.0 0.0} $share] {4.0 0.0}]] $share]
+        lappend row {*}$input 0.4 0.0 {*}$tap 4.0 0.0
         lappend rows $row
     }
     write_table [file join $dir blocks_dm.dat] $names [lrange $rows 0 0]
@@ -72,6 +75,18 @@ proc model_records {dir args} {
         lappend rows [list $vd 1.0 [expr {1.0 - $oa / $p(a0) + $p(vos_a)}] $oa 1.0 [expr {1.0 - $ob / $p(a0)}] $ob $n $np $tap $od]
     }
     write_table [file join $dir blocks_dc.dat] {v-sweep v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(dn) np nn v(dout)} $rows
+
+    # common mode at DC, with curvature only
+    set rows {}
+    foreach level {0.7 1.0 1.3} {
+        set shift [expr {$level - 1.0}]
+        set minus_a [expr {$level - ($p(out_a) / $p(a0) - $p(cm2_a) * $shift * $shift)}]
+        set minus_b [expr {$level - $p(out_b) / $p(a0)}]
+        set tap [expr {0.9 + $shift}]
+        set tap_n [expr {$tap - (1.5 / $p(a0_d) - $p(cm2_d) * $shift * $shift)}]
+        lappend rows [list $level $level $minus_a $p(out_a) $level $minus_b $p(out_b) $tap $tap_n 1.5]
+    }
+    write_table [file join $dir blocks_vcm.dat] {v-sweep v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)} $rows
 
     # swing
     set rows {}
