@@ -55,14 +55,30 @@ records:
 		--out build/records/cmrr_sweep
 	tclsh scripts/records.tcl build/records build/records/data
 
+# long records of the Verilog-A model, with parameters from block runs (nominal at each
+# corner, and the 30 tt mismatch samples), beside the transistors' DC sweeps
+.PHONY: model-records
+MODEL_RECORDS := build/model_records
+model-records: model layout
+	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt,ss_cold,ff_hot --samples 0 --at vcm=0.7,1.0,1.3 -j 4 \
+		--out $(MODEL_RECORDS)/nominal
+	$(SIGNOFF) sim signoff/pace_bridge.toml gain --corner tt,ss_cold,ff_hot --samples 0 --at vcm=1.0 -j 4 \
+		--out $(MODEL_RECORDS)/gain
+	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt --samples 30 --at vcm=0.7,1.0,1.3 -j 4 \
+		--out $(MODEL_RECORDS)/samples
+	tclsh scripts/model_records.tcl linearity $(MODEL_RECORDS) build/records/data
+	tclsh scripts/model_records.tcl common_mode $(MODEL_RECORDS) build/records/data
+	tclsh scripts/model_records.tcl frequency $(MODEL_RECORDS) build/records/data
+	tclsh scripts/model_records.tcl compare $(MODEL_RECORDS) build/records/data
+
 # datasheet pictures from build/records/data, beside the layout picture that make layout-png draws
-PLOTS := bode cmrr_frequency cmrr_vcm noise startup
 plots: doc/diff_stage_layout.png
-	mkdir -p doc/plots
-	@set -e; for plot in $(PLOTS); do \
-		echo "gnuplot scripts/plots/$$plot.gp -> doc/plots/$$plot.png"; \
-		gnuplot -e "data = 'build/records/data'; output = 'doc/plots/$$plot.png'" scripts/plots/$$plot.gp; \
-	done
+	tclsh scripts/plots/plots.tcl build/records/data doc/plots
+
+# estimated area of the blocks that are not drawn
+.PHONY: area
+area:
+	tclsh scripts/area.tcl
 
 # drawn difference stage, then EXTBlock over the resistors, which Magic leaves out
 layout:
