@@ -99,7 +99,7 @@ rules: layout
 	@awk '$$1 == "lu_b_max_um" && $$3 <= 20 {lu = 1} $$1 == "spacing_violations" && $$3 == 0 {space = 1} \
 		END {if (!(lu && space)) {print "rules: LU.b or the wide-line spacing is missed"; exit 1}}' build/rules.log
 
-test: tcltest rules signoff pending
+test: model tcltest rules signoff pending
 
 tcltest:
 	tclsh tests/all.tcl

@@ -77,7 +77,12 @@ unless stated otherwise.
      - Minor
      - Model rows at the same common-mode points as the cmrr rows, a signed known answer in
        the tests of the extraction, and a planted model fault that changes a magnitude.
-     - Not built yet. The model, its rows and its fault are listed in ``signoff/pending``.
+     - Rows ``model_cmrr_*`` at vcm 0.7 and 1.3 V with goals ``model_cmrr_ratio_*``.
+       Tests ``model-12`` and ``model-13`` (block records with signed common-mode errors
+       come back with their signs) and ``model-20`` to ``model-22`` (the compiled model
+       turns an error in amplifier A into a positive figure, the same error in B into a
+       negative one, twice the error into twice the figure). The planted fault
+       ``tests/faults/ib_b_source.patch`` fails ``model_cmrr_tt``.
    * - R8
      - The CPU time of CI was not estimated.
      - Minor
@@ -133,3 +138,23 @@ unless stated otherwise.
      - Minor
      - One window for each corner in ``scripts/window.tcl``, 15 % about the typical current.
      - Test ``wrdata-8a``, which removes one input amplifier's current at every corner.
+   * - M1
+     - The model's parameters come from block testbenches. If those draw their own
+       mismatch, sample k of the model is not sample k of the whole amplifier, and two
+       30-sample estimates of the same 3 sigma differ by about 18 %, which puts the 3 dB goal
+       at risk at every corner.
+     - Serious
+     - ``benches/model_blocks.sp`` places the blocks first and in the top level's order,
+       with their loads after them, so each sample draws the same mismatch as in the
+       whole-amplifier testbenches.
+     - Goals ``model_cmrr_ratio_*`` (0.998 to 1.000 in ``signoff run signoff/pace_bridge.toml``), and the model beside
+       the transistors in ``doc/datasheet.rst``.
+   * - M2
+     - A planted fault inside ``opamp_in`` reaches both input amplifiers alike. Removing
+       the booster's gain (booster gate on its drain) moved ``model_cmrr_tt`` only from
+       38.9 to 40.1 uV/V, and removing the tail cascode to 42.8 uV/V (10 samples), because
+       the amplifier's error at 50 Hz is set by its loop gain and not by the tail.
+     - Minor
+     - The model fault is placed in ``bias_ref``, where it leaves the two input amplifiers
+       with unequal bias (``doc/failures.rst``).
+     - The fault entry of ``tests/faults/ib_b_source.patch`` in ``signoff/pace_bridge.toml``.

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. All runs are schematic runs.
+Each entry gives what failed, why, and what was changed. Circuit runs are schematic runs
+unless an entry names the extracted difference stage. Model entries name the model runs.
 
 Input amplifier
 ---------------
@@ -142,6 +143,54 @@ Floating nodes of the extracted difference stage
    configurations set ``rshunt=1e12``, a 1 Tohm conductance from every node to ground,
    which gives those nodes a DC path and draws at most 3.6 pA from any node. No run of
    any testbench at any corner or sample needs the fallback now.
+
+Behavioural model
+-----------------
+
+Operating point of the model
+   The first model put its output limit inside the difference stage's loop and multiplied
+   ``out`` by a smooth function of ``en``. From the all-zero start of the operating point
+   the enable factor was near zero, so the first Newton step ran the loop open, drove the
+   output far into its limit and left a flat Jacobian. Every analysis needed gmin or
+   source stepping. The pole nodes of ``opamp_out`` now hold the shift from the output at
+   rest, so the zero start lies inside the swing, and ``en`` sets only the supply current.
+   Every model run now converges directly.
+
+Divider quadrature in transient
+   The capacitance of the resistor array gives the dividers a quadrature part at 50 Hz.
+   Written as a derivative inside each divider's own equation it is a negative time
+   constant, so the 50 Hz common-mode transient stopped with a time step too small after
+   0.26 ms. The quadrature parts are now derivatives of the dividers' inputs.
+
+Bandwidth of the model
+   A single tap fraction for each divider, taken from the common-mode test, gave the model
+   24.4 kHz against 26.8 kHz on the transistors at tt, because the array's capacitance
+   acts differently when ``out`` moves. The tap of R1 and R2 is now solved for its two
+   inputs from the common-mode and the differential tests, which gives 28.1 kHz.
+
+Ratio of R2 to R1 against the output
+   A slope of R2/R1 against ``out`` from the DC sweep gave the model a gain bow of 1.6 uV at
+   the input, while the difference stage alone is linear to 0.02 uV. The ratio was taken
+   as (v(nn) - v(out)) / (v(inn) - v(nn)), whose denominator crosses zero inside the sweep,
+   so a microvolt at ``nn`` bent the fit. The slope was removed. The model's nonlinearity
+   now comes from the amplifiers' input errors alone and is about half the transistors'
+   (0.25 against 0.57 uV peak at tt), as recorded in ``doc/datasheet.rst``.
+
+Model fault
+   The fault that moves the model's figure was first planned inside ``opamp_in``, by
+   removing the booster's gain. Each attempt below ran ``model_cmrr_tt`` at tt with the
+   other circuits unchanged.
+
+   - Booster gate on its own drain, 30 samples: 40.1 uV/V against 38.9 uV/V.
+   - Tail cascode XM5C made a diode, 10 samples: 42.9 uV/V.
+   - Tail device XM5 wired straight to the pair, 10 samples: 42.8 uV/V.
+
+   A slip inside ``opamp_in`` reaches both input amplifiers alike, and their error at
+   50 Hz is set by the loop gain, not by the tail, so none of these reached the limit.
+   A slip in ``bias_ref`` that unbalances the two amplifiers does. A doubled ib_b sink
+   gave only 161 uV/V (10 samples). The source of the ib_b sink on ``src`` gave 460 uV/V
+   (10 samples) and 431 uV/V in the fault run of ``signoff run`` (30 samples),
+   and that slip is the planted fault ``tests/faults/ib_b_source.patch``.
 
 Testbenches and measurements
 ----------------------------

@@ -19,8 +19,9 @@ from 3.0 to 3.6 V over -40 to 125 C and draws about 21 uA at 3.3 V.
 
 The input amplifiers are two-stage Miller op-amps with a PMOS input pair of 1000 um2 per
 device, a cascoded NMOS mirror and a regulated-cascode tail. The tail's booster senses the
-tail node through a PMOS level shift, so the tail device keeps about 0.3 V and the
-amplifier's own common-mode rejection rises towards 2 gm Rtail. The first stage has a
+tail node through a PMOS level shift, so the tail device keeps about 0.3 V and the tail
+impedance rises about 300 times over a plain cascode. At 50 Hz the amplifier's own error
+is then set by its loop gain rather than by the tail (`doc/datasheet.rst`). The first stage has a
 differential gain of 10 and a common-mode gain of exactly 1. The difference stage uses
 the same op-amp topology, sized for the output load, with a matched array of 200 kohm
 rppd units. It is the drawn core of the IP.
@@ -59,6 +60,8 @@ mean ± 3 sigma of 30 fixed-seed mismatch samples, and the worse bound is given.
 | Phase margin, difference stage alone | ≥ 55 deg | 68.2 | 65.6 | 70.7 | extracted block |
 | Start-up | ≤ 100 us | 25.2 | 31.9 | 21.9 | extracted core |
 | Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted core |
+| Model CMRR at 50 Hz, signed | ±199.5 uV/V | 38.8 | 37.7 | 57.0 | model |
+| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.998 | 0.998 | 1.000 | model |
 
 Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
 crossing at the lowest supply: the gain is 99.75 V/V and the input amplifiers' phase
@@ -76,8 +79,16 @@ spacing violation.
 The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at tt and ss_cold and
 misses it at ff_hot (57.0 uV/V), and noise misses 50 nV/rtHz at every corner. The supply
 current is 21.2 uA at tt, 15.4 uA at ss_cold and 30.2 uA at ff_hot (`doc/error_budget.rst`
-gives it by block). The Verilog-A model is not built yet, so the model rows are open.
-`signoff/pending` lists every open item with its reason.
+gives it by block). `signoff/pending` lists every open item with its reason.
+
+The Verilog-A model (`model/pace_bridge.va`) takes its parameters from block testbenches
+at the same corner, common mode and mismatch sample (`benches/model_blocks.sp`,
+`scripts/model.tcl`): each input amplifier with its real load, the gain network and the
+extracted difference stage. Its 50 Hz CMRR is within 0.3 % of the transistors' at every
+corner. Its planted fault (`tests/faults/ib_b_source.patch`, the ib_b sink's source on the
+wrong net in `bias_ref`) fails `model_cmrr_tt` with 431 uV/V. The model carries the long
+records of `make model-records`, and `doc/datasheet.rst` gives them with the model beside
+the transistors.
 
 pace_bridge has no logic (`en` is an analog pin), so no logic testbench, OpenROAD flow or
 logic fault applies.
@@ -85,29 +96,36 @@ logic fault applies.
 ## Using the repository
 
 The project needs these tools, all on the IHP SG13G2 PDK under `$PDK_ROOT`: ngspice 45,
-Magic, netgen, the KLayout Python module in `$PYTHON_EXE`, tclsh 8.6, GNU make and
-`signoff`, the project's sign-off command. Only a run whose last
+OpenVAF, Magic, netgen, the KLayout Python module in `$PYTHON_EXE`, tclsh 8.6, GNU make and
+`signoff`, the project's sign-off command. `make plots` also needs gnuplot with its
+pngcairo terminal (Debian package gnuplot-nox). Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the function testbench at tt and prints its figures |
+| `make` | builds the model and the layout, then runs the function testbench at tt |
+| `make model` | compiles `model/pace_bridge.va` with OpenVAF into `build/model/pace_bridge.osdi` |
 | `make sim BENCH=cmrr CORNER=ss_cold` | runs one testbench at one corner |
 | `make blocks CORNER=tt` | runs the block testbenches in `benches/blocks/` |
 | `make layout` | draws the difference stage into `build/gds/diff_stage.gds` |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn layout |
 | `make budget` | CMRR and offset at tt with mismatch on one device group at a time |
 | `make montecarlo` | CMRR at tt with 200 fixed-seed samples |
-| `make test` | runs the tcltest cases, `make rules`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make records` | the datasheet's transistor records (Bode plot, noise spectrum, start-up, CMRR against frequency and common mode) |
+| `make model-records` | the model's long records (linearity, 50 Hz common-mode sweep, CMRR against frequency) beside the transistors |
+| `make plots` | draws `doc/plots/*.png` from the records |
+| `make area` | estimates the area of the blocks that are not drawn from their device areas |
+| `make test` | builds the model, runs the tcltest cases, `make rules`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit file for each block, and the top level |
-| `benches/` | the ngspice testbenches named by the limits, and block testbenches in `benches/blocks/` |
-| `scripts/` | Tcl measurements that turn each testbench's records into figures |
+| `model/` | the Verilog-A model |
+| `benches/` | the ngspice testbenches named by the limits, the model's block testbench, block testbenches in `benches/blocks/` and the datasheet records in `benches/records/` |
+| `scripts/` | Tcl measurements that turn each testbench's records into figures, the model's parameter extraction, and the plot scripts in `scripts/plots/` |
 | `tests/` | tcltest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | error budget, design review, design failures |
+| `doc/` | datasheet, error budget, corners, design review, design failures, and the plots in `doc/plots/` |
