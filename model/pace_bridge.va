@@ -22,7 +22,7 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     parameter real fp1_a = 100 from (0:inf);      // dominant pole, from Im(1/A) at 50 Hz
     parameter real fp2_a = 1e6 from (0:inf);      // second pole, from the phase at the unity-gain frequency
     parameter real vos_a = 0;                     // input error at rest, out/A0 - (v+ - v-) from the operating point
-    parameter real cm_a = 0;                      // own common-mode error per volt, real part at 50 Hz, common-mode test
+    parameter real cm_a = 0;                      // Re((out/A - (v+ - v-)) / v+) at 50 Hz, common-mode test
     parameter real cmq_a = 0;                     // its quadrature part at 50 Hz
     parameter real cm2_a = 0;                     // its curvature per volt squared, DC sweep of the common mode
     parameter real nl2_a = 0;                     // input error against its differential output shift, square term, DC sweep
@@ -48,14 +48,14 @@ module pace_bridge_model(vdd, vss, inp, inn, ref, en, out);
     // difference stage: resistor ratios R2/R1 and R4/R3 and opamp_out
     parameter real r21 = 10 from (0:inf);         // h/(1 - h), v(nn) = h v(inn) + k v(out), both tests at 50 Hz solved for h and k
     parameter real h21q = 0;                      // Im(h), from the array's capacitance
-    parameter real k21q = 0;                      // Im(k)
-    parameter real r43 = 10 from (0:inf);         // h/(1 - h), h = Re((v(np) - v(ref)) / (v(inp) - v(ref))), as r21
-    parameter real h43q = 0;
+    parameter real k21q = 0;                      // Im(k), with Re(k) taken as 1 - Re(h)
+    parameter real r43 = 10 from (0:inf);         // h/(1 - h), h = Re((v(np) - v(ref)) / (v(inp) - v(ref))) at 50 Hz, common-mode test
+    parameter real h43q = 0;                      // Im(h)
     parameter real a0_d = 1e5 from (0:inf);       // opamp_out DC gain, differential test, out over np - nn
     parameter real fp1_d = 10 from (0:inf);
     parameter real fp2_d = 1e6 from (0:inf);
     parameter real vos_d = 0;
-    parameter real cm_d = 0;                      // own common-mode error per volt of np, common-mode test
+    parameter real cm_d = 0;                      // as cm_a, over np and nn
     parameter real cmq_d = 0;
     parameter real cm2_d = 0;
     parameter real nl2_d = 0;
