@@ -98,7 +98,7 @@ proc records::table {path names rows} {
     puts "records: wrote $path"
 }
 
-# Gain linearity over +-10 mV: the model in 0.05 mV steps, the transistors in 0.5 mV steps
+# Gain linearity over +-10 mV: the model in 0.05 mV steps, the transistors in 1 mV steps
 proc records::linearity {dir data} {
     variable corners
     set models [records::runs [file join $dir nominal] model]

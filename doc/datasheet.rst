@@ -1,0 +1,742 @@
+pace_bridge datasheet
+=====================
+
+pace_bridge is a three-op-amp instrumentation amplifier with a gain of 100 for the
+3.5 kohm bridge of a loop-powered pressure or strain transmitter. It is built on IHP
+SG13G2 from sg13_hv devices only. It amplifies up to ±10 mV on a common mode of 0.7 to
+1.3 V and drives ``out = ref + 100 (inp - inn)`` into 10 pF and 1 Mohm. It is specified
+to reject 50 Hz common mode by at least 74 dB after mismatch at every corner, and to run
+from 3.0 to 3.6 V over -40 to 125 C within 130 uW at 3.3 V.
+
+Block diagram
+-------------
+
+::
+
+    inp ──► opamp_in A ──┬── outp ──────────────► inp ┐
+             ▲ (-)       Rf (9 units)                 │
+             └──── fbp ──┤                            │ diff_stage
+                         Rg (2 units)   gain_net      │ opamp_out and rppd array, gain 10
+             ┌──── fbn ──┤                            ├──► out = ref + 100 (inp - inn)
+             ▼ (-)       Rf (9 units)                 │    0.5 to 2.5 V, 10 pF and 1 Mohm
+    inn ──► opamp_in B ──┴── outn ──────────────► inn ┘
+    en ──► bias_ref (beta multiplier, start-up) ──► ib_a, ib_b, ib_d        ref (1.5 V) ──► diff_stage
+
+Operation
+---------
+
+``bias_ref`` is a beta multiplier in weak inversion, so its current goes as T/R. It feeds
+0.25 uA to each amplifier through ``ib_a``, ``ib_b`` and ``ib_d``. A start-up injector
+starts the core once ``en`` is high and turns off when a sense branch sees the core
+running. With ``en`` low the core gates are clamped and every bias current is off.
+
+The two ``opamp_in`` amplifiers and ``gain_net`` form the first stage. Each amplifier is a
+two-stage Miller op-amp with a PMOS input pair of 1000 um2 per device, a cascoded NMOS
+mirror and a regulated-cascode tail. ``gain_net`` places Rf (nine 10 kohm rppd units,
+90 kohm) from each output to its feedback node and Rg (two units, 20 kohm) between the
+feedback nodes, so the differential gain is G1 = 1 + 2 Rf/Rg = 10. No current flows
+through the network in common mode, so the first stage passes the common mode with a
+gain of exactly 1, whatever its resistor values.
+
+The difference stage ``diff_stage`` is the drawn core of the IP. It contains
+``opamp_out``, which has the topology of ``opamp_in`` sized for the output load, and a
+matched array of 200 kohm rppd units. R1 and R3 are one unit each and R2 and R4 are ten
+units each, so G2 = 10 and ``out = ref + 10 (outp - outn) = ref + 100 (inp - inn)``. R3
+and R4 load ``ref`` with about 2.2 Mohm. The common-mode rejection of the whole amplifier
+is set mainly by the matching of these resistor ratios (``doc/error_budget.rst``).
+
+pace_bridge has no logic (``en`` is an analog pin), so no logic testbench, OpenROAD flow or
+logic fault applies.
+
+Pins
+----
+
+=========  =========  ===============================================================
+Pin        Direction  Description
+=========  =========  ===============================================================
+vdd        supply     3.0 to 3.6 V
+vss        ground     0 V
+inp, inn   input      bridge outputs, common mode 0.7 to 1.3 V, differential ±10 mV
+ref        input      output reference, 1.5 V, loads its source with about 2.2 Mohm
+en         input      0 or vdd, active high, low turns every bias current off
+out        output     ref + 100 (inp - inn), 0.5 to 2.5 V into 10 pF and 1 Mohm
+=========  =========  ===============================================================
+
+Operating conditions
+--------------------
+
+==========================  ===========================================
+Condition                   Range
+==========================  ===========================================
+Supply voltage              3.0 to 3.6 V
+Temperature                 -40 to 125 C
+Input common mode           0.7 to 1.3 V
+Differential input          ±10 mV
+Bridge resistance           3.5 kohm (1.75 kohm on each side)
+Reference                   1.5 V
+Load                        10 pF and 1 Mohm
+Output range                0.5 to 2.5 V
+==========================  ===========================================
+
+Every result is given at the three corners of the locked limits. Each ties supply and
+passives to the process in the direction that hurts most. ``doc/corners.rst`` gives the
+block testbenches at the crossings of these choices.
+
+=========  =======  ======  ===========  =======================
+Corner     Process  Supply  Temperature  rppd, cap_cmim and HBT
+=========  =======  ======  ===========  =======================
+tt         tt       3.3 V   27 C         typical
+ss_cold    ss       3.0 V   -40 C        wcs
+ff_hot     ff       3.6 V   125 C        bcs
+=========  =======  ======  ===========  =======================
+
+Electrical characteristics
+--------------------------
+
+Min and Max are the extremes over the three corners and Typ is tt. Where a row is
+measured at both common-mode ends (0.7 and 1.3 V), Typ is the worse of the two at tt.
+CMRR and offset are the mean ± 3 sigma of 30 fixed-seed mismatch samples, and the worse
+bound is given. The figures are quoted as the runs print them in ``spec/values.csv``,
+with CMRR and offset rounded as ``spec/table.md`` rounds them.
+
+The Source column names the netlist and the run. *Extracted* means transistors with the
+difference stage simulated from its extracted layout (devices and parasitic capacitance)
+and ``bias_ref``, ``opamp_in`` and ``gain_net`` from their schematics (junction areas and
+estimated wire loads). signoff's own table marks these rows "met on the schematic",
+because three of the four cells are schematics. The difference stage in those runs is
+the extraction in ``build/signoff/pace_bridge/netlists/diff_stage.spice``. *Schematic*
+means every block from its schematic, and *model* means the Verilog-A model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 27 8 8 8 7 10 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Gain, DC sweep
+     - Slope of a ±10 mV differential DC sweep, vcm 0.7 and 1.3 V
+     - 99.7547
+     - 99.8705
+     - 99.9306
+     - V/V
+     - 99 to 101
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (gain)
+   * - Gain, DC sweep at the lowest supply
+     - ff_hot with vdd at 3.0 V, vcm 0.7 and 1.3 V
+     - 99.7514
+     -
+     - 99.7839
+     - V/V
+     - 99 to 101
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (gain_ff_low)
+   * - Gain, transient
+     - Supply ramp, en, ±10 mV through the bridge with 50 Hz common mode, settled outputs
+     - 99.7763
+     - 99.89
+     - 99.9225
+     - V/V
+     - 99 to 101
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (function, function_tt)
+   * - -3 dB bandwidth
+     - Differential gain, vcm 0.7 and 1.3 V
+     - 22.68
+     - 26.768
+     - 31.553
+     - kHz
+     - 10 or more
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (bandwidth)
+   * - CMRR at 50 Hz, signed
+     - Common-mode gain over differential gain, referred to the input, mean ± 3 sigma,
+       worse bound, vcm 0.7 and 1.3 V
+     - 37.753
+     - 38.919
+     - 56.977
+     - uV/V
+     - -199.53 to 199.53
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (cmrr_tt, cmrr_ss_cold,
+       cmrr_ff_hot)
+   * - CMRR at 50 Hz in dB
+     - 20 log10 of the inverse of the worse bound above
+     - 84.89
+     - 88.20
+     - 88.46
+     - dB
+     - 74 or more
+     - extracted, from the row above
+   * - Input offset before trim
+     - tt, vcm 1.0 V, mean ± 3 sigma, worse bound (the other is -1.069)
+     -
+     - 1.1431
+     -
+     - mV
+     - -9 to 9
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (offset)
+   * - Input noise at 1 kHz
+     - .noise, bridge resistance noiseless
+     - 60.035
+     - 66.976
+     - 76.545
+     - nV/rtHz
+     - 80 or less
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (noise)
+   * - Phase margin, input amplifiers
+     - Lower of the common-mode and differential loops, at rest and at the worst
+       output-current points
+     - 62.24
+     - 66.76
+     - 67.04
+     - deg
+     - 55 or more
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input)
+   * - Phase margin, input amplifiers at the lowest supply
+     - ff_hot with vdd at 3.0 V
+     -
+     - 61.73
+     -
+     - deg
+     - 55 or more
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input_ff_low)
+   * - Phase margin, difference stage
+     - 10 pF and 1 Mohm, at rest and at out = 0.5 V and 2.5 V
+     - 66.89
+     - 67.84
+     - 67.84
+     - deg
+     - 55 or more
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_diff)
+   * - Phase margin, difference stage alone
+     - Drawn block fed through a real source impedance, 10 pF and 1 Mohm, at rest and at
+       out = 0.5 V and 2.5 V
+     - 65.6204
+     - 68.2097
+     - 70.6956
+     - deg
+     - 55 or more
+     - extracted block, ``signoff run signoff/diff_stage.toml`` (pm_diff)
+   * - Start-up after the supply ramp
+     - 10 us ramp with en following it, from the start of the ramp until the supply
+       current is in its window and out has settled
+     - 21.91
+     - 25.23
+     - 31.93
+     - us
+     - 100 or less
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
+   * - Start-up after en rises
+     - en rising 100 us after the supply, from the edge, same criterion
+     - 17.59
+     - 20.36
+     - 26.63
+     - us
+     - 100 or less
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
+   * - Supply current
+     - vcm 1.0 V, no differential input, settled after start-up
+     - 15.38
+     - 21.17
+     - 30.15
+     - uA
+     - none
+     - extracted, ``make records`` (start-up record)
+   * - Power
+     - tt, 3.3 V, transient after start-up
+     -
+     - 69.861
+     -
+     - uW
+     - 130 or less
+     - extracted, ``signoff run signoff/pace_bridge.toml`` (power)
+   * - Output swing, low
+     - Difference stage into 10 pF and 1 Mohm, large-signal DC sweep, vcm 0.7, 1.0 and
+       1.3 V, Typ at vcm 1.0 V (``vol`` of the model card)
+     - 4.034
+     - 8.844
+     - 25.09
+     - mV
+     - 500 or less (output range)
+     - extracted difference stage, nominal runs of ``make model-records``
+   * - Output swing, high
+     - As above (``voh`` of the model card)
+     - 2.950
+     - 3.255
+     - 3.557
+     - V
+     - 2.5 or more (output range)
+     - extracted difference stage, nominal runs of ``make model-records``
+   * - Gain linearity
+     - Peak error from the best straight line over ±10 mV, 1 mV steps, vcm 1.0 V,
+       referred to the input
+     - 0.482
+     - 0.568
+     - 1.38
+     - uV
+     - none
+     - extracted, gain testbench of ``make model-records``
+   * - Area, difference stage
+     - Drawn box (``diff_stage.area_um2``)
+     -
+     - 125,200
+     -
+     - um2
+     - none
+     - drawn layout, ``signoff run signoff/diff_stage.toml``
+   * - Area, pace_bridge
+     - Estimate from device areas (see `Area`_)
+     -
+     - 221,060
+     -
+     - um2
+     - none
+     - estimate, ``make area``
+
+The CMRR in dB is lowest at ff_hot, where the worse bound is largest. The stretch rows of
+the specification are described under `Verification and open items`_.
+
+Behavioural model
+-----------------
+
+``model/pace_bridge.va`` is a Verilog-A model of the whole amplifier for system
+simulation. It holds each input amplifier as a two-pole amplifier with its own offset,
+common-mode error and nonlinearity, the gain network as its two ratios, and the
+difference stage as its two dividers and a two-pole ``opamp_out`` with the output swing
+of the drawn stage.
+
+How the model is built
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every parameter comes from block runs at the same corner, common mode and mismatch
+sample. ``scripts/model.tcl`` runs ``benches/model_blocks.sp``, which places
+``bias_ref``, both ``opamp_in``, ``gain_net`` and the extracted ``diff_stage`` with their
+real loads, and measures each block at its pins at 50 Hz, over frequency, over a ±10 mV
+DC sweep, over the common mode and over the output swing. The blocks are placed in the
+top level's order, so sample k draws the same mismatch there as in the whole-amplifier
+testbenches. The script writes the parameters into ``model.card`` and then simulates the
+model in a testbench that is fed and loaded as the whole amplifier's testbenches. The
+model's common-mode figure therefore comes from the block parameters through the model's
+own equations, and no transistor CMRR is copied into it.
+
+Using the model
+~~~~~~~~~~~~~~~
+
+``make model`` compiles the model with OpenVAF into ``build/model/pace_bridge.osdi``.
+ngspice loads it with ``pre_osdi`` in the control section, and the module is
+``pace_bridge_model (vdd vss inp inn ref en out)``. An OSDI instance name must begin with
+``N``. Every run folder of the model testbench holds a ``model.card`` with every
+parameter as one ``.model`` line named ``pbmodel``. The nominal cards are in
+``build/model_records/nominal/spec/model/CORNER_vcm_VCM/``, and the cards of the mismatch
+samples are in ``build/signoff/pace_bridge/spec/model/CORNER_vcm_VCM_sample_K/``. The
+defaults in the Verilog-A source are placeholders, so you should always include a card.
+The model is loaded and placed like this::
+
+    .include model.card
+    Nmodel vdd 0 inp inn ref en out pbmodel
+
+    .control
+    pre_osdi build/model/pace_bridge.osdi
+    op
+    .endc
+
+Choose the card of the corner and common mode closest to your operating point. The card
+records its common mode in ``vcm0``, and the curvature terms carry the error across the
+0.7 to 1.3 V range.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor figures and the model's CMRR come from
+``signoff run signoff/pace_bridge.toml``, which compares the rows ``cmrr_*`` with the
+rows ``model_cmrr_*``. Its goals ``model_cmrr_ratio_*`` hold the ratio of the two worse
+bounds between 0.70795 and 1.41254, within 3 dB. The transistor runs are extracted. The
+model's gain and bandwidth come from the nominal runs of ``make model-records``, and its
+offset from the 30 tt samples of the same target at vcm 1.0 V. Gain and bandwidth are the
+worse of vcm 0.7 and 1.3 V for both. CMRR is given as the two bounds of the mean ± 3 sigma
+of 30 samples.
+
+tt:
+
+=======================================  ==================  ==================  =====
+Figure                                   Transistors         Model               Unit
+=======================================  ==================  ==================  =====
+CMRR at 50 Hz, vcm 0.7 V                 -34.101 to 38.919   -34.096 to 38.828   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -34.889 to 33.144   -34.907 to 33.088   uV/V
+CMRR at 50 Hz, worse bound               38.919              38.828              uV/V
+Ratio model/transistors                                      0.99765
+Gain                                     99.8705             99.906              V/V
+-3 dB bandwidth                          26.768              28.11               kHz
+Offset, worse bound of mean ± 3 sigma    1.1431              1.144               mV
+=======================================  ==================  ==================  =====
+
+ss_cold:
+
+=======================================  ==================  ==================  =====
+Figure                                   Transistors         Model               Unit
+=======================================  ==================  ==================  =====
+CMRR at 50 Hz, vcm 0.7 V                 -36.278 to 37.753   -36.280 to 37.681   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -37.236 to 34.882   -37.256 to 34.842   uV/V
+CMRR at 50 Hz, worse bound               37.753              37.681              uV/V
+Ratio model/transistors                                      0.9981
+Gain                                     99.9088             99.93               V/V
+-3 dB bandwidth                          22.68               23.92               kHz
+=======================================  ==================  ==================  =====
+
+ff_hot:
+
+=======================================  ==================  ==================  =====
+Figure                                   Transistors         Model               Unit
+=======================================  ==================  ==================  =====
+CMRR at 50 Hz, vcm 0.7 V                 -38.176 to 56.977   -38.155 to 56.988   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -32.659 to 33.825   -32.672 to 33.751   uV/V
+CMRR at 50 Hz, worse bound               56.977              56.988              uV/V
+Ratio model/transistors                                      1.0002
+Gain                                     99.7547             99.839              V/V
+-3 dB bandwidth                          31.122              32.47               kHz
+=======================================  ==================  ==================  =====
+
+The offset is specified at tt only, so it is compared there. The model's bandwidth is
+4 to 5 % above the transistors' at every corner.
+
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+* The model has no noise sources. Use the noise figures above.
+* ``en`` sets only the supply current. The signal path is modelled with ``en`` high, so
+  the model still drives ``out`` when ``en`` is low.
+* The nonlinearity comes from the DC sweeps of the blocks, and its peak error is about
+  half of the transistors' (0.245 against 0.568 uV at tt, `Gain linearity`_).
+* The quadrature terms of the common-mode errors and dividers are measured at 50 Hz and
+  grow linearly with frequency. The model's CMRR follows the transistors' to within
+  2 % up to 10 kHz, and at 100 kHz its magnitude is 18 to 22 % high (`CMRR against
+  frequency`_).
+* The output swing is a smooth limit between ``vol`` and ``voh``, and the model has no
+  slew-rate limit.
+
+Typical performance curves
+--------------------------
+
+The curves come from ``make records`` (``benches/records/records.toml``, transistors
+with the extracted difference stage) and ``make model-records`` (the model, with the
+transistors' DC sweeps beside it). Their data files are in ``build/records/data``.
+
+Frequency response
+~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/bode.png
+   :alt: Differential gain and phase against frequency at three corners
+
+Differential gain at vcm 1.0 V, nominal, ``make records``, extracted.
+
+========  ==========  ==============
+Corner    Gain (V/V)  -3 dB (kHz)
+========  ==========  ==============
+tt        99.89       27.01
+ss_cold   99.93       22.92
+ff_hot    99.78       31.36
+========  ==========  ==============
+
+CMRR against frequency
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/cmrr_frequency.png
+   :alt: Magnitude of the worse CMRR bound against frequency, transistors and model
+
+Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` (extracted) and
+``make model-records`` (model).
+
+==========  ======================  ======================
+Frequency   vcm 0.7 V (uV/V)        vcm 1.3 V (uV/V)
+            transistors / model     transistors / model
+==========  ======================  ======================
+1 Hz        37.11 / 37.02           -32.93 / -32.96
+10 Hz       37.18 / 37.09           -33.02 / -33.05
+50 Hz       38.92 / 38.84           -34.89 / -34.92
+100 Hz      43.9 / 43.82            -40.12 / -40.12
+1 kHz       236.8 / 237.9           -230.4 / 231.4
+10 kHz      -2283 / 2327            -2279 / 2249
+100 kHz     -2.49e+04 / 2.933e+04   2.455e+04 / 2.99e+04
+==========  ======================  ======================
+
+Above about 1 kHz the common-mode gain is almost purely imaginary, so the sign of the
+worse bound changes from run to run and only its magnitude can be compared.
+
+CMRR against common mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/cmrr_vcm.png
+   :alt: Mean and 3 sigma band of the 50 Hz CMRR against the input common mode
+
+CMRR at 50 Hz at tt, 30 samples, ``make records``, extracted.
+
+=========  ===========  ============  ==================
+vcm (V)    Mean (uV/V)  Sigma (uV/V)  Worse bound (uV/V)
+=========  ===========  ============  ==================
+0.7        2.409        12.17         38.92
+0.8        1.31         11.78         36.66
+0.9        0.6889       11.58         35.44
+1.0        0.1128       11.48         34.56
+1.1        -0.2018      11.42         -34.46
+1.2        -0.4357      11.38         -34.58
+1.3        -0.8724      11.34         -34.89
+=========  ===========  ============  ==================
+
+Common-mode error in time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/common_mode.png
+   :alt: Output error referred to the input during a 50 Hz common-mode sweep, model
+
+Falling half of a 0.7 to 1.3 V sine at 50 Hz, output change from rest divided by 100,
+``make model-records``, model (30 tt samples, cards at vcm 1.0 V).
+
+=========  ===========  =============
+vcm (V)    Mean (uV)    3 sigma (uV)
+=========  ===========  =============
+0.70       -0.213       9.91
+0.85       -0.234       6.19
+1.00       -0.21        3.32
+1.15       -0.24        5.23
+1.30       -0.221       9.63
+=========  ===========  =============
+
+The output is read against its value at rest with the common mode at 1.0 V, so the
+spread grows with the distance from 1.0 V.
+
+Gain linearity
+~~~~~~~~~~~~~~
+
+.. image:: plots/linearity.png
+   :alt: Error from the best straight line against differential input, model and transistors
+
+Error from the best straight line at vcm 1.0 V, ``make model-records``, model in 0.05 mV
+steps and transistors (extracted) in 1 mV steps.
+
+========  ==============  ==================  ==============  ==================
+Corner    Model gain      Model peak (uV)     Transistor      Transistor
+          (V/V)                               gain (V/V)      peak (uV)
+========  ==============  ==================  ==============  ==================
+tt        99.916          0.245               99.892          0.568
+ss_cold   99.939          0.198               99.925          0.482
+ff_hot    99.839          0.603               99.779          1.38
+========  ==============  ==================  ==============  ==================
+
+The model has the transistors' shape at about half their size.
+
+Input noise
+~~~~~~~~~~~
+
+.. image:: plots/noise.png
+   :alt: Input noise density against frequency at three corners
+
+Input noise density, nominal, bridge resistance noiseless, ``make records``, extracted.
+
+==========  ==========  ==========  ==========
+Frequency   tt          ss_cold     ff_hot
+(Hz)        (nV/rtHz)   (nV/rtHz)   (nV/rtHz)
+==========  ==========  ==========  ==========
+1           1543        1377        1764
+10          433.6       386.3       495.9
+100         134.3       119.6       153.5
+1000        66.98       60.04       76.54
+10000       58.25       52.46       66.5
+100000      69.13       66.68       75.4
+==========  ==========  ==========  ==========
+
+The 1 kHz figures meet the 80 nV/rtHz limit and miss the 50 nV/rtHz stretch target at
+every corner.
+
+Start-up
+~~~~~~~~
+
+.. image:: plots/startup.png
+   :alt: Output and supply current after a 10 us supply ramp at three corners
+
+Output and supply current from the start of a 10 us supply ramp with ``en`` following
+it, ``make records``, extracted.
+
+========  ================  ==========  ==================
+Corner    Start-up (us)     out (V)     Supply current (uA)
+========  ================  ==========  ==================
+tt        25.23             1.5         21.17
+ss_cold   31.93             1.5         15.38
+ff_hot    21.91             1.5         30.15
+========  ================  ==========  ==================
+
+Drawn difference stage
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: diff_stage_layout.png
+   :alt: Layout of the difference stage
+
+Layout drawn by ``make layout`` and pictured by ``make layout-png``. The box is 159 by
+786 um, set by the straight 772 um resistor units. DRC (the kit's KLayout deck) gives no
+violation and LVS (netgen) matches 46 devices and 8 ports in
+``signoff run signoff/diff_stage.toml``.
+
+Supply current by block
+-----------------------
+
+The table gives the supply current of each block from
+``signoff sim benches/blocks/blocks.toml currents --corner CORNER`` (schematic, vcm
+1.0 V, no differential input). Each block draws through its own meter, so each
+amplifier's current includes the reference current it mirrors. The ``ref`` column is the
+current that the 1.5 V reference source supplies, which is not part of the total. All
+figures are in uA.
+
+=========  ========  ==========  ==========  ==========  =======  =====
+Corner     bias_ref  opamp_in A  opamp_in B  diff_stage  Total    ref
+=========  ========  ==========  ==========  ==========  =======  =====
+tt         1.19      5.36        5.36        9.25        21.17    0.23
+ss_cold    0.85      3.90        3.90        6.73        15.38    0.21
+ff_hot     1.71      7.63        7.63        13.16       30.15    0.25
+=========  ========  ==========  ==========  ==========  =======  =====
+
+The current follows the reference, so it is highest at ff_hot and lowest at ss_cold.
+
+Area
+----
+
+The drawn difference stage measures 125,200 um2 (``diff_stage.area_um2`` of
+``signoff run signoff/diff_stage.toml``). The other blocks are not drawn, and
+``make area`` estimates them from their device areas in ``circuits/``. It scales each
+device class by the ratio of drawn area to device area found in the drawn difference
+stage (rppd 2.3, MOS 7.4, cap_cmim 2.7). The figures below are an estimate, not a layout.
+
+===========================  =====  ==================  ====================
+Block                        Count  Device area (um2)   Estimated area (um2)
+===========================  =====  ==================  ====================
+bias_ref                     1      1628                6432
+opamp_in                     2      19518               82335
+gain_net                     1      3084                7093
+Blocks not drawn, estimate          24230               95860
+diff_stage, drawn            1      20877               125200
+pace_bridge, estimate                                   221060
+===========================  =====  ==================  ====================
+
+Regulated-cascode tail
+----------------------
+
+The tail of each input amplifier is a cascode (XM5C on XM5) whose gate is driven by a
+booster. The booster senses the tail node ``x`` through a PMOS level shift, so XM5 keeps
+about 0.3 V across it at a common mode of up to 1.3 V, and the cascode's output
+impedance is multiplied by the booster's gain.
+
+The block testbench ``benches/blocks/opamp_in_tail.sp`` (schematic) compares this tail
+with a plain cascode. It holds one ``opamp_in`` at gain 10 (Rf 90 kohm, half of Rg
+10 kohm to the drive, 2.2 Mohm to 1.5 V) and measures it twice in one run, first with its
+booster and then with the cascode gate held by a source at the booster's own gate
+voltage. The plain tail thus has the same current, the same XM5 voltage and the same
+mismatch draw. The figures come from these commands::
+
+    signoff sim benches/blocks/blocks.toml opamp_in_tail --corner tt,ss_cold,ff_hot \
+        --at vcm=0.7,1.3 -j 2 --out build/technique/typical
+    signoff sim benches/blocks/blocks.toml opamp_in_tail --corner tt,ss_cold,ff_hot \
+        --samples 30 --at vcm=0.7,1.3 -j 2 --out build/technique/samples
+    tclsh scripts/tail.tcl report build/technique/typical build/technique/samples 30
+
+The tail impedance Rtail is ``abs(v(cs)) / (gds(XM5) abs(v(x)))``, which leaves out the
+level shift's current and the capacitance at ``cs``.
+
+=========  =====  ==============  ===============  =================  ====================
+Corner     vcm    Idd (uA)        XM5 Vsd (V)      v(x)/v(cm) (uV/V)  Rtail (Gohm)
+           (V)    both tails      both tails       regulated / plain  regulated / plain
+=========  =====  ==============  ===============  =================  ====================
+tt         0.7    5.3646          0.2791           2.16 / 696         12252 / 38.0
+tt         1.3    5.3623          0.2791           2.33 / 789         11343 / 33.5
+ss_cold    0.7    3.8994          0.2168           2.06 / 667         13724 / 42.4
+ss_cold    1.3    3.8975          0.2168           2.30 / 806         12303 / 35.1
+ff_hot     0.7    7.6366          0.3801           2.58 / 754         9786 / 33.4
+ff_hot     1.3    7.6333          0.3801           2.76 / 832         9130 / 30.3
+=========  =====  ==============  ===============  =================  ====================
+
+The booster raises the tail impedance about 300 times. The amplifier's own error at
+50 Hz in its closed loop, (v(inp) - v(inn)) / v(cm) signed by its real part, does not
+change with it.
+
+=========  =====  ============  =========  ============  ===============================
+Corner     vcm    Typical       Mean       3 sigma       Plain minus regulated, mean
+           (V)    (uV/V)        (uV/V)     (uV/V)        (uV/V)
+=========  =====  ============  =========  ============  ===============================
+tt         0.7    -144.4        -144.9     4.19          -0.00066
+tt         1.3    -122.2        -123.0     9.68          -0.0001
+ss_cold    0.7    -146.1        -147.2     13.2          -0.00017
+ss_cold    1.3    -141.7        -142.8     14.7          0.000007
+ff_hot     0.7    -283.1        -281.7     21.5          -0.0024
+ff_hot     1.3    -112.2        -112.7     4.99          -0.0007
+=========  =====  ============  =========  ============  ===============================
+
+The error is set by the amplifier's finite loop gain, which is the same with either
+tail. Even the plain tail gives 2 gm Rtail near 2.6e6 (128 dB), so the tail is not what
+limits the amplifier. The error is also common to both input amplifiers, and the first
+stage passes the common mode with a gain of exactly 1, so it cancels there and only the
+difference between A and B reaches the output. The CMRR of pace_bridge is set mainly by
+the resistor matching of the difference stage. In ``doc/error_budget.rst`` the resistor
+ratios give 30.04 uV/V of the 30.8 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
+schematic, ``make budget``). The booster makes the tail current nearly independent of
+the common mode, but in these runs it leaves the amplifier's own 50 Hz error unchanged
+to within 0.0025 uV/V.
+
+Verification and open items
+---------------------------
+
+``make test`` builds the model, runs the tcltest cases of the measurement scripts
+(``tclsh tests/all.tcl``), draws the difference stage and measures two layout rules
+(``make rules``), runs ``signoff run`` on each configuration in ``signoff/``, and prints
+``signoff/pending``. CI runs ``.ci/run``, which installs the Debian packages it uses,
+checks that ngspice, OpenVAF, Magic, netgen, signoff and the KLayout Python module are
+present, calls ``make test`` and prints its wall time. ``make records`` and
+``make model-records`` are long runs outside ``make test``.
+
+Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
+every failing item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Verdict
+   * - ``signoff run signoff/pace_bridge.toml``
+     - ``SIGNOFF PASS``. 18 of 18 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
+   * - ``signoff run signoff/diff_stage.toml``
+     - ``SIGNOFF OPEN``. DRC, LVS, extraction and ``pm_diff`` pass, and the two rule rows
+       are open.
+
+The planted faults of ``signoff/pace_bridge.toml`` show that the rows catch real defects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Fault
+     - Caught by
+     - Result
+   * - Start-up injector XMSU of ``bias_ref`` removed
+     - ``startup``
+     - no start-up figure at tt and ss_cold
+   * - One R4 unit drawn at half length
+     - ``cmrr_tt``
+     - -511.28 uV/V at vcm 1.3 V
+   * - Sink of ``ib_b`` returned to the reference resistor instead of vss
+     - ``model_cmrr_tt``
+     - 430.94 uV/V at vcm 1.3 V
+
+The stretch rows are printed but do not gate the sign-off. ``cmrr_86db`` (50.119 uV/V,
+86 dB) is met at tt (38.919) and ss_cold (37.753) and missed at ff_hot (56.977).
+``noise_50nv`` (50 nV/rtHz) is missed at every corner (60.035 to 76.545).
+
+``signoff/pending`` lists the open items with their reasons. The two layout-rule rows of
+the difference stage stay open because signoff runs a command testbench only if it reads
+``$SIGNOFF_NETLIST``, and this measurement reads the drawn GDS instead. ``make rules``
+runs the same measurement in CI and fails on a miss.
+
+================================  =============  ===========================================
+Row                               Limit          ``make rules`` (``build/rules.log``)
+================================  =============  ===========================================
+``diff_stage:spec:lu_b``          20 um or less  3.423 um to the farthest N+ point
+``diff_stage:spec:wide_spacing``  0 violations   0 on Metal1 to Metal5 and TopMetal2
+================================  =============  ===========================================
