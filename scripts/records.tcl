@@ -191,14 +191,19 @@ proc records::write {path columns rows} {
     puts "  wrote $path ([llength $rows] rows)"
 }
 
+# Record of one corner run, after its bias check
+proc records::corner_record {runs bench corner} {
+    set dir [file join $runs corners spec $bench $corner]
+    records::bias $dir $bench $corner
+    wrdata::load [file join $dir $bench.dat]
+}
+
 # Gain and phase at each corner
 proc records::collect_bode {runs data} {
     variable corners
     set summary {}
     foreach corner $corners {
-        set dir [file join $runs corners spec bode $corner]
-        records::bias $dir bode $corner
-        set record [wrdata::load [file join $dir bode.dat]]
+        set record [records::corner_record $runs bode $corner]
         set frequency [wrdata::vector $record [dict get $record __scale]]
         set response [wrdata::vector $record adm]
         records::write [file join $data bode_$corner.dat] {frequency_hz gain_db phase_deg} \
@@ -247,13 +252,11 @@ proc records::collect_noise {runs data} {
     variable noise_frequencies
     set curves {}
     foreach corner $corners {
-        set dir [file join $runs corners spec noise_spectrum $corner]
-        records::bias $dir noise_spectrum $corner
-        set record [wrdata::load [file join $dir noise_spectrum.dat]]
+        set record [records::corner_record $runs noise_spectrum $corner]
         set rows {}
         foreach f [wrdata::vector $record [dict get $record __scale]] density [wrdata::vector $record inoise_spectrum] {
             if {$density <= 0.0} {
-                error "records: noise density $density at $f Hz in $dir"
+                error "records: noise density $density at $f Hz at $corner"
             }
             lappend rows [list $f [expr {$density * 1e9}]]
         }
@@ -277,9 +280,7 @@ proc records::collect_startup {runs data} {
     variable corners
     set summary {}
     foreach corner $corners {
-        set dir [file join $runs corners spec startup_ramp $corner]
-        records::bias $dir startup_ramp $corner
-        set record [wrdata::load [file join $dir startup_ramp.dat]]
+        set record [records::corner_record $runs startup_ramp $corner]
         set time [wrdata::vector $record time]
         set supply [wrdata::vector $record supply]
         set idd [wrdata::vector $record idd]

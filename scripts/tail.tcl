@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] montecarlo.tcl]
 source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] cmrr.tcl]
 
 namespace eval tail {
     variable tails {boost plain}
@@ -16,9 +17,7 @@ proc tail::signed_uvv {value drive} {
     if {[cx::abs $drive] == 0.0} {
         error "tail: the common-mode drive is zero"
     }
-    set ratio [cx::div $value $drive]
-    set sign [expr {[lindex $ratio 0] < 0.0 ? -1.0 : 1.0}]
-    expr {1e6 * $sign * [cx::abs $ratio]}
+    cmrr::signed_uvv $drive $value
 }
 
 # Resistance into the cascode drain, from the swing at x and the gds of XM5
