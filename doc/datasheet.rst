@@ -706,6 +706,11 @@ every failing item is on the pending list.
      - ``SIGNOFF OPEN``. DRC, LVS, extraction and ``pm_diff`` pass, and the two rule rows
        are open.
 
+The release bars give the same picture. ``signoff run signoff/pace_bridge.toml --release``
+ends in ``SIGNOFF PASS``. ``signoff run signoff/diff_stage.toml --release`` ends in
+``SIGNOFF FAIL``, and its only failing items are the two open rule rows below, because a
+release allows no open item.
+
 The planted faults of ``signoff/pace_bridge.toml`` show that the rows catch real defects.
 
 .. list-table::
