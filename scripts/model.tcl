@@ -9,16 +9,11 @@ namespace eval model {
     variable f50 50.0
 }
 
-# Reciprocal of a complex number
-proc model::inverse {value} {
-    cx::div {1.0 0.0} $value
-}
-
 # DC gain and dominant pole of a gain read at 50 Hz. A two-pole gain has
 # 1/A = 1/A0 + j f / (A0 fp1) well below its second pole.
 proc model::dominant_pole {gain50} {
     variable f50
-    lassign [model::inverse $gain50] real imaginary
+    lassign [cx::div {1.0 0.0} $gain50] real imaginary
     if {$real <= 0.0} {
         error "model: the gain at 50 Hz ([cx::abs $gain50]) has a non-positive real part, so it is no amplifier's"
     }
@@ -170,15 +165,11 @@ proc model::point {data name} {
     lindex $values 0
 }
 
-# Curvature of an input error against the common mode, from a DC sweep
-proc model::curvature {record plus minus out a0} {
-    set levels {}
-    set errors {}
-    foreach o [wrdata::vector $record $out] p [wrdata::vector $record $plus] m [wrdata::vector $record $minus] {
-        lappend levels $p
-        lappend errors [expr {$o / $a0 - ($p - $m)}]
+# Input errors out/A0 - (v+ - v-) at each point of a DC record
+proc model::dc_errors {record plus minus out a0} {
+    lmap o [wrdata::vector $record $out] p [wrdata::vector $record $plus] m [wrdata::vector $record $minus] {
+        expr {$o / $a0 - ($p - $m)}
     }
-    lindex [model::polyfit $levels $errors 2] 2
 }
 
 # Parameters of one input amplifier from its pins: plus, minus and out
@@ -200,19 +191,14 @@ proc model::amplifier {suffix plus minus out op cm dm sweep dc levels} {
 
     # offset and own common-mode error
     set out0 [model::point $op $out]
-    set vos [expr {$out0 / $a0 - ([model::point $op $plus] - [model::point $op $minus])}]
+    set vos [lindex [model::dc_errors $op $plus $minus $out $a0] 0]
     set error50 [model::input_error [model::point $cm $out] [model::point $cm $plus] [model::point $cm $minus] $model_gain]
     lassign [cx::div $error50 [model::point $cm $plus]] cm_re cm_im
 
-    # input error against output over the DC sweep
-    set shifts {}
-    set errors {}
-    foreach o [wrdata::vector $dc $out] p [wrdata::vector $dc $plus] m [wrdata::vector $dc $minus] {
-        lappend shifts [expr {$o - $out0}]
-        lappend errors [expr {$o / $a0 - ($p - $m)}]
-    }
-    lassign [model::polyfit $shifts $errors 3] - - nl2 nl3
-    set cm2 [model::curvature $levels $plus $minus $out $a0]
+    # input error against output over the DC sweep, and its curvature against the common mode
+    set shifts [lmap o [wrdata::vector $dc $out] {expr {$o - $out0}}]
+    lassign [model::polyfit $shifts [model::dc_errors $dc $plus $minus $out $a0] 3] - - nl2 nl3
+    set cm2 [lindex [model::polyfit [wrdata::vector $levels $plus] [model::dc_errors $levels $plus $minus $out $a0] 2] 2]
 
     dict create a0_$suffix $a0 fp1_$suffix $fp1 fp2_$suffix $fp2 vos_$suffix $vos \
         cm_$suffix $cm_re cmq_$suffix $cm_im cm2_$suffix $cm2 nl2_$suffix $nl2 nl3_$suffix $nl3 out0_$suffix $out0

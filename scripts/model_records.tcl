@@ -1,15 +1,16 @@
 # long records of the Verilog-A model
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] records.tcl]
 
-namespace eval records {
+namespace eval long {
     variable osdi [file join $model::root build model pace_bridge.osdi]
     variable corners {tt ss_cold ff_hot}
     variable supply {tt 3.3 ss_cold 3.0 ff_hot 3.6}
 }
 
 # Run folders of one bench, keyed by corner, common mode and sample
-proc records::runs {dir bench} {
+proc long::runs {dir bench} {
     set result [dict create]
     foreach folder [glob -nocomplain -directory [file join $dir spec $bench] -type d *] {
         set name [file tail $folder]
@@ -30,7 +31,7 @@ proc records::runs {dir bench} {
 }
 
 # The one run folder of a corner and common mode, failing when absent
-proc records::run {runs corner vcm {sample 0}} {
+proc long::run {runs corner vcm {sample 0}} {
     set key [list $corner $vcm $sample]
     if {![dict exists $runs $key]} {
         error "records: no run at $corner, vcm $vcm, sample $sample"
@@ -39,7 +40,7 @@ proc records::run {runs corner vcm {sample 0}} {
 }
 
 # Run a model deck beside a run's model card, in a folder of its own
-proc records::simulate {run work name vcm common_mode control} {
+proc long::simulate {run work name vcm common_mode control} {
     variable osdi
     variable supply
     if {![file readable $osdi]} {
@@ -64,7 +65,7 @@ proc records::simulate {run work name vcm common_mode control} {
 }
 
 # Error from the best straight line, in uV at the input, of out against vdiff
-proc records::line_error {vdiff out} {
+proc long::line_error {vdiff out} {
     lassign [model::polyfit $vdiff $out 1] offset slope
     set errors {}
     foreach x $vdiff y $out {
@@ -73,53 +74,28 @@ proc records::line_error {vdiff out} {
     list $slope $errors
 }
 
-# Mean and sample standard deviation
-proc records::spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "records: a spread needs two values or more"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($sum / ($count - 1))}]
-}
-
-# Write a record file with a header of column names
-proc records::table {path names rows} {
-    set channel [open $path w]
-    puts $channel [join $names " "]
-    foreach row $rows {
-        puts $channel [join [lmap value $row {format %.6g $value}] " "]
-    }
-    close $channel
-    puts "records: wrote $path"
-}
-
 # Gain linearity over +-10 mV: the model in 0.05 mV steps, the transistors in 1 mV steps
-proc records::linearity {dir data} {
+proc long::linearity {dir data} {
     variable corners
-    set models [records::runs [file join $dir nominal] model]
-    set gains [records::runs [file join $dir gain] gain]
+    set models [long::runs [file join $dir nominal] model]
+    set gains [long::runs [file join $dir gain] gain]
     set summary {}
     foreach corner $corners {
-        set run [records::run $models $corner 1.0]
+        set run [long::run $models $corner 1.0]
         set work [file join $dir work linearity_$corner]
-        records::simulate $run $work linearity 1.0 "" {dc vdp -5m 5m 0.025m
+        long::simulate $run $work linearity 1.0 "" {dc vdp -5m 5m 0.025m
 let vdiff = v(bp) - v(bn)
 let out = v(out)
 wrdata linearity.dat vdiff out}
         set record [wrdata::load [file join $work linearity.dat]]
-        lassign [records::line_error [wrdata::vector $record vdiff] [wrdata::vector $record out]] slope errors
+        lassign [long::line_error [wrdata::vector $record vdiff] [wrdata::vector $record out]] slope errors
         set rows [lmap x [wrdata::vector $record vdiff] e $errors {list [expr {1e3 * $x}] $e}]
-        records::table [file join $data linearity_model_$corner.dat] {vdiff_mv error_uv} $rows
+        records::write [file join $data linearity_model_$corner.dat] {vdiff_mv error_uv} $rows
 
-        set transistor [wrdata::load [file join [records::run $gains $corner 1.0] gain_dc.dat]]
-        lassign [records::line_error [wrdata::vector $transistor vdiff] [wrdata::vector $transistor out]] tslope terrors
+        set transistor [wrdata::load [file join [long::run $gains $corner 1.0] gain_dc.dat]]
+        lassign [long::line_error [wrdata::vector $transistor vdiff] [wrdata::vector $transistor out]] tslope terrors
         set rows [lmap x [wrdata::vector $transistor vdiff] e $terrors {list [expr {1e3 * $x}] $e}]
-        records::table [file join $data linearity_transistor_$corner.dat] {vdiff_mv error_uv} $rows
+        records::write [file join $data linearity_transistor_$corner.dat] {vdiff_mv error_uv} $rows
 
         set peak [tcl::mathfunc::max {*}[lmap e $errors {expr {abs($e)}}]]
         set tpeak [tcl::mathfunc::max {*}[lmap e $terrors {expr {abs($e)}}]]
@@ -127,13 +103,13 @@ wrdata linearity.dat vdiff out}
         puts [format "linearity %s: model gain %.5g, peak error %.3g uV at the input; transistors gain %.5g, peak error %.3g uV" \
             $corner $slope $peak $tslope $tpeak]
     }
-    records::table [file join $data linearity_table.dat] {corner model_gain model_peak_uv transistor_gain transistor_peak_uv} \
+    records::write [file join $data linearity_table.dat] {corner model_gain model_peak_uv transistor_gain transistor_peak_uv} \
         [lmap row $summary {lreplace $row 0 0 [lsearch $corners [lindex $row 0]]}]
 }
 
 # 50 Hz common mode swept from 0.7 to 1.3 V on each mismatch sample's model
-proc records::common_mode {dir data} {
-    set models [records::runs [file join $dir samples] model]
+proc long::common_mode {dir data} {
+    set models [long::runs [file join $dir samples] model]
     set bins {}
     for {set step 0} {$step <= 12} {incr step} {
         lappend bins [expr {0.7 + 0.05 * $step}]
@@ -143,7 +119,7 @@ proc records::common_mode {dir data} {
         lassign $key corner vcm sample
         if {$vcm != 1.0 || $sample == 0} continue
         set work [file join $dir work common_mode_$sample]
-        records::simulate [dict get $models $key] $work common_mode 1.0 "dc 1.0 sin(1.0 0.3 50)" {op
+        long::simulate [dict get $models $key] $work common_mode 1.0 "dc 1.0 sin(1.0 0.3 50)" {op
 let rest = v(out)
 wrdata rest.dat rest
 tran 20u 60m
@@ -187,23 +163,23 @@ wrdata common_mode.dat cm out}
     }
     set rows {}
     foreach bin $bins {
-        lassign [records::spread [dict get $curves $bin]] mean sigma
-        lappend rows [list $bin $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
+        lassign [records::band [dict get $curves $bin]] mean sigma low high
+        lappend rows [list $bin $mean $sigma $low $high]
         puts [format "common mode %.2f V: input-referred error %.3g +- %.3g uV (3 sigma)" $bin $mean [expr {3 * $sigma}]]
     }
-    records::table [file join $data common_mode_model.dat] {vcm_v mean_uv sigma_uv low_uv high_uv} $rows
+    records::write [file join $data common_mode_model.dat] {vcm_v mean_uv sigma_uv low_uv high_uv} $rows
 }
 
 # CMRR from 1 Hz to 100 kHz on each mismatch sample's model, at both common-mode ends
-proc records::frequency {dir data} {
-    set models [records::runs [file join $dir samples] model]
+proc long::frequency {dir data} {
+    set models [long::runs [file join $dir samples] model]
     foreach end {0.7 1.3} {
         set figures [dict create]
         foreach key [lsort [dict keys $models]] {
             lassign $key corner vcm sample
             if {$vcm != $end || $sample == 0} continue
             set work [file join $dir work frequency_${end}_$sample]
-            records::simulate [dict get $models $key] $work frequency $end "" {ac dec 10 1 100k
+            long::simulate [dict get $models $key] $work frequency $end "" {ac dec 10 1 100k
 let adm = v(out) / (v(bp) - v(bn))
 alter @vdp[acmag] = 0
 alter @vcm[acmag] = 1
@@ -221,12 +197,9 @@ wrdata frequency.dat adm acm}
         }
         set rows {}
         foreach f [lsort -real [dict keys $figures]] {
-            lassign [records::spread [dict get $figures $f]] mean sigma
-            set low [expr {$mean - 3 * $sigma}]
-            set high [expr {$mean + 3 * $sigma}]
-            lappend rows [list $f $mean $sigma $low $high [expr {abs($low) > abs($high) ? $low : $high}]]
+            lappend rows [list $f {*}[records::band [dict get $figures $f]]]
         }
-        records::table [file join $data cmrr_model_vcm_$end.dat] {frequency_hz mean_uvv sigma_uvv low_uvv high_uvv worst_uvv} $rows
+        records::write [file join $data cmrr_model_vcm_$end.dat] {frequency_hz mean_uvv sigma_uvv low_uvv high_uvv worst_uvv} $rows
         foreach row $rows {
             lassign $row f mean sigma low high worst
             if {$f in {1 10 50.1187 100 1000 10000 100000}} {
@@ -237,12 +210,12 @@ wrdata frequency.dat adm acm}
 }
 
 # Figures that a command run printed as "name = value"
-proc records::printed {folder} {
+proc long::printed {folder} {
     set text [wrdata::slurp [file join $folder command.log] records]
     set result [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
-            if {![string is double -strict $value]} {
+            if {![wrdata::number $value]} {
                 error "records: $folder printed $name = $value"
             }
             dict set result $name $value
@@ -251,59 +224,70 @@ proc records::printed {folder} {
     return $result
 }
 
+# Gain farthest from the nominal 100 V/V
+proc long::worse_gain {gains} {
+    if {[llength $gains] == 0} {
+        error "records: no gain to choose from"
+    }
+    set worst [lindex $gains 0]
+    foreach gain $gains {
+        if {abs($gain - 100.0) > abs($worst - 100.0)} {
+            set worst $gain
+        }
+    }
+    return $worst
+}
+
 # Model gain and bandwidth at each corner, the worse of both common-mode ends as the
 # transistor rows take them, and the model offset over the tt samples
-proc records::compare {dir data} {
+proc long::compare {dir data} {
     variable corners
-    set nominal [records::runs [file join $dir nominal] model]
+    set nominal [long::runs [file join $dir nominal] model]
     set rows {}
     foreach corner $corners {
         set gains {}
         set bandwidths {}
         foreach vcm {0.7 1.3} {
-            set figures [records::printed [records::run $nominal $corner $vcm]]
+            set figures [long::printed [long::run $nominal $corner $vcm]]
             lappend gains [dict get $figures gain]
             lappend bandwidths [dict get $figures bw_khz]
         }
-        set gain [lindex [lsort -real -command {apply {{a b} {expr {abs($a - 100) < abs($b - 100) ? 1 : -1}}}} $gains] 0]
+        set gain [long::worse_gain $gains]
         set bandwidth [tcl::mathfunc::min {*}$bandwidths]
         lappend rows [list [lsearch $corners $corner] $gain $bandwidth]
         puts [format "model %s: gain %.5g V/V, bandwidth %.4g kHz (nominal, worse of vcm 0.7 and 1.3 V)" $corner $gain $bandwidth]
     }
-    records::table [file join $data model_compare.dat] {corner gain bw_khz} $rows
+    records::write [file join $data model_compare.dat] {corner gain bw_khz} $rows
 
-    set samples [records::runs [file join $dir samples] model]
+    set samples [long::runs [file join $dir samples] model]
     set offsets {}
     dict for {key folder} $samples {
         lassign $key corner vcm sample
         if {$corner eq "tt" && $vcm == 1.0 && $sample > 0} {
-            lappend offsets [dict get [records::printed $folder] vos_mv]
+            lappend offsets [dict get [long::printed $folder] vos_mv]
         }
     }
-    lassign [records::spread $offsets] mean sigma
-    set low [expr {$mean - 3 * $sigma}]
-    set high [expr {$mean + 3 * $sigma}]
     puts [format "model tt offset over %d samples at vcm 1.0 V: %.4g mV (worse of mean +- 3 sigma)" \
-        [llength $offsets] [expr {abs($low) > abs($high) ? $low : $high}]]
+        [llength $offsets] [lindex [records::band $offsets] end]]
 }
 
-proc records::main {argv} {
+proc long::main {argv} {
     if {[llength $argv] != 3} {
         error "usage: tclsh scripts/model_records.tcl linearity|common_mode|frequency|compare RUNS DATA"
     }
     lassign $argv record dir data
     file mkdir $data
     switch -- $record {
-        linearity { records::linearity $dir $data }
-        common_mode { records::common_mode $dir $data }
-        frequency { records::frequency $dir $data }
-        compare { records::compare $dir $data }
+        linearity { long::linearity $dir $data }
+        common_mode { long::common_mode $dir $data }
+        frequency { long::frequency $dir $data }
+        compare { long::compare $dir $data }
         default { error "records: unknown record $record" }
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {records::main $argv} message]} {
+    if {[catch {long::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -1,10 +1,12 @@
 # Statistics of fixed-seed mismatch runs
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval montecarlo {}
 
-# True for a finite decimal number, which rules out nan and inf
+# True for a finite decimal number
 proc montecarlo::number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+    wrdata::number $text
 }
 
 # Mean, sample sigma and 3 sigma, as signoff takes them

@@ -10,7 +10,7 @@ proc noise::load {path} {
     set result [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^\s*(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value] || ![wrdata::number $value]} {
             error "noise: $path has a garbled line '$line'"
         }
         dict set result $name $value

@@ -4,6 +4,11 @@ source [file join [file dirname [info script]] window.tcl]
 
 namespace eval wrdata {}
 
+# True for a finite decimal number. Tcl's own test takes nan and inf.
+proc wrdata::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # Whole text of a file, failing when it cannot be read
 proc wrdata::slurp {path reader} {
     if {![file readable $path]} {
@@ -65,7 +70,7 @@ proc wrdata::load {path} {
             error "wrdata: $path line $row has [llength $line] fields, expected $width"
         }
         foreach field $line {
-            if {![string is double -strict $field]} {
+            if {![wrdata::number $field]} {
                 error "wrdata: $path line $row field '$field' is not a number"
             }
         }
@@ -98,7 +103,7 @@ proc wrdata::params {path} {
     set result [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![wrdata::number [lindex $line 1]]} {
             error "params: $path has a garbled line '$line'"
         }
         dict set result [lindex $line 0] [lindex $line 1]

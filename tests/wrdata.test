@@ -22,6 +22,11 @@ test wrdata-4 {a field that is no number fails} -body {
     wrdata::load [file join $dir a.dat]
 } -returnCodes error -match glob -result {*is not a number}
 
+test wrdata-4b {nan and inf, which Tcl takes as numbers, fail} -body {
+    set dir [make_run [list a.dat [table "time out" {{0 nan}}] b.par "idd inf\n"]]
+    list [catch {wrdata::load [file join $dir a.dat]}] [catch {wrdata::params [file join $dir b.par]}]
+} -result {1 1}
+
 test wrdata-5 {a file without its header fails} -body {
     set dir [make_run [list a.dat [table "0 1" {{1 2}}]]]
     wrdata::load [file join $dir a.dat]
