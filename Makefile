@@ -80,13 +80,16 @@ plots: doc/diff_stage_layout.png
 area:
 	tclsh scripts/area.tcl
 
-# drawn difference stage, then EXTBlock over the resistors, which Magic leaves out
-layout:
+# drawn leaves, each then given EXTBlock over its resistors, which Magic leaves out
+LEAVES := bias_ref front_end diff_stage
+layout: $(addprefix layout-,$(LEAVES))
+
+layout-%:
 	mkdir -p build/gds
-	rm -f build/gds/diff_stage.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/diff_stage.tcl </dev/null
-	test -s build/gds/diff_stage.gds
-	$(PYTHON_EXE) layout/extblock.py build/gds/diff_stage.gds
+	rm -f build/gds/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	test -s build/gds/$*.gds
+	$(PYTHON_EXE) layout/extblock.py build/gds/$*.gds
 
 # picture of the drawn difference stage for the documents
 layout-png: layout

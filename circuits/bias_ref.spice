@@ -31,12 +31,6 @@ XMNA ib_a nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; 1:1 with XMN3 at 0.25 uA, 
 XMNB ib_b nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; as XMNA
 XMND ib_d nmir vss vss sg13_hv_nmos w=1u l=10u ng=1 ; as XMNA
 
-* estimated wire loads
-XCWA ib_a vss cparasitic c=60f ; bias lines cross to the input amplifiers
-XCWB ib_b vss cparasitic c=60f
-XCWD ib_d vss cparasitic c=60f ; longer run to the difference stage
-XCWP pbias vss cparasitic c=10f
-
 * Clamp the gates when disabled
 XMSN1 nbias enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; switch
 XMSN2 nmir enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; switch

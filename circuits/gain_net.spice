@@ -28,10 +28,4 @@ XRB7 nb6 nb7 vss rppd w=2u l=77.1u b=0
 XRB8 nb7 nb8 vss rppd w=2u l=77.1u b=0
 XRB9 nb8 fbn vss rppd w=2u l=77.1u b=0
 
-* estimated wire loads
-XCWP fbp vss cparasitic c=30f ; feedback wires run back to the amplifier inputs
-XCWN fbn vss cparasitic c=30f
-XCWOP outp vss cparasitic c=40f ; outp and outn also cross to the difference stage
-XCWON outn vss cparasitic c=40f
-
 .ends gain_net

@@ -43,11 +43,4 @@ XM7 out ib vdd vdd sg13_hv_pmos w=36u l=4u ng=9 ; nine units, 2.25 uA, so 1.6 uA
 XRZ n1 nz vss rppd w=1u l=190u b=0 ; 50 kohm, left-half-plane zero near 1 MHz recovers the phase that the 2.25 uA second stage loses
 XCC nz out cap_cmim w=80u l=80u ; 9.6 pF keeps the common-mode follower loop above 60 deg at its low output-current point
 
-
-* estimated wire loads
-XCWS cs vss cparasitic c=30f ; common source across the 20-finger pair
-XCWD da vss cparasitic c=20f ; mirror gate line along both stacks
-XCWN n1 vss cparasitic c=20f
-XCWO out vss cparasitic c=30f
-
 .ends
