@@ -156,23 +156,38 @@ proc budget::edit {text group own} {
     list [join $lines \n] $kept $switched
 }
 
-# Cell names and schematic pattern from a configuration's [library] table
+# Cell names, schematic pattern and each cell's own file list from a
+# configuration's [library] table and [[cell]] entries
 proc budget::library {config} {
     set table ""
     set cells {}
     set schematic ""
+    set name ""
+    set files [dict create]
     foreach line [split $config \n] {
-        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> table]} continue
-        if {$table ne "library"} continue
-        if {[regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> list]} {
-            set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
+        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> table]} {
+            set name ""
+            continue
         }
-        regexp {^\s*schematic\s*=\s*"([^"]*)"} $line -> schematic
+        if {$table eq "library"} {
+            if {[regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+                set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
+            }
+            regexp {^\s*schematic\s*=\s*"([^"]*)"} $line -> schematic
+        } elseif {$table eq "cell"} {
+            regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name
+            if {[regexp {^\s*schematic\s*=\s*(.*)$} $line -> value]} {
+                if {$name eq ""} {
+                    error "budget: a \[\[cell\]\] entry gives a schematic before its name"
+                }
+                dict set files $name [regexp -all -inline {[^\s",\[\]]+} $value]
+            }
+        }
     }
     if {[llength $cells] == 0 || [string first "{cell}" $schematic] < 0} {
         error "budget: the configuration has no \[library\] cells and schematic pattern"
     }
-    list $cells $schematic
+    list $cells $schematic $files
 }
 
 # The sign-off configuration without layouts and faults, on the edited copies
@@ -207,13 +222,22 @@ proc budget::prepare {name root} {
     set group [budget::group $name]
     set folder [file join build budget $name]
     set config [wrdata::slurp [file join $root signoff pace_bridge.toml] budget]
-    lassign [budget::library $config] cells pattern
+    lassign [budget::library $config] cells pattern files
 
+    # join a cell's own files into one copy
     set texts {}
     set own {}
     foreach cell $cells {
-        set path [file join $root [string map [list "{cell}" $cell] $pattern]]
-        set text [wrdata::slurp $path budget]
+        if {[dict exists $files $cell]} {
+            set paths [dict get $files $cell]
+        } else {
+            set paths [list [string map [list "{cell}" $cell] $pattern]]
+        }
+        set parts {}
+        foreach path $paths {
+            lappend parts [wrdata::slurp [file join $root $path] budget]
+        }
+        set text [join $parts \n]
         dict set texts $cell $text
         lappend own {*}[budget::subcircuits $text]
     }

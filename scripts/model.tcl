@@ -7,6 +7,19 @@ source [file join [file dirname [info script]] cmrr.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable f50 50.0
+
+    # Nets of the whole amplifier that the blocks are read at: each input
+    # amplifier's inputs and output, the difference stage's summing nodes and out
+    variable nets {
+        pa v(inp) na v(xdut.xfront.fbp) outa v(xdut.outp)
+        pb v(inn) nb v(xdut.xfront.fbn) outb v(xdut.outn)
+        np v(xdut.xdiff.np) nn v(xdut.xdiff.nn) out v(out)
+    }
+}
+
+proc model::net {name} {
+    variable nets
+    dict get $nets $name
 }
 
 # DC gain and dominant pole of a gain read at 50 Hz. A two-pole gain has
@@ -204,17 +217,23 @@ proc model::amplifier {suffix plus minus out op cm dm sweep dc levels} {
         cm_$suffix $cm_re cmq_$suffix $cm_im cm2_$suffix $cm2 nl2_$suffix $nl2 nl3_$suffix $nl3 out0_$suffix $out0
 }
 
-# Parameters of the difference stage from its pins and its inner nodes np and nn
+# Parameters of the difference stage from its inputs (the first-stage
+# outputs), its inner nodes np and nn, and out
 proc model::difference {op cm dm sweep dc levels swing} {
-    set tap_p [model::tap_fraction [model::point $cm v(dp)] [model::point $cm np] {0.0 0.0}]
-    lassign [model::two_inputs [list [model::point $cm v(dn)] [model::point $cm v(dout)] [model::point $cm nn]] \
-        [list [model::point $dm v(dn)] [model::point $dm v(dout)] [model::point $dm nn]]] tap_n share_out
+    set dp [model::net outa]
+    set dn [model::net outb]
+    set np [model::net np]
+    set nn [model::net nn]
+    set out [model::net out]
+    set tap_p [model::tap_fraction [model::point $cm $dp] [model::point $cm $np] {0.0 0.0}]
+    lassign [model::two_inputs [list [model::point $cm $dn] [model::point $cm $out] [model::point $cm $nn]] \
+        [list [model::point $dm $dn] [model::point $dm $out] [model::point $dm $nn]]] tap_n share_out
 
     # opamp_out as in model::amplifier, over np and nn
-    set params [model::amplifier d np nn v(dout) $op $cm $dm $sweep $dc $levels]
+    set params [model::amplifier d $np $nn $out $op $cm $dm $sweep $dc $levels]
 
     # swing
-    set outs [wrdata::vector $swing v(dout)]
+    set outs [wrdata::vector $swing $out]
     set vol [tcl::mathfunc::min {*}$outs]
     set voh [tcl::mathfunc::max {*}$outs]
     if {$voh - $vol < 2.0} {
@@ -222,7 +241,24 @@ proc model::difference {op cm dm sweep dc levels swing} {
     }
 
     dict merge $params [dict create r21 [model::ratio [lindex $tap_n 0]] h21q [lindex $tap_n 1] k21q [lindex $share_out 1] \
-        r43 [model::ratio [lindex $tap_p 0]] h43q [lindex $tap_p 1] np0 [model::point $op np] vol $vol voh $voh]
+        r43 [model::ratio [lindex $tap_p 0]] h43q [lindex $tap_p 1] np0 [model::point $op $np] vol $vol voh $voh]
+}
+
+# Rf/Rg on each side of the gain network, from the ends of the differential
+# DC sweep. At rest no current flows through Rg, so only the change between
+# the ends carries the ratio, and it also cancels the offsets.
+proc model::network {dc} {
+    foreach name {outa na nb outb} {
+        set values [wrdata::vector $dc [model::net $name]]
+        set first($name) [lindex $values 0]
+        set last($name) [lindex $values end]
+    }
+    set across [expr {($last(na) - $last(nb)) - ($first(na) - $first(nb))}]
+    if {abs($across) < 1e-3} {
+        error "model: the DC sweep moves the voltage across Rg by only $across V"
+    }
+    dict create rf_a [expr {(($last(outa) - $last(na)) - ($first(outa) - $first(na))) / $across}] \
+        rf_b [expr {(($last(nb) - $last(outb)) - ($first(nb) - $first(outb))) / $across}]
 }
 
 # Every model parameter from the block records in dir
@@ -235,20 +271,11 @@ proc model::parameters {dir vcm} {
     set levels [wrdata::load [file join $dir blocks_vcm.dat]]
     set swing [wrdata::load [file join $dir blocks_swing.dat]]
 
-    set params [model::amplifier a v(pa) v(na) v(outa) $op $cm $dm $sweep $dc $levels]
-    set params [dict merge $params [model::amplifier b v(pb) v(nb) v(outb) $op $cm $dm $sweep $dc $levels]]
-
-    # gain network ratios at DC
-    set top [model::point $op v(gp)]
-    set tap_p [model::point $op v(gfp)]
-    set tap_n [model::point $op v(gfn)]
-    set bottom [model::point $op v(gn)]
-    if {$tap_p - $tap_n <= 0.0} {
-        error "model: no voltage across Rg in the gain network record"
+    set params [model::network $dc]
+    foreach suffix {a b} {
+        set params [dict merge $params [model::amplifier $suffix [model::net p$suffix] [model::net n$suffix] \
+            [model::net out$suffix] $op $cm $dm $sweep $dc $levels]]
     }
-    dict set params rf_a [expr {($top - $tap_p) / ($tap_p - $tap_n)}]
-    dict set params rf_b [expr {($tap_n - $bottom) / ($tap_p - $tap_n)}]
-
     set params [dict merge $params [model::difference $op $cm $dm $sweep $dc $levels $swing]]
     dict set params vcm0 $vcm
     dict set params idd [model::point $op idd]
@@ -272,13 +299,15 @@ proc model::ngspice {dir deck} {
     }
 }
 
-# Block testbench with this run's header and netlist in front
+# Block testbench with this run's header, the leaves' netlist and the top
+# level in front
 proc model::block_deck {dir header netlist} {
     variable root
     set body [wrdata::slurp [file join $root benches model_blocks.sp] model]
     set lines [lrange [split $body \n] 1 end]
+    set top [file join $root circuits pace_bridge.spice]
     model::write [file join $dir blocks.sp] [join [list "* pace_bridge model block runs" \
-        ".include $header" ".include $netlist" {*}$lines] \n]
+        ".include $header" ".include $netlist" ".include $top" {*}$lines] \n]
 }
 
 # The model's .model line

@@ -221,6 +221,31 @@ test budget-13 {a group naming a cell that is not there fails} -body {
     set budget::groups $budget_groups
 } -returnCodes error -match glob -result {*names 'opamp_in', which no cell defines*}
 
+test budget-16 {a cell whose [[cell]] entry lists its files gets one joined copy} -body {
+    set budget::groups [dict create trial {amp {XM1 XM2}}]
+    set config [string map [list {[[fault]]
+patch = "tests/faults/a.patch"} {[[cell]]
+name = "top"
+schematic = ["circuits/top.spice", "circuits/amp.spice"]
+
+[[fault]]
+patch = "tests/faults/a.patch"}] $::budget_config]
+    set top ".subckt top vdd vss\nXA vdd vss i1 i2 o b amp\n.ends top\n"
+    set dir [budget_root [list signoff/pace_bridge.toml $config circuits/amp.spice $budget_cells \
+        circuits/top.spice $top]]
+    budget::prepare trial $dir
+    set channel [open [file join $dir build budget trial top.spice] r]
+    set copy [read $channel]
+    close $channel
+    list [string first ".subckt top" $copy] [regexp -all {mm_ok=0} $copy] [regexp -all {(?n)^\.subckt amp} $copy]
+} -cleanup {
+    set budget::groups $budget_groups
+} -output "budget: trial keeps mismatch on 4 devices, 8 turned off\n" -result {0 4 1}
+
+test budget-17 {a [[cell]] schematic before its name fails} -body {
+    budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nschematic = \"x.spice\"\n"
+} -returnCodes error -match glob -result {*gives a schematic before its name*}
+
 test budget-14 {a configuration without the locked limits fails} -body {
     budget::configuration "\[library\]\ncells = \[\"a\"\]\n" x title
 } -returnCodes error -match glob -result {*does not include signoff/pace_bridge.limits.toml*}

@@ -166,9 +166,28 @@ test model-18 {a garbled block record fails} -body {
 test model-19 {a record without an inner node fails} -body {
     set dir [makeDirectory model19]
     model_records $dir
-    write_table [file join $dir blocks_swing.dat] {v-sweep v(out)} {{1 0.01} {2 3.25}}
+    write_table [file join $dir blocks_swing.dat] {v-sweep v(dout)} {{1 0.01} {2 3.25}}
     model::parameters $dir 1.0
-} -returnCodes error -match glob -result {*no vector 'v(dout)'*}
+} -returnCodes error -match glob -result {*no vector 'v(out)'*}
+
+test model-19b {the gain network's two sides come back unswapped} -body {
+    set dir [makeDirectory model19b]
+    model_records $dir rf 4.6 rf_b 4.4
+    set params [model::parameters $dir 1.0]
+    list [format %.6g [dict get $params rf_a]] [format %.6g [dict get $params rf_b]]
+} -result {4.6 4.4}
+
+test model-19c {a DC sweep that puts nothing across Rg fails} -body {
+    set dir [makeDirectory model19c]
+    model_records $dir
+    set rows {}
+    for {set i -10} {$i <= 10} {incr i} {
+        set vd [expr {$i * 1e-3}]
+        lappend rows [list $vd 1.0 1.0 [expr {1.0 + 5 * $vd}] 1.0 1.0 [expr {1.0 - 5 * $vd}] 0.9 0.9 1.5]
+    }
+    write_table [file join $dir blocks_dc.dat] [concat v-sweep [model_names]] $rows
+    model::parameters $dir 1.0
+} -returnCodes error -match glob -result {*moves the voltage across Rg by only*}
 
 # Run the compiled model with an ideal card and the given overrides
 proc model_run {name args} {

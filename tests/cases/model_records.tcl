@@ -1,6 +1,6 @@
 # Synthetic block records for the model tests
 
-# Write the seven block records of benches/model_blocks.sp into dir. Each amplifier is an
+# Write the seven in-place records of benches/model_blocks.sp into dir. Each amplifier is an
 # exact two-pole gain with the given own common-mode error (complex, per volt), so the
 # extraction must return these values. The record's R2/R1 at 50 Hz is left in
 # ::model_records_r21.
@@ -8,7 +8,7 @@ proc model_records {dir args} {
     array set p {
         a0 5000.0 fp1 20.0 fp2 1e6 cm_a {30e-6 0.0} cm_b {-20e-6 0.0} cm_d {5e-6 0.0}
         a0_d 2e5 fp1_d 3.0 fp2_d 5e5 r21 {10.0 0.0} r43 {10.0 0.0} swing {0.01 3.25}
-        out_a 1.0 out_b 0.99 vos_a 0.0 cm2_a 0.0 cm2_d 0.0
+        out_a 1.0 out_b 0.99 vos_a 0.0 cm2_a 0.0 cm2_d 0.0 rf 4.5 rf_b 4.5
     }
     array set p $args
     set gain_a [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) 50.0]
@@ -19,9 +19,8 @@ proc model_records {dir args} {
     set minus_b [expr {1.0 - $p(out_b) / $p(a0)}]
     set np 0.9
     set nn [expr {$np - 1.5 / $p(a0_d)}]
-    write_table [file join $dir blocks_op.dat] \
-        {vdd idd v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(gp) v(gfp) v(gfn) v(gn) v(dp) v(dn) np nn v(dout)} \
-        [list [list 3.3 21e-6 1.0 $minus_a $p(out_a) 1.0 $minus_b $p(out_b) 1.05 1.005 0.995 0.95 1.0 1.0 $np $nn 1.5]]
+    write_table [file join $dir blocks_op.dat] [concat vdd idd [model_names]] \
+        [list [list 3.3 21e-6 1.0 $minus_a $p(out_a) 1.0 $minus_b $p(out_b) $np $nn 1.5]]
 
     # common mode: out follows, error set by cm_X
     set row [list 50]
@@ -34,14 +33,12 @@ proc model_records {dir args} {
     set error_d [cx::mul $p(cm_d) $tap_p]
     set tap_n [cx::sub $tap_p [cx::sub [cx::div $out_d $gain_d] $error_d]]
     set r21 [cx::div [cx::sub $tap_n $out_d] [cx::sub {1.0 0.0} $tap_n]]
-    lappend row 1.0 0.0 1.0 0.0 {*}$tap_p {*}$tap_n {*}$out_d
-    write_table [file join $dir blocks_cm.dat] \
-        {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) v(dp) v(dp) v(dn) v(dn) np np nn nn v(dout) v(dout)} \
-        [list $row]
+    lappend row {*}$tap_p {*}$tap_n {*}$out_d
+    write_table [file join $dir blocks_cm.dat] [model_names complex] [list $row]
     set ::model_records_r21 $r21
 
-    # differential at 50 Hz and swept
-    set names {frequency v(pa) v(pa) v(na) v(na) v(outa) v(outa) v(pb) v(pb) v(nb) v(nb) v(outb) v(outb) v(dn) v(dn) np np nn nn v(dout) v(dout)}
+    # differential at 50 Hz and swept; amplifier B's output is the difference
+    # stage's inn input, which the tap shares fix
     set rows {}
     set frequencies [list 50]
     for {set exponent 10} {$exponent <= 80} {incr exponent} {
@@ -50,31 +47,31 @@ proc model_records {dir args} {
     foreach f $frequencies {
         set ga [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) $f]
         set gd [model::two_pole_gain $p(a0_d) $p(fp1_d) $p(fp2_d) $f]
-        set row [list $f]
-        foreach - {a b} {
-            lappend row 0.5 0.0 {*}[cx::sub {0.5 0.0} [cx::div {5.0 0.0} $ga]] 5.0 0.0
-        }
         set tap [cx::sub {0.4 0.0} [cx::div {4.0 0.0} $gd]]
         set share [cx::div [cx::sub $tap_n $out_d] [cx::sub {1.0 0.0} $out_d]]
         set input [cx::div [cx::sub $tap [cx::mul [cx::sub {1.0 0.0} $share] {4.0 0.0}]] $share]
-        lappend row {*}$input 0.4 0.0 {*}$tap 4.0 0.0
+        set row [list $f 0.5 0.0 {*}[cx::sub {0.5 0.0} [cx::div {5.0 0.0} $ga]] 5.0 0.0]
+        lappend row -0.5 0.0 {*}[cx::sub {-0.5 0.0} [cx::div $input $ga]] {*}$input
+        lappend row 0.4 0.0 {*}$tap 4.0 0.0
         lappend rows $row
     }
-    write_table [file join $dir blocks_dm.dat] $names [lrange $rows 0 0]
-    write_table [file join $dir blocks_dm_sweep.dat] $names [lrange $rows 1 end]
+    write_table [file join $dir blocks_dm.dat] [model_names complex] [lrange $rows 0 0]
+    write_table [file join $dir blocks_dm_sweep.dat] [model_names complex] [lrange $rows 1 end]
 
-    # DC sweep: straight lines, so no nonlinearity
+    # DC sweep: straight lines, so no nonlinearity, and the network at Rf/Rg = rf
     set rows {}
     for {set i -10} {$i <= 10} {incr i} {
         set vd [expr {$i * 1e-3}]
-        set oa [expr {$p(out_a) + 5 * $vd}]
-        set ob [expr {$p(out_b) - 5 * $vd}]
+        set na [expr {1.0 + $vd / 2}]
+        set nb [expr {1.0 - $vd / 2}]
+        set oa [expr {$na + $p(rf) * ($na - $nb) + $p(out_a) - 1.0}]
+        set ob [expr {$nb - $p(rf_b) * ($na - $nb) + $p(out_b) - 1.0}]
         set od [expr {1.5 + 100 * $vd}]
         set tap [expr {$np - $od / $p(a0_d)}]
-        set n [expr {$tap - ($od - $tap) / [lindex $p(r21) 0]}]
-        lappend rows [list $vd 1.0 [expr {1.0 - $oa / $p(a0) + $p(vos_a)}] $oa 1.0 [expr {1.0 - $ob / $p(a0)}] $ob $n $np $tap $od]
+        lappend rows [list $vd [expr {$na + $oa / $p(a0) - $p(vos_a)}] $na $oa [expr {$nb + $ob / $p(a0)}] $nb $ob \
+            $np $tap $od]
     }
-    write_table [file join $dir blocks_dc.dat] {v-sweep v(pa) v(na) v(outa) v(pb) v(nb) v(outb) v(dn) np nn v(dout)} $rows
+    write_table [file join $dir blocks_dc.dat] [concat v-sweep [model_names]] $rows
 
     # common mode at DC, with curvature only
     set rows {}
@@ -86,7 +83,7 @@ proc model_records {dir args} {
         set tap_n [expr {$tap - (1.5 / $p(a0_d) - $p(cm2_d) * $shift * $shift)}]
         lappend rows [list $level $level $minus_a $p(out_a) $level $minus_b $p(out_b) $tap $tap_n 1.5]
     }
-    write_table [file join $dir blocks_vcm.dat] {v-sweep v(pa) v(na) v(outa) v(pb) v(nb) v(outb) np nn v(dout)} $rows
+    write_table [file join $dir blocks_vcm.dat] [concat v-sweep [model_names]] $rows
 
     # swing
     set rows {}
@@ -94,7 +91,22 @@ proc model_records {dir args} {
     foreach out $p(swing) {
         lappend rows [list [incr step] $out]
     }
-    write_table [file join $dir blocks_swing.dat] {v-sweep v(dout)} $rows
+    write_table [file join $dir blocks_swing.dat] [list v-sweep [model::net out]] $rows
+}
+
+# Vector names of the in-place records, each twice for a complex record
+proc model_names {{kind real}} {
+    set names {}
+    foreach name {pa na outa pb nb outb np nn out} {
+        lappend names [model::net $name]
+        if {$kind eq "complex"} {
+            lappend names [model::net $name]
+        }
+    }
+    if {$kind eq "complex"} {
+        set names [linsert $names 0 frequency]
+    }
+    return $names
 }
 
 # Write a wrdata-style file
