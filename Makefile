@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model function sim blocks budget montecarlo layout layout-png rules test tcltest signoff pending clean
+.PHONY: all model function sim blocks budget montecarlo layout layout-png test tcltest signoff pending clean
 
 all: model layout function
 
@@ -71,9 +71,15 @@ model-records: model layout
 	tclsh scripts/model_records.tcl frequency $(MODEL_RECORDS) build/records/data
 	tclsh scripts/model_records.tcl compare $(MODEL_RECORDS) build/records/data
 
-# datasheet pictures from build/records/data, beside the layout picture that make layout-png draws
-plots: doc/diff_stage_layout.png
+# datasheet pictures from build/records/data, beside the layout pictures that make layout-png draws
+plots:
 	tclsh scripts/plots/plots.tcl build/records/data doc/plots
+
+# input noise by device group at each corner, from the schematic, because the
+# extraction renumbers the devices that the groups are matched by
+.PHONY: noise-groups
+noise-groups:
+	$(SIGNOFF) sim signoff/pace_bridge.toml noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/noise_groups
 
 # estimated area of the blocks that are not drawn
 .PHONY: area
@@ -91,18 +97,13 @@ layout-%:
 	test -s build/gds/$*.gds
 	$(PYTHON_EXE) layout/extblock.py build/gds/$*.gds
 
-# picture of the drawn difference stage for the documents
+# pictures of the drawn leaves for the documents
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/diff_stage.gds doc/diff_stage_layout.png
+	@set -e; for leaf in $(LEAVES); do \
+		$(PYTHON_EXE) layout/picture.py build/gds/$$leaf.gds doc/$${leaf}_layout.png; \
+	done
 
-# own LU.b and wide-line spacing measurement of the drawn difference stage
-rules: layout
-	tclsh scripts/rules.tcl build/gds/diff_stage.gds diff_stage > build/rules.log
-	cat build/rules.log
-	@awk '$$1 == "lu_b_max_um" && $$3 <= 20 {lu = 1} $$1 == "spacing_violations" && $$3 == 0 {space = 1} \
-		END {if (!(lu && space)) {print "rules: LU.b or the wide-line spacing is missed"; exit 1}}' build/rules.log
-
-test: model tcltest rules signoff pending
+test: model tcltest layout signoff pending
 
 tcltest:
 	tclsh tests/all.tcl

@@ -18,12 +18,18 @@ Rref refsource ref 10
 Cload out 0 10p
 Rload out 0 1Meg
 
-* leaves wired as in pace_bridge, probes at oa, ob and out
+* leaves wired as in pace_bridge, probes at senp, senn and fb
 Xbias vdd 0 en ib_a ib_b ib_d bias_ref
-Xampa vdd 0 inp fbp oa ib_a opamp_in
-Xampb vdd 0 inn fbn ob ib_b opamp_in
-Xnet outp fbp fbn outn 0 gain_net
+Xfront vdd 0 inp inn oa ob outp outn ib_a ib_b front_end
 Xdiff vdd 0 outp outn ref out fb ib_d diff_stage
+
+* estimated loads of the wires between blocks, as in pace_bridge
+XCWA ib_a 0 cparasitic c=60f
+XCWB ib_b 0 cparasitic c=60f
+XCWD ib_d 0 cparasitic c=80f
+XCWP outp 0 cparasitic c=40f
+XCWN outn 0 cparasitic c=40f
+XCWO out 0 cparasitic c=20f
 
 * Tian probes: source from driver to load side, current into the load side
 Vpra outp oa dc 0 ac 0
@@ -69,10 +75,10 @@ repeat 3
     ac dec 20 1 100Meg
     let va_a = v(oa)
     let vb_a = v(outp)
-    let ve_a = v(inp) - v(fbp)
+    let ve_a = v(inp) - v(xfront.fbp)
     let va_b = v(ob)
     let vb_b = v(outn)
-    let ve_b = v(inn) - v(fbn)
+    let ve_b = v(inn) - v(xfront.fbn)
     set voltage_plot = $curplot
     alter @vpra[acmag] = 0
     alter @vprb[acmag] = 0
@@ -117,7 +123,7 @@ end
 alter vcm dc = 1.0
 alter vdp dc = 0
 tran 0.1u 150u 0 0.5u
-let headroom = v(vdd) - v(xampa.x)
+let headroom = v(vdd) - v(xfront.xa.x)
 wrdata booster.dat headroom
 .endc
 .end

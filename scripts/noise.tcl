@@ -73,12 +73,12 @@ proc noise::main {dir} {
 
     # sum the devices by group, input-referred
     set blocks {
-        {\.xamp[ab]\.xm[12]\.} input_pair
-        {\.xamp[ab]\.xm(c?[34])} input_mirror
-        {\.xamp[ab]\.xm(5|s|b|n[sb])} input_tail
-        {\.xamp[ab]\.xm[67]\.} input_second_stage
-        {\.xamp[ab]\.} input_other
-        {\.xnet\.} gain_net
+        {\.xfront\.x[ab]\.xm[12]\.} input_pair
+        {\.xfront\.x[ab]\.xm(c?[34])} input_mirror
+        {\.xfront\.x[ab]\.xm(5|s|b|n[sb])} input_tail
+        {\.xfront\.x[ab]\.xm[67]\.} input_second_stage
+        {\.xfront\.x[ab]\.} input_other
+        {\.xfront\.xnet\.} gain_net
         {\.xdiff\.xr} diff_resistors
         {\.xdiff\.} diff_amplifier
         {\.xbias\.} bias

@@ -643,10 +643,15 @@ proc rules::main {argv} {
     }
     lappend figures spacing_violations $total
 
-    # print the figures only once everything has run
+    # print the figures only once everything has run, also under the cell's name when given
     rules::say "done in [expr {([clock milliseconds] - $started) / 1000.0}] s"
     foreach {name value} $figures {
         puts "$name = $value"
+    }
+    if {$top ne ""} {
+        foreach {name value} $figures {
+            puts "${top}_$name = $value"
+        }
     }
 }
 

@@ -202,6 +202,12 @@ test rules-30 {a file with two top cells needs the cell named} -body {
         [rules_figure [rules_run two_tops first] spacing_violations]
 } -result {1 {} 1}
 
+test rules-30b {a named cell's figures are printed under its name too} -body {
+    set result [rules_run two_tops first]
+    list [rules_figure $result spacing_violations] [rules_figure $result first_spacing_violations] \
+        [rules_figure $result first_lu_b_max_um]
+} -result {1 1 0}
+
 test rules-31 {an absent cell fails} -body {
     set result [rules_run m1_break absent_cell]
     list [lindex $result 0] [rules_figures $result] [string match "*no cell absent_cell*" [lindex $result 1]]
