@@ -81,11 +81,6 @@ plots:
 noise-groups:
 	$(SIGNOFF) sim signoff/pace_bridge.toml noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/noise_groups
 
-# estimated area of the blocks that are not drawn
-.PHONY: area
-area:
-	tclsh scripts/area.tcl
-
 # drawn leaves, each then given EXTBlock over its resistors, which Magic leaves out
 LEAVES := bias_ref front_end diff_stage
 layout: $(addprefix layout-,$(LEAVES))
