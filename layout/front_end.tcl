@@ -252,15 +252,16 @@ proc place {cell devices} {
 puts "front_end: placing the input amplifier"
 place opamp_in $amplifier
 
-# Widen the short strips of the 0.3 um devices below their centre, away
-# from the gate contacts, to reach the minimum metal1 and metal2 areas,
-# and take their terminals from there
+# Widen the short strips of the 0.3 um devices below their centre and
+# outwards, away from the gate contact, to reach the minimum metal1 and
+# metal2 areas, and take their terminals from there
 foreach name {XMN0 XMNS XMNB} {
-    foreach label {D S} {
+    foreach {label inner outer} {D 0.1 -0.25  S -0.1 0.25} {
         lassign [pin $name $label] x y
         rect metal1 [expr {$x - 0.15}] [expr {$y - 0.45}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.45}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-        set pins($name.$label) [list $x [expr {$y - 0.2}]]
+        rect metal2 [expr {$x + $outer}] [expr {$y - 0.45}] [expr {$x + $inner}] [expr {$y + 0.1}]
+        set shift [expr {$label eq "D" ? ($inner + $outer) / 2.0 : 0.0}]
+        set pins($name.$label) [list [expr {$x + $shift}] [expr {$y - 0.2}]]
     }
 }
 
@@ -381,7 +382,7 @@ foreach name {XMN0 XMNS XMNB} {
 }
 wire metal4 0.3 98.16 [yof XMN0 G] 98.16 [yof XMNB G]
 square via2 {*}[pin XMN0 D] 0.3
-wire metal3 0.3 {*}[pin XMN0 D] 98.16 [yof XMN0 D] 98.16 [yof XMN0 G]
+wire metal3 0.3 {*}[pin XMN0 D] [xof XMN0 D] [yof XMN0 G] 98.16 [yof XMN0 G]
 
 # out: output drains on a metal4 line up to the Miller capacitors, and to the edge
 puts "front_end: amplifier capacitors"
