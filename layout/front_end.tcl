@@ -265,14 +265,14 @@ foreach name {XMN0 XMNS XMNB} {
     }
 }
 
-# Sources tied to their rings
+# Tie sources to their rings
 puts "front_end: amplifier supplies"
 foreach name {XM3C XM4C XM6 XMN0 XMNS XMNB XM1A XM2A XM2B XM1B XMS XM5 XMP0 XMP1 XMB XM7} {
     tie $name
 }
 
-# vss: mirror row rail down to the bus, bias sinks joined on their left ring
-# edges and taken down to the bus on metal4
+# vss: take the mirror row rail down to the bus, join the bias sinks on
+# their left ring edges and drop them to the bus on metal4
 set nring [yof XM3A B]
 rail $nring 3.15 [expr {[xof XM6 B] + 2.0}]
 wire metal1 0.3 3.3 1.5 3.3 $nring
@@ -284,7 +284,7 @@ stack 110.3 [yof XMN0 B] 1 4
 wire metal4 0.3 110.3 [yof XMN0 B] 110.3 1.5
 square via3 110.3 1.5 0.3
 
-# vdd: bias row rail up to the bus
+# vdd: lift the bias row rail to the bus
 set pring [yof XM5 B]
 rail $pring [expr {[xof XM5 B] - 16.0}] 123.0
 stack 53.36 $pring 1 4
@@ -292,10 +292,11 @@ wire metal4 0.3 53.36 $pring 53.36 88.0
 square via3 53.36 88.0 0.3
 wire metal3 0.3 3.0 88.0 126.0 88.0
 
-# cs: the four pair rings joined, with the cascode drains
+# cs: join the four pair rings and bring down the cascode drains to the
+# top edge of the upper rings
 rail [yof XM1A B] [expr {[xof XM1A B] - 27.0}] [expr {[xof XM2A B] + 27.0}]
 rail [yof XM2B B] [expr {[xof XM2B B] - 27.0}] [expr {[xof XM1B B] + 27.0}]
-set pair_top [expr {49.69 + 13.69 - 0.77}]
+set pair_top [expr {[yof XM2B B] + 13.69 - 2 * 0.77}]
 foreach x {4.77 117.95} {
     wire metal1 0.2 $x [yof XM1A B] $x [yof XM2B B]
 }
@@ -313,7 +314,7 @@ comb 5.5 [pin XMC4 S1] [pin XM4A D]
 comb 4.5 [pin XM4A S] [pin XM4B D]
 comb 3.5 [pin XM4B S] [pin XM4C D]
 
-# Pair drains and gates on bars
+# Bar the pair drains and gates
 foreach name {XM1A XM2A XM2B XM1B} {
     bar [strips $name D] [expr {[yof $name D0] + 2.5}]
     gate $name
@@ -336,7 +337,7 @@ stack {*}[pin XRZ R2] 2 4
 wire metal4 0.3 {*}[pin XRZ R2] [xof XRZ R2] 26.0
 square via3 [xof XRZ R2] 26.0 0.3
 
-# vbn: cascode gates, up to the bias row on a riser at the edge
+# vbn: cascode gates, lifted to the bias row on a riser at the edge
 gate XMC3
 gate XMC4
 comb 27.0 [list 10.5 [yof XMC3 G0] m3] [list 103.0 [yof XMC4 G0] m3] [list 121.0 27.0 m3]
@@ -344,14 +345,14 @@ wire metal4 0.3 121.0 27.0 121.0 92.0
 square via3 121.0 27.0 0.3
 square via3 121.0 92.0 0.3
 
-# inn and inp: pair gates, inn out to the edge for the network
+# inn and inp: pair gates, with inn out to the edge for the network
 comb 65.0 [list 10.0 $row1_gate m3] [list 100.0 $row2_gate m3] [list 126.0 65.0 m3]
 comb 66.0 [list 70.0 $row1_gate m3] [list 40.0 $row2_gate m3]
 
 # x: tail drains, cascode source and level shift source
 bar [concat [strips XMS S] [strips XM5 D] [strips XM5C S]] [expr {[yof XM5 D0] - 1.6}]
 
-# Bias row gates and drains
+# Bar the bias row gates and drains
 gate XM5
 gate XM7
 gate XM5C
@@ -404,8 +405,9 @@ square via4 44.6 185.0 0.3
 wire metal4 0.3 44.6 185.0 [xof XRZ R1] 185.0 [xof XRZ R1] [yof XRZ R1]
 stack {*}[pin XRZ R1] 2 4
 
+# Keep the cell's extent and the tail node's place for the block
 select top cell
-lassign [box values] cell_left cell_bottom cell_right cell_top
+lassign [box values] cell_left cell_bottom cell_right
 set x_node [list 30.0 [expr {[yof XM5 D0] - 1.6}]]
 array unset pins
 
@@ -418,7 +420,7 @@ foreach name $network_order {
 }
 place front_end $network
 
-# Links at both ends: A on the inner tracks, B on the outer, Rg above both
+# Link the units at both ends: A on the inner tracks, B on the outer, Rg above both
 proc link {end track first second} {
     lassign [pin $first $end] x1 y1
     lassign [pin $second $end] x2 y2
@@ -440,7 +442,7 @@ foreach chain {A B} {
 }
 link R1 148.0 XRG1 XRG2
 
-# fbp and fbn on one track, each out to its amplifier's inn
+# fbp and fbn: one track, each end out to its amplifier's inn
 foreach name {XRA9 XRG1 XRG2 XRB9} {
     lassign [pin $name R2] x y
     wire metal2 0.3 $x $y $x 65.0
@@ -451,7 +453,7 @@ set axis2 [expr {2.0 * $network_x + 3.0 * 21 + 2.0}]
 set right_edge [expr {$axis2 - 126.0}]
 wire metal3 0.3 [xof XRG2 R2] 65.0 $right_edge 65.0
 
-# senp and senn: free top ends
+# senp and senn: bring up the free top ends
 foreach name {XRA1 XRB1} {
     lassign [pin $name R1] x y
     wire metal2 0.3 $x $y $x 149.5
@@ -459,7 +461,7 @@ foreach name {XRA1 XRB1} {
     wire metal3 0.3 $x 149.5 [expr {$x + 1.0}] 149.5
 }
 
-# Dummies to vss on metal4
+# Tie the dummies to vss on metal4
 foreach name {XRD0 XRD1} {
     stack {*}[pin $name R1] 2 4
     stack {*}[pin $name R2] 2 4
@@ -467,7 +469,7 @@ foreach name {XRD0 XRD1} {
     square via3 [xof $name R1] 1.5 0.3
 }
 
-# Amplifiers: A as drawn, B mirrored about the block's axis
+# Place amplifier A as drawn and B mirrored about the block's axis
 puts "front_end: placing the amplifiers"
 foreach instance {xa xb} {
     select clear
@@ -483,7 +485,7 @@ foreach instance {xa xb} {
     }
 }
 
-# Top-level points of the amplifiers from their own coordinates
+# Map an amplifier point to the block
 proc at {instance x y} {
     if {$instance eq "xa"} {
         return [list $x $y]
@@ -491,12 +493,12 @@ proc at {instance x y} {
     return [list [expr {$::axis2 - $x}] $y]
 }
 
-# Supply buses across the network
+# Join the supply buses across the network
 puts "front_end: block wiring"
 wire metal3 0.3 126.0 1.5 $right_edge 1.5
 wire metal3 0.3 126.0 88.0 $right_edge 88.0
 
-# Ports in the schematic's order, and the nets that testbenches read
+# Label the ports in the schematic's order, and the nets that testbenches read
 puts "front_end: ports"
 terminal vdd 1 metal3 160.0 88.0
 terminal vss 2 metal3 160.0 1.5
