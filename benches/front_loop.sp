@@ -34,6 +34,7 @@ XCWN sn 0 cparasitic c=40f
 set noaskquit
 let pm_front = 1000
 let several = 0
+let dead = 0
 
 * Create the loop counters before the first analysis, so they live in the
 * const plot and stay visible from every later plot.
@@ -55,8 +56,18 @@ repeat 5
   op
   let out_a = v(oa)
   let out_b = v(ob)
+  let idd_ua = -1e6*i(vdd)
   echo "outp_$point = $&out_a"
   echo "outn_$point = $&out_b"
+  echo "idd_ua_$point = $&idd_ua"
+
+  * Check the bias and both outputs, so that a dead amplifier or reference
+  * gives no figure.
+  let error_a = abs(out_a - v(cm) - 10*v(bp, cm))
+  let error_b = abs(out_b - v(cm) + 10*v(bp, cm))
+  if idd_ua < 5 | idd_ua > 40 | error_a > 0.05 | error_b > 0.05
+    let dead = 1
+  end
 
   let j = 1
   repeat 2
@@ -120,10 +131,14 @@ repeat 5
   let k = k + 1
 end
 
-if several = 0
-  echo "pm_front = $&pm_front"
+if dead = 1
+  echo "supply current or an output outside its window, so no pm_front"
 else
-  echo "several 0 dB crossings, so no pm_front"
+  if several = 0
+    echo "pm_front = $&pm_front"
+  else
+    echo "several 0 dB crossings, so no pm_front"
+  end
 end
 .endc
 .end
