@@ -10,8 +10,13 @@ XMP1 nbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 ; long L for supply reject
 XMP2 pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 ; matches XMP1
 
 * Set the current with the weak-inversion pair
-XMN1 nbias nbias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; W/L 10 keeps 0.5 uA near weak inversion (gm/Id 24 /V)
-XMN2 pbias nbias src vss sg13_hv_nmos w=160u l=2u ng=16 ; K = 8 in the same 10u/2u fingers as XMN1
+* XMN1 and XMN2 are split into parts of one and four fingers for the common centroid
+XMN1A nbias nbias vss vss sg13_hv_nmos w=10u l=2u ng=1 ; two 10u/2u fingers give W/L 10, so 0.5 uA stays near weak inversion (gm/Id 24 /V)
+XMN1B nbias nbias vss vss sg13_hv_nmos w=10u l=2u ng=1 ; as XMN1A
+XMN2A pbias nbias src vss sg13_hv_nmos w=40u l=2u ng=4 ; four of these give K = 8 in the same 10u/2u fingers as XMN1
+XMN2B pbias nbias src vss sg13_hv_nmos w=40u l=2u ng=4 ; as XMN2A
+XMN2C pbias nbias src vss sg13_hv_nmos w=40u l=2u ng=4 ; as XMN2A
+XMN2D pbias nbias src vss sg13_hv_nmos w=40u l=2u ng=4 ; as XMN2A
 XR1 src r1 vss rppd w=1u l=126u b=0 ; four 126-square segments give 131 kohm, so the 0.25 uA outputs land on target at tt
 XR2 r1 r2 vss rppd w=1u l=126u b=0 ; as XR1
 XR3 r2 r3 vss rppd w=1u l=126u b=0 ; as XR1
