@@ -427,8 +427,7 @@ comb inj [jog XMSE D -1.28] [jog XMSU S 0.9]
 # Capacitors. A top plate is TopMetal1 (metal6 in Magic) and comes down
 # through a via5 beyond the bottom plate.
 puts "bias_ref: capacitors"
-lassign [pin XC2 C1] c2_x c2_y
-set cap_top [expr {$c2_y + 9.6}]
+set cap_top [expr {[yof XC2 C1] + 9.6}]
 
 # Tie the XC2 bottom plate to the vss rail by a tab on its left side
 rect metal5 1.6 [expr {$rail_m - 0.3}] 2.6 [expr {$rail_m + 0.3}]
