@@ -71,7 +71,9 @@ proc noise::main {dir} {
     }
     set gain [expr {$output / $input}]
 
-    # sum the devices by group, input-referred
+    # Sum the devices by group, input-referred. An extracted block's devices
+    # are renumbered, so they fall into the block's own group (input_stage,
+    # diff_amplifier, bias), and the finer groups need a schematic run.
     set blocks {
         {\.xfront\.x[ab]\.xm[12]\.} input_pair
         {\.xfront\.x[ab]\.xm(c?[34])} input_mirror
@@ -79,6 +81,7 @@ proc noise::main {dir} {
         {\.xfront\.x[ab]\.xm[67]\.} input_second_stage
         {\.xfront\.x[ab]\.} input_other
         {\.xfront\.xnet\.} gain_net
+        {\.xfront\.} input_stage
         {\.xdiff\.xr} diff_resistors
         {\.xdiff\.} diff_amplifier
         {\.xbias\.} bias
