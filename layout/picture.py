@@ -28,5 +28,11 @@ view.select_cell(view_cell.cell_index(), index)
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 400)
+
+# Size the picture to the turned cell
+long_side = max(box.width(), box.height())
+short_side = min(box.width(), box.height())
+width = 1200
+height = max(200, round(width * short_side / long_side))
+view.save_image(png, width, height)
 print(f"picture: wrote {png}")
