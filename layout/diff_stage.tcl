@@ -1,34 +1,8 @@
 # diff_stage layout
 
-# Devices: name, generator, parameters, lower-left corner of the bounding box (um).
-# The resistor array is one column of units every 2 um. R2 and R4 units
-# alternate, R1 and R3 sit in the centre and a dummy closes each end.
+# Amplifier devices: name, generator, parameters, lower-left corner of the
+# bounding box (um)
 set devices {
-    XRD0   rppd          {w 1 l 771.8}           0.00    0.00
-    XR2A   rppd          {w 1 l 771.8}           2.00    0.00
-    XR4A   rppd          {w 1 l 771.8}           4.00    0.00
-    XR2B   rppd          {w 1 l 771.8}           6.00    0.00
-    XR4B   rppd          {w 1 l 771.8}           8.00    0.00
-    XR2C   rppd          {w 1 l 771.8}          10.00    0.00
-    XR4C   rppd          {w 1 l 771.8}          12.00    0.00
-    XR2D   rppd          {w 1 l 771.8}          14.00    0.00
-    XR4D   rppd          {w 1 l 771.8}          16.00    0.00
-    XR2E   rppd          {w 1 l 771.8}          18.00    0.00
-    XR4E   rppd          {w 1 l 771.8}          20.00    0.00
-    XR1    rppd          {w 1 l 771.8}          22.00    0.00
-    XR3    rppd          {w 1 l 771.8}          24.00    0.00
-    XR4F   rppd          {w 1 l 771.8}          26.00    0.00
-    XR2F   rppd          {w 1 l 771.8}          28.00    0.00
-    XR4G   rppd          {w 1 l 771.8}          30.00    0.00
-    XR2G   rppd          {w 1 l 771.8}          32.00    0.00
-    XR4H   rppd          {w 1 l 771.8}          34.00    0.00
-    XR2H   rppd          {w 1 l 771.8}          36.00    0.00
-    XR4I   rppd          {w 1 l 771.8}          38.00    0.00
-    XR2I   rppd          {w 1 l 771.8}          40.00    0.00
-    XR4J   rppd          {w 1 l 771.8}          42.00    0.00
-    XR2J   rppd          {w 1 l 771.8}          44.00    0.00
-    XRD1   rppd          {w 1 l 771.8}          46.00    0.00
-
     XM3A   sg13_hv_nmos  {w 5 l 10 nf 1}        55.00    0.00
     XM4A   sg13_hv_nmos  {w 5 l 10 nf 1}        68.82    0.00
     XM4B   sg13_hv_nmos  {w 5 l 10 nf 1}        82.64    0.00
@@ -61,6 +35,69 @@ set devices {
     XCC    cap_cmim      {w 45 l 45}            55.00  100.00
     XCY    cap_cmim      {w 11.5 l 11.5}       118.00  100.00
     XRZ    rppd          {w 1 l 60}            158.00  100.00
+}
+
+# Resistor array: two bands of 112 columns, every unit ten segments, five in
+# each band. A slot is five columns. R1 and R3 share the two centre slots
+# crosswise, and R2 and R4 alternate outwards from them, so each resistor
+# has its centroid at the array's centre. A full-length dummy closes each
+# band at both sides, and a row of short dummies lies above and below.
+set segment 76.94
+set dummy_length 2.0
+set pitch 1.4
+set gap 1.0
+set left -108.0
+set columns 112
+set slots {R4A R2A R4B R2B R4C R2C R4D R2D R4E R2E R1 R3 R2F R4F R2G R4G R2H R4H R2I R4I R2J R4J}
+foreach name {R2 R4} {
+    foreach letter {A B C D E F G H I J} {
+        lappend chain($name) $name$letter
+    }
+}
+
+set dummy_height [expr {$dummy_length + 0.86}]
+set band_height [expr {$segment + 0.86}]
+set row(bottom) -2.0
+set row(B) [expr {$row(bottom) + $dummy_height + $gap}]
+set row(T) [expr {$row(B) + $band_height + $gap}]
+set row(top) [expr {$row(T) + $band_height + $gap}]
+
+proc column_x {column} {
+    expr {$::left + $column * $::pitch}
+}
+
+# Half units: band, first column, direction. A rightward half enters at the
+# top of its first column and leaves at the bottom of its last.
+set slot 0
+foreach name $slots {
+    set first [expr {5 * $slot + 1}]
+    set halves($name) [list T $first right B $first left]
+    incr slot
+}
+set halves(R1) [list T 51 right B 56 right]
+set halves(R3) [list T 56 left B 51 left]
+
+set segments {}
+foreach name [array names halves] {
+    set index 0
+    foreach {band first direction} $halves($name) {
+        for {set k 0} {$k < 5} {incr k} {
+            set column [expr {$direction eq "right" ? $first + $k : $first + 4 - $k}]
+            incr index
+            lappend segments X${name}_$index [column_x $column] $row($band) $segment
+            set place($name.$index) [list $band $column]
+        }
+    }
+}
+for {set column 0} {$column < $columns} {incr column} {
+    foreach band {bottom top} {
+        lappend segments XDUM_${band}_$column [column_x $column] $row($band) $dummy_length
+    }
+    if {$column == 0 || $column == $columns - 1} {
+        foreach band {B T} {
+            lappend segments XDUM_${band}_$column [column_x $column] $row($band) $segment
+        }
+    }
 }
 
 # Options that every device of a generator takes. Gates are contacted at
@@ -211,10 +248,8 @@ proc labels {device parameters} {
 }
 
 # Place devices in a scratch cell
-puts "diff_stage: placing devices"
-cellname create diff_stage_parts
-load diff_stage_parts
-foreach {name device parameters x y} $devices {
+proc place {name device parameters x y} {
+    global options drawn
     box values 0 0 0 0
     set extra [dict get $options $device]
     if {$device eq "cap_cmim"} {
@@ -238,6 +273,17 @@ foreach {name device parameters x y} $devices {
     move to ${x}um ${y}um
 }
 
+puts "diff_stage: placing devices"
+cellname create diff_stage_parts
+load diff_stage_parts
+foreach {name device parameters x y} $devices {
+    place $name $device $parameters $x $y
+}
+puts "diff_stage: placing [expr {[llength $segments] / 4}] resistor segments"
+foreach {name x y length} $segments {
+    place $name rppd [list w 1 l $length] $x $y
+}
+
 # Record every terminal position
 foreach {name device parameters x y} $devices {
     foreach label [labels $device $parameters] {
@@ -257,61 +303,146 @@ flatten -nolabels diff_stage
 load diff_stage
 puts "diff_stage: routing"
 
-# Resistor array: links at both ends, R2 on the inner track and R4 on the outer
-set bottom(R2) -1.5
-set bottom(R4) -2.5
-set top(R2) 774.0
-set top(R4) 775.0
-proc link {end track first second} {
-    lassign [pin $first $end] x1 y1
-    lassign [pin $second $end] x2 y2
-    wire metal2 0.3 $x1 $y1 $x1 $track
-    wire metal2 0.3 $x2 $y2 $x2 $track
-    bar [list $x1 $x2] $track
-}
-foreach {first second} {XR2A XR2B  XR2C XR2D  XR2E XR2F  XR2G XR2H  XR2I XR2J} {
-    link R1 $top(R2) $first $second
-}
-foreach {first second} {XR2B XR2C  XR2D XR2E  XR2F XR2G  XR2H XR2I} {
-    link R2 $bottom(R2) $first $second
-}
-foreach {first second} {XR4A XR4B  XR4C XR4D  XR4E XR4F  XR4G XR4H  XR4I XR4J} {
-    link R1 $top(R4) $first $second
-}
-foreach {first second} {XR4B XR4C  XR4D XR4E  XR4F XR4G  XR4H XR4I} {
-    link R2 $bottom(R4) $first $second
+# Head of a segment: centre of its contacts' metal, and the metal1 span
+proc head {band column end} {
+    set height [expr {$band in {T B} ? $::band_height : $::dummy_height}]
+    set x [expr {[column_x $column] + 0.5}]
+    if {$end eq "bottom"} {
+        return [list $x [expr {$::row($band) + 0.19}]]
+    }
+    return [list $x [expr {$::row($band) + $height - 0.19}]]
 }
 
-# Array ends: nn and np to the risers at x = 52 and 51, fb and ref out to
-# their ports, the dummies to vss at both ends
-foreach {net track names end} {
-    nn  -3.5 {XR2A XR1}   52.0
-    np  -4.5 {XR4A XR3}   51.0
-    fb  -5.5 {XR2J}       49.0
-    ref -6.5 {XR4J}       49.0
-    vss -7.5 {XRD0 XRD1}  53.0
-} {
-    set xs {}
-    foreach name $names {
-        lassign [pin $name R2] x y
-        wire metal2 0.3 $x $y $x $track
-        lappend xs $x
-    }
-    bar $xs $track
-    wire metal3 0.3 [lindex $xs 0] $track $end $track
+proc head_metal {band column end x1 x2} {
+    lassign [head $band $column $end] x y
+    rect metal1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
 }
-foreach name {XRD0 XRD1} {
-    lassign [pin $name R1] x y
+
+# Metal1 jumper between the heads of two neighbouring columns
+proc jumper {band end first second} {
+    set low [expr {min($first, $second)}]
+    set high [expr {max($first, $second)}]
+    head_metal $band $low $end [expr {[column_x $low] + 0.02}] [expr {[column_x $high] + 0.98}]
+}
+
+# Metal1 across the gap, from the top head of a band to the bottom head above
+proc straight {column lower upper} {
+    set x [column_x $column]
+    set y1 [expr {[lindex [head $lower $column top] 1] - 0.145}]
+    set y2 [expr {[lindex [head $upper $column bottom] 1] + 0.145}]
+    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.98}] $y2
+}
+
+# Metal4 from a head to a metal3 track
+proc riser {band column end track} {
+    lassign [head $band $column $end] x y
     stack $x $y 2 4
-    wire metal4 0.3 $x $y $x -7.5
-    square via3 $x -7.5 0.3
+    wire metal4 0.3 $x $y $x $track
+    square via3 $x $track 0.3
+    return $x
 }
-foreach {name track} {XR1 776.5 XR3 777.5} {
-    lassign [pin $name R1] x y
-    wire metal2 0.3 $x $y $x $track
-    square via2 $x $track 0.3
-    square metal3 $x $track 0.45
+
+# Walk each half: jumpers alternate bottom and top from the entry column
+puts "diff_stage: resistor array"
+foreach name [array names halves] {
+    set ends {}
+    foreach {band first direction} $halves($name) {
+        set order {}
+        for {set k 0} {$k < 5} {incr k} {
+            lappend order [expr {$direction eq "right" ? $first + $k : $first + 4 - $k}]
+        }
+        for {set k 0} {$k < 4} {incr k} {
+            jumper $band [expr {$k % 2 ? "top" : "bottom"}] [lindex $order $k] [lindex $order $k+1]
+        }
+        lappend ends [lindex $order 0] [lindex $order end]
+    }
+    lassign $ends entry($name) exit_top entry_bottom exit($name)
+    if {$exit_top == $entry_bottom} {
+        straight $exit_top B T
+    }
 }
+
+# R1 and R3 cross between the centre slots, R1 on metal1 and R3 on metal2
+set middle [expr {($row(T) + $row(B) + $band_height) / 2.0}]
+foreach {layer from to} {metal1 55 56 metal2 56 55} {
+    lassign [head T $from bottom] x1 y1
+    lassign [head B $to top] x2 y2
+    wire $layer 0.3 $x1 $y1 $x1 $middle $x2 $middle $x2 $y2
+}
+
+# Tracks above and below the array
+set above [expr {$row(top) + $dummy_height + 0.8}]
+set below [expr {$row(bottom) - 0.8}]
+set track(R2.top) $above
+set track(R4.top) [expr {$above + 0.8}]
+set track(nn) [expr {$above + 1.6}]
+set track(np) [expr {$above + 2.4}]
+set track(R2.bottom) $below
+set track(R4.bottom) [expr {$below - 0.8}]
+
+# Unit to unit links, alternating below and above
+foreach name {R2 R4} {
+    for {set k 0} {$k < 9} {incr k} {
+        set first [lindex $chain($name) $k]
+        set second [lindex $chain($name) $k+1]
+        if {$k % 2 == 0} {
+            set y $track($name.bottom)
+            set x1 [riser B $exit($first) bottom $y]
+            set x2 [riser B $exit($second) bottom $y]
+        } else {
+            set y $track($name.top)
+            set x1 [riser T $entry($first) top $y]
+            set x2 [riser T $entry($second) top $y]
+        }
+        wire metal3 0.3 $x1 $y $x2 $y
+    }
+}
+
+# Summing nodes out to the amplifier's risers at x = 52 and 51, fb and ref
+# out to their ports
+foreach {net units end} {nn {R2A R1} 52.0 np {R4A R3} 51.0} {
+    set xs {}
+    foreach unit $units {
+        lappend xs [riser T $entry($unit) top $track($net)]
+    }
+    wire metal3 0.3 [tcl::mathfunc::min {*}$xs] $track($net) $end $track($net)
+}
+foreach {net unit} {fb R2J ref R4J} {
+    set track($net) $track([string range $unit 0 1].top)
+    set x [riser T $entry($unit) top $track($net)]
+    wire metal3 0.3 $x $track($net) 49.0 $track($net)
+}
+
+# Inputs straight down to the bottom edge
+set track(ports) [expr {$below - 1.8}]
+foreach {net unit} {inn R1 inp R3} {
+    lassign [head B $exit($unit) bottom] x y
+    stack $x $y 2 4
+    wire metal4 0.3 $x $y $x $track(ports)
+    set port($net) [list $x $track(ports)]
+}
+
+# Dummies: every head on vss, through bars along the dummy rows and a
+# metal1 line at each side of the array
+set side_left [expr {[column_x 0] - 0.8}]
+set side_right [expr {[column_x [expr {$columns - 1}]] + 1.8}]
+foreach band {bottom top} {
+    foreach end {bottom top} {
+        head_metal $band 0 $end [expr {$side_left - 0.15}] [expr {$side_right + 0.15}]
+    }
+}
+foreach band {B T} {
+    foreach end {bottom top} {
+        head_metal $band 0 $end [expr {$side_left - 0.15}] [expr {[column_x 0] + 0.98}]
+        set last [expr {$columns - 1}]
+        head_metal $band $last $end [expr {[column_x $last] + 0.02}] [expr {$side_right + 0.15}]
+    }
+}
+set vss_low [lindex [head bottom 0 bottom] 1]
+set vss_high [lindex [head top 0 top] 1]
+wire metal1 0.3 $side_left $vss_low $side_left $vss_high
+wire metal1 0.3 $side_right $vss_low $side_right $vss_high
+wire metal1 0.3 $side_right $vss_low 53.0 $vss_low
 
 # Supply rails along the guard rings
 puts "diff_stage: supplies"
@@ -319,9 +450,8 @@ rail [yof XM3A B] 52.85 [xof XMSHKB B]
 rail [yof XM3C B] 52.85 [xof XMBSKB B]
 rail [yof XM7A B] 52.85 [xof XM5 B]
 rail [yof XM7B B] 52.85 [xof XMBST B]
-wire metal1 0.3 53.0 -7.5 53.0 [yof XM3C B]
+wire metal1 0.3 53.0 $vss_low 53.0 [yof XM3C B]
 wire metal1 0.3 53.0 [yof XM7A B] 53.0 [yof XM7B B]
-stack 53.0 -7.5 1 3
 
 # Widen the short strips of the 0.4 um devices below their centre, away
 # from the gate contacts, to reach the minimum metal1 and metal2 areas,
@@ -380,8 +510,8 @@ wire metal4 0.3 [xof XM5C D] [yof XM5C D] [xof XM5C D] [yof XM1B B]
 stack [xof XM5C D] [yof XM1B B] 1 4
 
 # nn and np from the array risers to the pair gates
-comb 55.0 [list 52.0 -3.5 m3] [gate XM1A] [gate XM1B]
-comb 56.0 [list 51.0 -4.5 m3] [gate XM2A] [gate XM2B]
+comb 55.0 [list 52.0 $track(nn) m3] [gate XM1A] [gate XM1B]
+comb 56.0 [list 51.0 $track(np) m3] [gate XM2A] [gate XM2B]
 
 # out: output drains on one metal4 line up to the Miller capacitor
 set out_x 111.25
@@ -422,15 +552,15 @@ stack 128.0 [yof XMB0 B] 1 4
 puts "diff_stage: ports"
 terminal vdd 1 metal1 53.0 [yof XM7B B]
 terminal vss 2 metal1 53.0 [yof XM3A B]
-terminal inp 3 metal3 [xof XR3 R1] 777.5
-terminal inn 4 metal3 [xof XR1 R1] 776.5
-terminal ref 5 metal3 49.0 -6.5
+terminal inp 3 metal4 {*}$port(inp)
+terminal inn 4 metal4 {*}$port(inn)
+terminal ref 5 metal3 49.0 $track(ref)
 terminal out 6 metal4 $out_x 95.0
-terminal fb 7 metal3 49.0 -5.5
+terminal fb 7 metal3 49.0 $track(fb)
 terminal ib 8 metal3 [xof XM7B G0] 92.0
-box values 52.0 20.0 52.0 20.0
+box values 52.0 100.0 52.0 100.0
 label nn c metal4
-box values 51.0 20.0 51.0 20.0
+box values 51.0 100.0 51.0 100.0
 label np c metal4
 
 # Write GDS
