@@ -1,4 +1,5 @@
 diff_stage loop stability, block alone
+.include circuits/bias_ref.spice
 * The inputs sit at 1.0 V common mode behind 1 kohm. A difference of
 * 100.5 mV moves out by 1 V, because the source resistors add to R1.
 
@@ -10,7 +11,13 @@ RSP sp inp 1k
 RSN sn inn 1k
 VREF refsource 0 1.5
 RREF refsource ref 10
-IIB ib 0 0.25u
+
+* bias from the reference, its spare outputs into diode-connected loads
+* A fixed bias current would hide the starved second stage at ss_cold and
+* the fast one at ff_hot, where the reference gives 0.71 and 1.44 times tt.
+Xbias vdd 0 vdd ib_a ib_b ib bias_ref
+XLA ib_a ib_a vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XLB ib_b ib_b vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 
 * device under test, loop opened between out and fb by a Tian probe
 XDUT vdd 0 inp inn ref out fb ib diff_stage
@@ -25,12 +32,21 @@ RL out 0 1Meg
 set noaskquit
 let pm_diff = 1000
 let several = 0
+let idd_ua = 0
+let biased = 0
 
 * rest, then out at 0.5 V and at 2.5 V
 set points = ( rest low high )
 set inps = ( 1.0 0.94975 1.05025 )
 set inns = ( 1.0 1.05025 0.94975 )
 let k = 1
+
+* check the bias before any figure
+op
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
+let biased = (idd_ua ge 5) & (idd_ua le 40)
+
 repeat 3
   set point = $points[$&k]
   alter VINP dc = $inps[$&k]
@@ -75,10 +91,14 @@ repeat 3
   let k = k + 1
 end
 
-if several = 0
-  echo "pm_diff = $&pm_diff"
+if biased = 0
+  echo "supply current out of its window, so no pm_diff"
 else
-  echo "several 0 dB crossings, so no pm_diff"
+  if several = 0
+    echo "pm_diff = $&pm_diff"
+  else
+    echo "several 0 dB crossings, so no pm_diff"
+  end
 end
 .endc
 .end
