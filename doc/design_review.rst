@@ -98,7 +98,7 @@ unless stated otherwise.
      - Every row of ``signoff/pace_bridge.toml`` simulates the extracted difference stage,
        CMRR with its 30 samples included. ``signoff/diff_stage.toml`` holds DRC, LVS and
        ``pm_diff`` of the drawn block. The planted layout fault
-       ``tests/faults/r4_short_unit.patch`` (one R4 unit drawn at half length) fails
+       ``tests/faults/r4_unit_bypassed.patch`` (one R4 unit strapped end to end) fails
        ``cmrr_tt`` on the extracted core.
    * - D1
      - Noise at ff_hot was 79.9 nV/rtHz against 80, because the input mirrors (40.6) and the

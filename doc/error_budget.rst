@@ -42,7 +42,7 @@ tails_boosters          opamp_in XM5, XM5C, XMS, XMB, XMNS, XMNB and the bias mi
                         XMP0, XMP1, XMN0
 second_stages           opamp_in XM6, XM7, XRZ, XCC
 gain_network            every device of gain_net
-difference_resistors    diff_stage XR1, XR2A to XR2J, XR3, XR4A to XR4J
+difference_resistors    diff_stage XR1_1 to XR4J_10, every segment of R1 to R4
 opamp_out               every device of opamp_out
 bias_ref                every device of bias_ref
 ======================  ================================================================
@@ -68,6 +68,13 @@ Each resistor of the difference stage is one or ten units of rppd, 1 um wide and
 a width sigma of 0.036 %, so 0.065 % in all. A ratio of ten units to one unit scatters by
 1.05 times that, and the difference of two ratios by 1.48 times, which is 0.096 %. At
 3 sigma that is 0.29 %, or 26 uV/V at the input.
+
+Each unit is drawn as ten straight segments of 76.94 um in series, all alike. The two
+heads of a segment add about 70 ohm, 0.035 % of a unit, and every unit carries ten such
+pairs, so the head resistance scales every unit alike and the ratios hold. The random
+mismatch of a unit depends on its total area, not on the segment count, because the
+segments' own scatter adds in series to that of one strip of the same length. Only the
+length term grows with the count, and it stays under 0.005 % of a unit.
 
 The input amplifiers add their own common-mode errors, and only the difference between
 amplifier A and amplifier B reaches the output. Three effects were considered:
