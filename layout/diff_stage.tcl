@@ -38,10 +38,12 @@ set devices {
 }
 
 # Resistor array: two bands of 112 columns, every unit ten segments, five in
-# each band. A slot is five columns. R1 and R3 share the two centre slots
-# crosswise, and R2 and R4 alternate outwards from them, so each resistor
-# has its centroid at the array's centre. A full-length dummy closes each
-# band at both sides, and a row of short dummies lies above and below.
+# each band. R1 and R3 share the two centre slots of five columns crosswise,
+# R2 and R4 alternate outwards from them, so every resistor has its centroid
+# at the array's centre. Full-length dummies close each band at both sides,
+# and rows of short dummies lie above and below.
+# Keep the pitch at 1.4 um. The SalBlock of neighbouring strips then abuts,
+# while any space under 0.42 um between them breaks Sal.b.
 set segment 76.94
 set dummy_length 2.0
 set pitch 1.4
@@ -74,9 +76,12 @@ foreach name $slots {
     set halves($name) [list T $first right B $first left]
     incr slot
 }
+
+# R1 and R3 cross between the bands
 set halves(R1) [list T 51 right B 56 right]
 set halves(R3) [list T 56 left B 51 left]
 
+# Segments and dummies: name, lower-left corner, length
 set segments {}
 foreach name [array names halves] {
     set index 0
@@ -85,7 +90,6 @@ foreach name [array names halves] {
             set column [expr {$direction eq "right" ? $first + $k : $first + 4 - $k}]
             incr index
             lappend segments X${name}_$index [column_x $column] $row($band) $segment
-            set place($name.$index) [list $band $column]
         }
     }
 }
