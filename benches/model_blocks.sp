@@ -26,34 +26,28 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-* operating point
-op
-let idd = -i(vdd)
-wrdata blocks_op.dat idd v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+* Every analysis solves the operating point again, which costs more than the
+* analysis itself, so the records share as few analyses as they can.
 
 * common mode at 50 Hz
 alter @vcm[acmag] = 1
 ac lin 1 50 50
 wrdata blocks_cm.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
 
-* differential, at 50 Hz and swept
+* differential, swept from 5 Hz so that 50 Hz is one of its points
 alter @vcm[acmag] = 0
 alter @vdp[acmag] = 0.5
-ac lin 1 50 50
-wrdata blocks_dm.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
-ac dec 10 10 100Meg
+ac dec 10 5 100Meg
 wrdata blocks_dm_sweep.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
 
-* +-10 mV of differential input, which also puts the gain network's ratios across Rg
-dc vdp -5m 5m 0.5m
-wrdata blocks_dc.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+* +-40 mV of differential input, out to both rails; its middle point is the
+* operating point, and the middle +-10 mV carry the gain network's ratios
+dc vdp -20m 20m 1m
+let idd = -i(vdd)
+wrdata blocks_dc.dat idd v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
 
 * common mode from 0.7 to 1.3 V at DC
 dc vcm 0.7 1.3 0.3
 wrdata blocks_vcm.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
-
-* output swing, driven past both rails
-dc vdp -20m 20m 2m
-wrdata blocks_swing.dat v(out)
 .endc
 .end

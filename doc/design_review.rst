@@ -4,10 +4,11 @@ Design review
 The plan of pace_bridge was reviewed before any circuit was drawn, by reading the
 specification and the plan and working concrete cases by hand. A second reading of the
 plan later added one more case (S1), and a review of the first schematic and its CI
-records added the cases D1 to D6. Every case below was shown to fail the design as it
-stood, and the design was changed. The last column names the test or run that now covers
-each case. Runs named there are runs of ``signoff run signoff/pace_bridge.toml``, with
-the difference stage extracted from its layout and the other blocks as schematics,
+records added the cases C1 to C6. A review of the plan to draw every leaf added the cases
+D1 to D5. Every case below was shown to fail the design as it stood, and the design was
+changed. The last column names the test or run that now covers each case. Runs named
+there are runs of ``signoff run signoff/pace_bridge.toml``, in which every leaf
+(``bias_ref``, ``front_end`` and ``diff_stage``) is simulated from its extracted layout,
 unless stated otherwise.
 
 .. list-table::
@@ -82,7 +83,7 @@ unless stated otherwise.
        come back with their signs) and ``model-20`` to ``model-22`` (the compiled model
        turns an error in amplifier A into a positive figure, the same error in B into a
        negative one, twice the error into twice the figure). The planted fault
-       ``tests/faults/ib_b_source.patch`` fails ``model_cmrr_tt``.
+       ``tests/faults/diff_bias_on_b.patch`` fails ``model_cmrr_tt``.
    * - R8
      - The CPU time of CI was not estimated.
      - Minor
@@ -100,7 +101,7 @@ unless stated otherwise.
        ``pm_diff`` of the drawn block. The planted layout fault
        ``tests/faults/r4_unit_bypassed.patch`` (one R4 unit strapped end to end) fails
        ``cmrr_tt`` on the extracted core.
-   * - D1
+   * - C1
      - Noise at ff_hot was 79.9 nV/rtHz against 80, because the input mirrors (40.6) and the
        difference amplifier (25.8) added to the input pairs (60.1).
      - Serious
@@ -108,31 +109,31 @@ unless stated otherwise.
        of 72 nV/rtHz was not reached without costing CMRR and gain at ff_hot, so 76.5 remains
        (``doc/failures.rst``).
      - Row ``noise`` at every corner, with each device group's share printed.
-   * - D2
+   * - C2
      - The amplifier drew 25.9 uA at tt against the budget of about 20 uA.
      - Minor
      - 0.25 uA references, lighter booster and bias branches, a 2.25 uA second stage in
        each input amplifier. 21.2 uA at tt.
      - Row ``power``, and the current table of ``doc/error_budget.rst``.
-   * - D3
-     - ``pm_input`` had 58.4 degrees at ff_hot, little margin for the changes of D2.
+   * - C3
+     - ``pm_input`` had 58.4 degrees at ff_hot, little margin for the changes of C2.
      - Minor
      - Nulling resistor of 50 kohm and a 9.6 pF Miller capacitor.
      - Rows ``pm_input`` and ``pm_diff`` at every point (62 degrees or more).
-   * - D4
+   * - C4
      - One CMRR sample reached its operating point only through ngspice's transient
        fallback, which can return a state that is still settling.
      - Serious
      - Start-up keepers of ``bias_ref`` removed, and ``noopiter`` and ``rshunt`` in the
        simulator options (``doc/failures.rst``).
      - Every testbench at every corner and sample, read in the CI log.
-   * - D5
+   * - C5
      - ``opamp_in`` and ``bias_ref`` carried no estimated wire loads on their long nets.
      - Minor
      - Wire loads on the common source, mirror gate, first-stage output and output of
        ``opamp_in``, and on the bias lines of ``bias_ref``.
      - Every row, on the schematic.
-   * - D6
+   * - C6
      - The supply-current window of 10 to 50 uA, typed into eight testbenches, passed an
        amplifier with one input amplifier dead.
      - Minor
@@ -155,6 +156,55 @@ unless stated otherwise.
        38.9 to 40.1 uV/V, and removing the tail cascode to 42.8 uV/V (10 samples), because
        the amplifier's error at 50 Hz is set by its loop gain and not by the tail.
      - Minor
-     - The model fault is placed in ``bias_ref``, where it leaves the two input amplifiers
-       with unequal bias (``doc/failures.rst``).
-     - The fault entry of ``tests/faults/ib_b_source.patch`` in ``signoff/pace_bridge.toml``.
+     - The model fault is a slip that leaves the two input amplifiers with unequal bias.
+       Since ``bias_ref`` is drawn, it is a slip in the top level: the difference stage's
+       bias pin on amplifier B's line (``doc/failures.rst``).
+     - The fault entry of ``tests/faults/diff_bias_on_b.patch`` in
+       ``signoff/pace_bridge.toml``.
+   * - D1
+     - Once ``front_end`` is drawn, the model testbench's separate ``opamp_in`` and
+       ``gain_net`` instances and the stability testbench's inner nets no longer exist in
+       the simulated netlist, and the noise groups match device names that the extraction
+       renumbers.
+     - Serious
+     - ``benches/model_blocks.sp`` builds the whole amplifier as the cmrr testbench does and
+       reads each amplifier and the network in place (``v(xdut.xfront.fbp)``,
+       ``v(xdut.outp)``, ``v(xdut.xdiff.np)``). fbp, fbn and each amplifier's tail node are
+       labelled in the drawn top cell. The noise by device group is a schematic run,
+       ``make noise-groups``.
+     - Rows ``model_cmrr_*`` and goals ``model_cmrr_ratio_*`` on the extractions, the open-loop
+       gains ``a0_*`` and the booster record of the stability testbench, and tests
+       ``model-12`` to ``model-19c``.
+   * - D2
+     - A block testbench fed from a fixed 0.25 uA shows the second stages a bias that the
+       reference gives at tt only (0.71 times at ss_cold, 1.44 times at ff_hot).
+     - Serious
+     - ``diff_loop`` and ``front_loop`` take their bias from the schematic of ``bias_ref``.
+     - Rows ``pm_diff`` of ``signoff/diff_stage.toml`` and ``pm_front`` of
+       ``signoff/front_end.toml`` at every corner, and tests ``front-1`` to ``front-8``.
+   * - D3
+     - The block start-up row passes a reference that never starts, because its leakage
+       current is final at once.
+     - Serious
+     - ``bias_start`` prints no figure unless every final output current lies in the bias
+       window of 0.15 to 0.45 uA.
+     - Row ``start_bias`` of ``signoff/bias_ref.toml`` and its planted fault
+       ``tests/faults/no_startup.patch``.
+   * - D4
+     - Drawing ``bias_ref`` unplants the two circuit faults, which patch its schematic, and
+       the folded array no longer has the line that the layout fault edits. A slip of one
+       segment moves R4 by 1 %, below the 1.9 % that fails the CMRR row.
+     - Serious
+     - The start-up fault leaves XMSU out of the schematic and the drawing alike. The model
+       fault is a slip in the top level, and the layout fault straps one whole R4 unit in
+       the drawing alone.
+     - The fault entries of ``signoff/pace_bridge.toml`` (``no_startup``, ``diff_bias_on_b``,
+       ``r4_unit_bypassed``) and of ``signoff/bias_ref.toml`` (``no_startup``).
+   * - D5
+     - The rule measurement of LU.b and wide-line spacing, which the specification asks for
+       on top of the kit's decks, could not run as a bench of the difference stage's own
+       configuration.
+     - Minor
+     - ``scripts/rules.tcl`` runs as the command bench ``rules`` of
+       ``signoff/pace_bridge.toml`` on every drawn leaf.
+     - Rows ``lu_b`` and ``wide_spacing``, and tests ``rules-1`` to ``rules-32``.

@@ -144,6 +144,56 @@ Floating nodes of the extracted difference stage
    which gives those nodes a DC path and draws at most 3.6 pA from any node. No run of
    any testbench at any corner or sample needs the fallback now.
 
+Drawn blocks
+------------
+
+These failures were met while drawing the three leaves. Each was found by the kit's
+KLayout DRC or by LVS in ``signoff run`` on the block's own configuration.
+
+Miller capacitor of opamp_in over the MIM area limit
+   The 80 by 80 um cap_cmim of each input amplifier breaks the kit's largest MIM area
+   (MIM.g, 5625 um2). It is drawn as two 80 by 40 um halves in parallel, joined on Metal5
+   and TopMetal1. LVS merges the halves, so the schematic keeps one device.
+
+Widened strips beside gate contacts
+   The drain and source strips of the 0.3 and 0.4 um wide devices are widened to reach the
+   minimum Metal1 and Metal2 areas. Widened evenly, they came within 0.17 to 0.195 um of
+   the gate contact's metal (M1.b, M2.b) in ``front_end`` and ``bias_ref``. The widening now
+   grows away from the gate only, and the via moves to the new strip's centre.
+
+Short switches of bias_ref
+   For w = 0.3 um with l = 0.4 or 0.45 um, the kit's Magic generator puts the gate
+   contact's Metal1 corners 0.168 um from the drain and source strips (M1.b) and, on the
+   PMOS, the gate via pad 0.18 um from the drain strip (M2.b). The switches are drawn
+   without the generator's terminal vias, their gate heads narrowed to 0.29 um, and each
+   terminal is brought out through a via of its own.
+
+Top plate of XC2 cut off from nbias
+   The nbias track of ``bias_ref`` stopped short of the via stack under XC2's top plate, and
+   LVS found nbias split into two nets. The stack's position is now a point of the track.
+
+Spacing of the folded resistor array
+   At the generator's own spacing (0.48 um between strips) the salicide blocks of
+   neighbouring rppd segments would sit 0.08 um apart, which breaks Sal.b. The array of
+   ``diff_stage`` is drawn on a 1.4 um pitch, where the blocks abut.
+
+Port labels on vias
+   Labels for ``senp`` and ``senn`` placed on via2 squares became via labels in Magic and
+   were lost as ports. They now sit on plain Metal3 beside the via.
+
+Second copy of a cell refused
+   Magic refuses to place an instance exactly over another copy of the same cell. The
+   second ``opamp_in`` was placed at the parking spot of the first, so each instance is now
+   moved as soon as it is placed.
+
+Start-up fault in the drawing
+   The first patch that leaves XMSU out of ``bias_ref`` left a piece of Metal3 on the
+   injector net below the minimum area (M3.d), so its copy failed DRC. The patch now removes
+   the injector's route with the device. Without XMSU the drawn block still starts from
+   leakage at 125 C (12.7 us alone, and 183 us in the whole amplifier when ``en`` rises
+   with the supply up), so the fault is caught at tt and ss_cold in the block and at every
+   corner in the whole amplifier.
+
 Behavioural model
 -----------------
 

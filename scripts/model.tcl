@@ -22,10 +22,13 @@ proc model::net {name} {
     dict get $nets $name
 }
 
-# DC gain and dominant pole of a gain read at 50 Hz. A two-pole gain has
+# DC gain and dominant pole of a gain read near 50 Hz. A two-pole gain has
 # 1/A = 1/A0 + j f / (A0 fp1) well below its second pole.
-proc model::dominant_pole {gain50} {
+proc model::dominant_pole {gain50 {frequency ""}} {
     variable f50
+    if {$frequency eq ""} {
+        set frequency $f50
+    }
     lassign [cx::div {1.0 0.0} $gain50] real imaginary
     if {$real <= 0.0} {
         error "model: the gain at 50 Hz ([cx::abs $gain50]) has a non-positive real part, so it is no amplifier's"
@@ -34,7 +37,7 @@ proc model::dominant_pole {gain50} {
         error "model: the gain at 50 Hz lags by no phase, so its dominant pole is not below the sweep"
     }
     set a0 [expr {1.0 / $real}]
-    return [list $a0 [expr {$f50 / ($a0 * $imaginary)}]]
+    return [list $a0 [expr {$frequency / ($a0 * $imaginary)}]]
 }
 
 # Gain of the model's two-pole amplifier at frequency f
@@ -188,8 +191,9 @@ proc model::dc_errors {record plus minus out a0} {
 # Parameters of one input amplifier from its pins: plus, minus and out
 proc model::amplifier {suffix plus minus out op cm dm sweep dc levels} {
     variable f50
+    set f_dm [model::point $dm [dict get $dm __scale]]
     set gain50 [cx::div [model::point $dm $out] [cx::sub [model::point $dm $plus] [model::point $dm $minus]]]
-    lassign [model::dominant_pole $gain50] a0 fp1
+    lassign [model::dominant_pole $gain50 $f_dm] a0 fp1
 
     set frequency [wrdata::vector $sweep [dict get $sweep __scale]]
     set gain {}
@@ -199,7 +203,7 @@ proc model::amplifier {suffix plus minus out op cm dm sweep dc levels} {
     set fp2 [model::second_pole $frequency $gain $a0 $fp1]
 
     # refit with the second pole divided out, so the model's gain at 50 Hz is the measured one
-    lassign [model::dominant_pole [cx::mul $gain50 [list 1.0 [expr {$f50 / $fp2}]]]] a0 fp1
+    lassign [model::dominant_pole [cx::mul $gain50 [list 1.0 [expr {$f_dm / $fp2}]]] $f_dm] a0 fp1
     set model_gain [model::two_pole_gain $a0 $fp1 $fp2 $f50]
 
     # offset and own common-mode error
@@ -261,22 +265,69 @@ proc model::network {dc} {
         rf_b [expr {(($last(nb) - $last(outb)) - ($first(nb) - $first(outb))) / $across}]
 }
 
-# Every model parameter from the block records in dir
+# Rows of a record, by index, as a record of their own
+proc model::rows {data indices} {
+    set result [dict create]
+    dict for {name values} $data {
+        if {$name eq "__scale"} {
+            dict set result $name $values
+        } else {
+            dict set result $name [lmap index $indices {lindex $values $index}]
+        }
+    }
+    return $result
+}
+
+# Row of a record at one value of its scale, failing when no row lies within tolerance
+proc model::row_at {data value tolerance} {
+    set scale [wrdata::vector $data [dict get $data __scale]]
+    set best ""
+    set index 0
+    foreach point $scale {
+        set distance [expr {abs([lindex $point 0] - $value)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set nearest $index
+        }
+        incr index
+    }
+    if {$best > $tolerance} {
+        error "model: the record has no point at $value of its [dict get $data __scale]"
+    }
+    model::rows $data [list $nearest]
+}
+
+# Rows of a record whose scale lies within +-limit
+proc model::rows_within {data limit} {
+    set indices {}
+    set index 0
+    foreach point [wrdata::vector $data [dict get $data __scale]] {
+        if {abs($point) <= $limit} {
+            lappend indices $index
+        }
+        incr index
+    }
+    model::rows $data $indices
+}
+
+# Every model parameter from the block records in dir. The operating point
+# is the middle of the DC sweep, the 50 Hz differential point one of the
+# swept points, and the output swing the whole DC sweep.
 proc model::parameters {dir vcm} {
-    set op [wrdata::load [file join $dir blocks_op.dat]]
     set cm [wrdata::load [file join $dir blocks_cm.dat]]
-    set dm [wrdata::load [file join $dir blocks_dm.dat]]
     set sweep [wrdata::load [file join $dir blocks_dm_sweep.dat]]
-    set dc [wrdata::load [file join $dir blocks_dc.dat]]
+    set wide [wrdata::load [file join $dir blocks_dc.dat]]
     set levels [wrdata::load [file join $dir blocks_vcm.dat]]
-    set swing [wrdata::load [file join $dir blocks_swing.dat]]
+    set dm [model::row_at $sweep 50.0 0.05]
+    set op [model::row_at $wide 0.0 1e-9]
+    set dc [model::rows_within $wide 5.000001e-3]
 
     set params [model::network $dc]
     foreach suffix {a b} {
         set params [dict merge $params [model::amplifier $suffix [model::net p$suffix] [model::net n$suffix] \
             [model::net out$suffix] $op $cm $dm $sweep $dc $levels]]
     }
-    set params [dict merge $params [model::difference $op $cm $dm $sweep $dc $levels $swing]]
+    set params [dict merge $params [model::difference $op $cm $dm $sweep $dc $levels $wide]]
     dict set params vcm0 $vcm
     dict set params idd [model::point $op idd]
     return $params

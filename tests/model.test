@@ -140,12 +140,37 @@ test model-15b {the common-mode curvature comes back with its sign} -body {
         [expr {abs([dict get $params cm2_b]) < 1e-12}]
 } -result {40 -10 1}
 
-test model-16 {the swing limits do not depend on the sweep's direction} -body {
+test model-16 {the swing limits and ratios do not depend on the sweep's direction} -body {
     set dir [makeDirectory model16]
-    model_records $dir swing {3.25 1.6 0.01}
+    model_records $dir swing {3.25 0.01} rf 4.6 reverse 1
     set params [model::parameters $dir 1.0]
-    list [dict get $params vol] [dict get $params voh]
-} -result {0.01 3.25}
+    list [dict get $params vol] [dict get $params voh] [format %.6g [dict get $params rf_a]] \
+        [expr {abs([dict get $params vos_a]) < 1e-9}]
+} -result {0.01 3.25 4.6 1}
+
+test model-16b {a DC sweep without its zero point fails} -body {
+    set dir [makeDirectory model16b]
+    model_records $dir
+    set channel [open [file join $dir blocks_dc.dat] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $dir blocks_dc.dat] w]
+    puts $channel [join [lreplace $lines 21 21] \n]
+    close $channel
+    model::parameters $dir 1.0
+} -returnCodes error -match glob -result {*no point at 0.0 of its v-sweep*}
+
+test model-16c {a sweep without 50 Hz fails} -body {
+    set dir [makeDirectory model16c]
+    model_records $dir
+    set channel [open [file join $dir blocks_dm_sweep.dat] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $dir blocks_dm_sweep.dat] w]
+    puts $channel [join [lreplace $lines 11 11] \n]
+    close $channel
+    model::parameters $dir 1.0
+} -returnCodes error -match glob -result {*no point at 50.0 of its frequency*}
 
 test model-17 {a missing block record fails} -body {
     set dir [makeDirectory model17]
@@ -157,18 +182,19 @@ test model-17 {a missing block record fails} -body {
 test model-18 {a garbled block record fails} -body {
     set dir [makeDirectory model18]
     model_records $dir
-    set channel [open [file join $dir blocks_dm.dat] a]
+    set channel [open [file join $dir blocks_dm_sweep.dat] a]
     puts $channel "50 0.5 0.0 nan"
     close $channel
     model::parameters $dir 1.0
-} -returnCodes error -match glob -result {*blocks_dm.dat*}
+} -returnCodes error -match glob -result {*blocks_dm_sweep.dat*}
 
 test model-19 {a record without an inner node fails} -body {
     set dir [makeDirectory model19]
     model_records $dir
-    write_table [file join $dir blocks_swing.dat] {v-sweep v(dout)} {{1 0.01} {2 3.25}}
+    set names [string map {v(xdut.xdiff.np) v(xdiff.np)} [concat v-sweep [model_names]]]
+    write_table [file join $dir blocks_vcm.dat] $names {{0.7 0.7 0.7 1 0.7 0.7 1 0.6 0.6 1.5} {1.0 1 1 1 1 1 1 0.9 0.9 1.5} {1.3 1.3 1.3 1 1.3 1.3 1 1.2 1.2 1.5}}
     model::parameters $dir 1.0
-} -returnCodes error -match glob -result {*no vector 'v(out)'*}
+} -returnCodes error -match glob -result {*no vector 'v(xdut.xdiff.np)'*}
 
 test model-19b {the gain network's two sides come back unswapped} -body {
     set dir [makeDirectory model19b]

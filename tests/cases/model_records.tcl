@@ -1,26 +1,20 @@
 # Synthetic block records for the model tests
 
-# Write the seven in-place records of benches/model_blocks.sp into dir. Each amplifier is an
+# Write the four in-place records of benches/model_blocks.sp into dir. Each amplifier is an
 # exact two-pole gain with the given own common-mode error (complex, per volt), so the
 # extraction must return these values. The record's R2/R1 at 50 Hz is left in
-# ::model_records_r21.
+# ::model_records_r21. With reverse 1 the DC sweep runs from its top down.
 proc model_records {dir args} {
     array set p {
         a0 5000.0 fp1 20.0 fp2 1e6 cm_a {30e-6 0.0} cm_b {-20e-6 0.0} cm_d {5e-6 0.0}
         a0_d 2e5 fp1_d 3.0 fp2_d 5e5 r21 {10.0 0.0} r43 {10.0 0.0} swing {0.01 3.25}
-        out_a 1.0 out_b 0.99 vos_a 0.0 cm2_a 0.0 cm2_d 0.0 rf 4.5 rf_b 4.5
+        out_a 1.0 out_b 0.99 vos_a 0.0 cm2_a 0.0 cm2_d 0.0 rf 4.5 rf_b 4.5 reverse 0
     }
     array set p $args
     set gain_a [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) 50.0]
     set gain_d [model::two_pole_gain $p(a0_d) $p(fp1_d) $p(fp2_d) 50.0]
 
-    # operating point
-    set minus_a [expr {1.0 - ($p(out_a) / $p(a0) - $p(vos_a))}]
-    set minus_b [expr {1.0 - $p(out_b) / $p(a0)}]
     set np 0.9
-    set nn [expr {$np - 1.5 / $p(a0_d)}]
-    write_table [file join $dir blocks_op.dat] [concat vdd idd [model_names]] \
-        [list [list 3.3 21e-6 1.0 $minus_a $p(out_a) 1.0 $minus_b $p(out_b) $np $nn 1.5]]
 
     # common mode: out follows, error set by cm_X
     set row [list 50]
@@ -40,9 +34,9 @@ proc model_records {dir args} {
     # differential at 50 Hz and swept; amplifier B's output is the difference
     # stage's inn input, which the tap shares fix
     set rows {}
-    set frequencies [list 50]
-    for {set exponent 10} {$exponent <= 80} {incr exponent} {
-        lappend frequencies [expr {pow(10.0, $exponent / 10.0)}]
+    set frequencies {}
+    for {set exponent 0} {$exponent <= 73} {incr exponent} {
+        lappend frequencies [expr {5.0 * pow(10.0, $exponent / 10.0)}]
     }
     foreach f $frequencies {
         set ga [model::two_pole_gain $p(a0) $p(fp1) $p(fp2) $f]
@@ -55,23 +49,28 @@ proc model_records {dir args} {
         lappend row 0.4 0.0 {*}$tap 4.0 0.0
         lappend rows $row
     }
-    write_table [file join $dir blocks_dm.dat] [model_names complex] [lrange $rows 0 0]
-    write_table [file join $dir blocks_dm_sweep.dat] [model_names complex] [lrange $rows 1 end]
+    write_table [file join $dir blocks_dm_sweep.dat] [model_names complex] $rows
 
-    # DC sweep: straight lines, so no nonlinearity, and the network at Rf/Rg = rf
+    # DC sweep of vdp, half the differential input, out to +-20 mV: straight lines,
+    # so no nonlinearity, the network at Rf/Rg = rf, and out clipped at the swing
+    lassign [lsort -real $p(swing)] vol voh
     set rows {}
-    for {set i -10} {$i <= 10} {incr i} {
-        set vd [expr {$i * 1e-3}]
+    for {set i -20} {$i <= 20} {incr i} {
+        set vdp [expr {$i * 1e-3}]
+        set vd [expr {2 * $vdp}]
         set na [expr {1.0 + $vd / 2}]
         set nb [expr {1.0 - $vd / 2}]
         set oa [expr {$na + $p(rf) * ($na - $nb) + $p(out_a) - 1.0}]
         set ob [expr {$nb - $p(rf_b) * ($na - $nb) + $p(out_b) - 1.0}]
-        set od [expr {1.5 + 100 * $vd}]
+        set od [expr {min($voh, max($vol, 1.5 + 100 * $vd))}]
         set tap [expr {$np - $od / $p(a0_d)}]
-        lappend rows [list $vd [expr {$na + $oa / $p(a0) - $p(vos_a)}] $na $oa [expr {$nb + $ob / $p(a0)}] $nb $ob \
+        lappend rows [list $vdp 21e-6 [expr {$na + $oa / $p(a0) - $p(vos_a)}] $na $oa [expr {$nb + $ob / $p(a0)}] $nb $ob \
             $np $tap $od]
     }
-    write_table [file join $dir blocks_dc.dat] [concat v-sweep [model_names]] $rows
+    if {$p(reverse)} {
+        set rows [lreverse $rows]
+    }
+    write_table [file join $dir blocks_dc.dat] [concat v-sweep idd [model_names]] $rows
 
     # common mode at DC, with curvature only
     set rows {}
@@ -84,14 +83,6 @@ proc model_records {dir args} {
         lappend rows [list $level $level $minus_a $p(out_a) $level $minus_b $p(out_b) $tap $tap_n 1.5]
     }
     write_table [file join $dir blocks_vcm.dat] [concat v-sweep [model_names]] $rows
-
-    # swing
-    set rows {}
-    set step 0
-    foreach out $p(swing) {
-        lappend rows [list [incr step] $out]
-    }
-    write_table [file join $dir blocks_swing.dat] [list v-sweep [model::net out]] $rows
 }
 
 # Vector names of the in-place records, each twice for a complex record
