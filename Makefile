@@ -103,11 +103,20 @@ test: model tcltest layout signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
+# Run the configurations side by side, because the whole amplifier's run
+# leaves cores idle while its faults run, then print each log in turn.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build/logs
+	@echo "signoff: running $(CONFIGS) side by side, logs in build/logs"
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/logs/$$name.log; \
+		if [ "$$(cat build/logs/$$name.rc 2>/dev/null)" != 0 ]; then echo "signoff: $$config failed"; status=1; fi; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
