@@ -38,12 +38,16 @@ feedback nodes, so the differential gain is G1 = 1 + 2 Rf/Rg = 10. No current fl
 through the network in common mode, so the first stage passes the common mode with a
 gain of exactly 1, whatever its resistor values.
 
-The difference stage ``diff_stage`` is the drawn core of the IP. It contains
-``opamp_out``, which has the topology of ``opamp_in`` sized for the output load, and a
+The difference stage ``diff_stage`` contains ``opamp_out``, which has the topology of ``opamp_in`` sized for the output load, and a
 matched array of 200 kohm rppd units. R1 and R3 are one unit each and R2 and R4 are ten
 units each, so G2 = 10 and ``out = ref + 10 (outp - outn) = ref + 100 (inp - inn)``. R3
 and R4 load ``ref`` with about 2.2 Mohm. The common-mode rejection of the whole amplifier
 is set mainly by the matching of these resistor ratios (``doc/error_budget.rst``).
+
+The core is drawn as three leaves: ``bias_ref``, ``front_end`` (both ``opamp_in`` and
+``gain_net``) and ``diff_stage``. The top level wires them and is not drawn yet, so it
+carries estimated loads for the wires between the leaves (60 fF on ``ib_a`` and
+``ib_b``, 80 fF on ``ib_d``, 40 fF on ``outp`` and ``outn``, 20 fF on ``out``).
 
 pace_bridge has no logic (``en`` is an analog pin), so no logic testbench, OpenROAD flow or
 logic fault applies.
@@ -99,13 +103,15 @@ CMRR and offset are the mean ± 3 sigma of 30 fixed-seed mismatch samples, and t
 bound is given. The figures are quoted as the runs print them in ``spec/values.csv``,
 with CMRR and offset rounded as ``spec/table.md`` rounds them.
 
-The Source column names the netlist and the run. *Extracted* means transistors with the
-difference stage simulated from its extracted layout (devices and parasitic capacitance)
-and ``bias_ref``, ``opamp_in`` and ``gain_net`` from their schematics (junction areas and
-estimated wire loads). signoff's own table marks these rows "met on the schematic",
-because three of the four cells are schematics. The difference stage in those runs is
-the extraction in ``build/signoff/pace_bridge/netlists/diff_stage.spice``. *Schematic*
-means every block from its schematic, and *model* means the Verilog-A model.
+The Source column names the netlist and the run. *Extracted* means transistors with
+every leaf simulated from its extracted layout (devices and the parasitic capacitance that
+Magic extracts) and the top level from its schematic with estimated wire loads. The
+extraction leaves out the capacitance of the wells (so the n-well of each input pair is
+in neither netlist) and the resistance of the wires. The extractions used are
+``build/signoff/pace_bridge/netlists/NAME.spice``. *Schematic* means every block from its
+schematic, and *model* means the Verilog-A model. The schematic figures beside the
+extracted ones, in `Verification and open items`_, come from
+``signoff sim signoff/pace_bridge.toml BENCH --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -278,22 +284,14 @@ means every block from its schematic, and *model* means the Verilog-A model.
      - uV
      - none
      - extracted, gain testbench of ``make model-records``
-   * - Area, difference stage
-     - Drawn box (``diff_stage.area_um2``)
+   * - Area, leaves
+     - Sum of the drawn boxes of bias_ref, front_end and diff_stage (see `Area`_)
      -
-     - 125,200
-     -
-     - um2
-     - none
-     - drawn layout, ``signoff run signoff/diff_stage.toml``
-   * - Area, pace_bridge
-     - Estimate from device areas (see `Area`_)
-     -
-     - 221,060
+     - 114,441
      -
      - um2
      - none
-     - estimate, ``make area``
+     - drawn layouts, ``signoff run signoff/NAME.toml`` (``NAME.area_um2``)
 
 The CMRR in dB is lowest at ff_hot, where the worse bound is largest. The stretch rows of
 the specification are described under `Verification and open items`_.
@@ -310,16 +308,21 @@ of the drawn stage.
 How the model is built
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every parameter comes from block runs at the same corner, common mode and mismatch
-sample. ``scripts/model.tcl`` runs ``benches/model_blocks.sp``, which places
-``bias_ref``, both ``opamp_in``, ``gain_net`` and the extracted ``diff_stage`` with their
-real loads, and measures each block at its pins at 50 Hz, over frequency, over a ±10 mV
-DC sweep, over the common mode and over the output swing. The blocks are placed in the
-top level's order, so sample k draws the same mismatch there as in the whole-amplifier
-testbenches. The script writes the parameters into ``model.card`` and then simulates the
-model in a testbench that is fed and loaded as the whole amplifier's testbenches. The
-model's common-mode figure therefore comes from the block parameters through the model's
-own equations, and no transistor CMRR is copied into it.
+Every parameter comes from runs of the whole amplifier at the same corner, common mode
+and mismatch sample as the CMRR rows. ``scripts/model.tcl`` runs
+``benches/model_blocks.sp``, which builds pace_bridge exactly as the cmrr testbench does,
+with the three extracted leaves, so sample k draws the same mismatch in both. It reads
+each block in place: each input amplifier at ``inp`` (or ``inn``), its feedback node
+(``v(xdut.xfront.fbp)``, labelled in the drawn ``front_end``) and its output, and the
+difference stage at its inputs, its summing nodes (``v(xdut.xdiff.np)`` and ``nn``) and
+``out``. The records are the common mode at 50 Hz, a differential sweep over frequency,
+a DC sweep of ±40 mV of differential input, whose middle point is the operating point and
+whose ends give the output swing, and a DC sweep of the common mode. The gain network's
+ratios come from the change across the ±10 mV part of the DC sweep, because at rest no
+current flows through Rg. The script writes the parameters into ``model.card`` and then
+simulates the model in a testbench that is fed and loaded as the whole amplifier's
+testbenches. The model's common-mode figure therefore comes from the block parameters
+through the model's own equations, and no transistor CMRR is copied into it.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -566,16 +569,26 @@ ss_cold   31.93             1.5         15.38
 ff_hot    21.91             1.5         30.15
 ========  ================  ==========  ==================
 
-Drawn difference stage
-~~~~~~~~~~~~~~~~~~~~~~
+Drawn leaves
+~~~~~~~~~~~~
+
+.. image:: bias_ref_layout.png
+   :alt: Layout of bias_ref
+
+.. image:: front_end_layout.png
+   :alt: Layout of front_end
 
 .. image:: diff_stage_layout.png
-   :alt: Layout of the difference stage
+   :alt: Layout of diff_stage
 
-Layout drawn by ``make layout`` and pictured by ``make layout-png``. The box is 159 by
-786 um, set by the straight 772 um resistor units. DRC (the kit's KLayout deck) gives no
-violation and LVS (netgen) matches 46 devices and 8 ports in
-``signoff run signoff/diff_stage.toml``.
+Layouts drawn by ``make layout`` and pictured by ``make layout-png``, from the top:
+``bias_ref``, ``front_end`` and ``diff_stage``. In ``front_end`` one ``opamp_in`` is drawn
+once and placed twice, mirrored about the block's axis, with the gain network's 22 strips
+(20 units and a dummy at each end, Rg in the centre) between the two amplifiers. In
+``diff_stage`` every 200 kohm unit is ten straight segments of 76.94 um in series, placed
+in two bands of a common-centroid array beside ``opamp_out``, with dummies on every side.
+Each leaf gives no DRC violation in the kit's KLayout deck and matches in netgen in
+``signoff run signoff/NAME.toml``.
 
 Supply current by block
 -----------------------
@@ -600,22 +613,19 @@ The current follows the reference, so it is highest at ff_hot and lowest at ss_c
 Area
 ----
 
-The drawn difference stage measures 125,200 um2 (``diff_stage.area_um2`` of
-``signoff run signoff/diff_stage.toml``). The other blocks are not drawn, and
-``make area`` estimates them from their device areas in ``circuits/``. It scales each
-device class by the ratio of drawn area to device area found in the drawn difference
-stage (rppd 2.3, MOS 7.4, cap_cmim 2.7). The figures below are an estimate, not a layout.
+Every leaf is drawn. The areas are the drawn boxes (``NAME.area_um2`` of
+``signoff run signoff/NAME.toml``).
 
-===========================  =====  ==================  ====================
-Block                        Count  Device area (um2)   Estimated area (um2)
-===========================  =====  ==================  ====================
-bias_ref                     1      1628                6432
-opamp_in                     2      19518               82335
-gain_net                     1      3084                7093
-Blocks not drawn, estimate          24230               95860
-diff_stage, drawn            1      20877               125200
-pace_bridge, estimate                                   221060
-===========================  =====  ==================  ====================
+============  ==============  ==========  ======
+Leaf          Box (um)        Area (um2)  Aspect
+============  ==============  ==========  ======
+bias_ref      131.5 by 52.5   6,902       2.5
+front_end     323.4 by 191.2  61,841      1.7
+diff_stage    268.2 by 170.4  45,698      1.6
+Sum                           114,441
+============  ==============  ==========  ======
+
+The sum leaves out the wiring between the leaves, because the top level is not drawn.
 
 Regulated-cascode tail
 ----------------------
@@ -684,12 +694,13 @@ Verification and open items
 ---------------------------
 
 ``make test`` builds the model, runs the tcltest cases of the measurement scripts
-(``tclsh tests/all.tcl``), draws the difference stage and measures two layout rules
-(``make rules``), runs ``signoff run`` on each configuration in ``signoff/``, and prints
-``signoff/pending``. CI runs ``.ci/run``, which installs the Debian packages it uses,
-checks that ngspice, OpenVAF, Magic, netgen, signoff and the KLayout Python module are
-present, calls ``make test`` and prints its wall time. ``make records`` and
-``make model-records`` are long runs outside ``make test``.
+(``tclsh tests/all.tcl``), draws the three leaves, runs ``signoff run`` on each
+configuration in ``signoff/`` side by side, and prints ``signoff/pending``. CI runs
+``.ci/run``, which installs the Debian packages it uses, checks that ngspice, OpenVAF,
+Magic, netgen, signoff and the KLayout Python module are present, calls ``make test`` and
+prints its wall time (@CITIME@ on a clean clone). ``make records``, ``make model-records``,
+``make budget``, ``make montecarlo`` and ``make noise-groups`` are long runs outside
+``make test``.
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every failing item is on the pending list.
@@ -701,47 +712,55 @@ every failing item is on the pending list.
    * - Run
      - Verdict
    * - ``signoff run signoff/pace_bridge.toml``
-     - ``SIGNOFF PASS``. 18 of 18 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
+     - ``SIGNOFF PASS``. 20 of 20 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
+   * - ``signoff run signoff/bias_ref.toml``
+     - ``SIGNOFF PASS``. DRC, LVS, extraction, ``start_bias`` and the planted fault pass.
+   * - ``signoff run signoff/front_end.toml``
+     - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_front`` pass.
    * - ``signoff run signoff/diff_stage.toml``
-     - ``SIGNOFF OPEN``. DRC, LVS, extraction and ``pm_diff`` pass, and the two rule rows
-       are open.
+     - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_diff`` pass.
 
-The release bars give the same picture. ``signoff run signoff/pace_bridge.toml --release``
-ends in ``SIGNOFF PASS``. ``signoff run signoff/diff_stage.toml --release`` ends in
-``SIGNOFF FAIL``, and its only failing items are the two open rule rows below, because a
-release allows no open item.
+@RELEASE@
 
-The planted faults of ``signoff/pace_bridge.toml`` show that the rows catch real defects.
+Each leaf's own row, on its extraction and on its schematic
+(``signoff sim signoff/NAME.toml BENCH --schematic``):
+
+@LEAFTABLE@
+
+``pm_front`` and ``pm_diff`` are read with each block biased from the schematic of
+``bias_ref``, so the second stages see the reference's current at each corner. The probes
+of ``front_loop`` inject at both amplifiers at once, in phase and in antiphase, as the
+whole amplifier's stability testbench does.
+
+The whole amplifier's rows on the extractions beside the same testbenches on the
+schematics:
+
+@SCHEMTABLE@
+
+The planted faults show that the rows catch real defects.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20 35
+   :widths: 40 25 35
 
    * - Fault
      - Caught by
      - Result
-   * - Start-up injector XMSU of ``bias_ref`` removed
-     - ``startup``
-     - no start-up figure at tt and ss_cold
-   * - One R4 unit drawn at half length
-     - ``cmrr_tt``
-     - -511.28 uV/V at vcm 1.3 V
-   * - Sink of ``ib_b`` returned to the reference resistor instead of vss
-     - ``model_cmrr_tt``
-     - 430.94 uV/V at vcm 1.3 V
+@FAULTS@
 
 The stretch rows are printed but do not gate the sign-off. ``cmrr_86db`` (50.119 uV/V,
-86 dB) is met at tt (38.919) and ss_cold (37.753) and missed at ff_hot (56.977).
-``noise_50nv`` (50 nV/rtHz) is missed at every corner (60.035 to 76.545).
+86 dB) is met at every corner (@CMRRSTRETCH@). ``noise_50nv`` (50 nV/rtHz) is missed at
+every corner (@NOISESTRETCH@). ``signoff/pending`` lists the open items with their
+reasons, and holds only the noise stretch row.
 
-``signoff/pending`` lists the open items with their reasons. The two layout-rule rows of
-the difference stage stay open because signoff runs a command testbench only if it reads
-``$SIGNOFF_NETLIST``, and this measurement reads the drawn GDS instead. ``make rules``
-runs the same measurement in CI and fails on a miss.
+The project's own measurement of LU.b and the wide-line spacing rules is the command
+testbench ``rules`` of ``signoff/pace_bridge.toml``, run on every drawn leaf.
 
-================================  =============  ===========================================
-Row                               Limit          ``make rules`` (``build/rules.log``)
-================================  =============  ===========================================
-``diff_stage:spec:lu_b``          20 um or less  3.423 um to the farthest N+ point
-``diff_stage:spec:wide_spacing``  0 violations   0 on Metal1 to Metal5 and TopMetal2
-================================  =============  ===========================================
+============  ============================  ==========================
+Leaf          LU.b, farthest N+ point (um)  Wide-line spacing errors
+============  ============================  ==========================
+bias_ref      @LUBBIAS@                     0
+front_end     @LUBFRONT@                    0
+diff_stage    @LUBDIFF@                     0
+Limit         20                            0
+============  ============================  ==========================

@@ -24,7 +24,27 @@ impedance rises about 300 times over a plain cascode. At 50 Hz the amplifier's o
 is then set by its loop gain rather than by the tail (`doc/datasheet.rst`). The first stage has a
 differential gain of 10 and a common-mode gain of exactly 1. The difference stage uses
 the same op-amp topology, sized for the output load, with a matched array of 200 kohm
-rppd units. It is the drawn core of the IP.
+rppd units.
+
+The core is drawn as three leaves, which the top level `circuits/pace_bridge.spice` wires
+together: `bias_ref`, `front_end` (both input amplifiers and the gain network) and
+`diff_stage`. Each leaf is one Magic script in `layout/`.
+
+| Leaf | Box (um) | Area (um2) | Aspect |
+|---|---|---|---|
+| bias_ref | 131.5 by 52.5 | 6,902 | 2.5 |
+| front_end | 323.4 by 191.2 | 61,841 | 1.7 |
+| diff_stage | 268.2 by 170.4 | 45,698 | 1.6 |
+| Sum of the leaves | | 114,441 | |
+
+The areas are `NAME.area_um2` of `signoff run signoff/NAME.toml`. The sum leaves out the
+wiring between the leaves, because the top level is not drawn yet.
+
+![bias_ref](doc/bias_ref_layout.png)
+
+![front_end](doc/front_end_layout.png)
+
+![diff_stage](doc/diff_stage_layout.png)
 
 ## Pins
 
@@ -40,55 +60,42 @@ rppd units. It is the drawn core of the IP.
 ## Results
 
 The rows of the specification come from `signoff run signoff/pace_bridge.toml`, in which
-the difference stage is simulated from its extracted layout (devices and parasitic
-capacitance) and the bias reference, the input amplifiers and the gain network from their
-schematics (junction areas and estimated wire loads). The corners are tt (3.3 V, 27 C),
-ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Where a row
-has two common-mode points or two cases, the worse one is given. CMRR and offset are
-mean ± 3 sigma of 30 fixed-seed mismatch samples, and the worse bound is given.
+every leaf is simulated from its extracted layout: devices with the capacitance that
+Magic extracts. The extraction leaves out the wells' capacitance and the wire
+resistance. The top level is a schematic with estimated loads for the wires between the
+leaves. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and
+ff_hot (3.6 V, 125 C, bcs passives). Where a row has two common-mode points or two cases,
+the worse one is given. CMRR and offset are mean ± 3 sigma of 30 fixed-seed mismatch
+samples, and the worse bound is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Gain, transient (function) | 99 to 101 V/V | 99.89 | 99.92 | 99.78 | extracted core |
-| Gain, DC sweep | 99 to 101 V/V | 99.87 | 99.91 | 99.75 | extracted core |
-| -3 dB bandwidth | ≥ 10 kHz | 26.8 | 22.7 | 31.1 | extracted core |
-| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 38.9 | 37.8 | 57.0 | extracted core |
-| Offset before trim | ±9 mV | 1.14 | | | extracted core |
-| Input noise at 1 kHz | ≤ 80 nV/rtHz | 67.0 | 60.0 | 76.5 | extracted core |
-| Phase margin, input amplifiers | ≥ 55 deg | 66.8 | 67.0 | 62.2 | extracted core |
-| Phase margin, difference stage | ≥ 55 deg | 67.8 | 67.7 | 66.9 | extracted core |
-| Phase margin, difference stage alone | ≥ 55 deg | 68.2 | 65.6 | 70.7 | extracted block |
-| Start-up | ≤ 100 us | 25.2 | 31.9 | 21.9 | extracted core |
-| Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted core |
-| Model CMRR at 50 Hz, signed | ±199.5 uV/V | 38.8 | 37.7 | 57.0 | model |
-| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.998 | 0.998 | 1.000 | model |
+@TABLE@
 
 Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
-crossing at the lowest supply: the gain is 99.75 V/V and the input amplifiers' phase
-margin 61.7 degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
+crossing at the lowest supply: the gain is @GAINLOW@ V/V and the input amplifiers' phase
+margin @PMLOW@ degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
 
-The difference stage alone is judged by `signoff run signoff/diff_stage.toml`, which also
-requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and both
-hold. Its drawn area is 125,200 um2 (`diff_stage.area_um2`, a box of 159 by 786 um set by
-the straight 772 um resistor units). The project's own measurement of two layout rules
-(`make rules`) gives 3.4 um for the largest LU.b distance (limit 20 um) and no wide-line
-spacing violation.
+Each drawn leaf is also judged alone by `signoff run signoff/NAME.toml`, which requires
+zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its own locked row
+on the extraction. All three end in `SIGNOFF PASS`. The project's own measurement of two
+layout rules, the bench `rules` of `signoff/pace_bridge.toml`, gives @LUB@ um for the
+largest LU.b distance (limit 20 um) and no wide-line spacing violation on any leaf.
 
-![Drawn difference stage](doc/diff_stage_layout.png)
+The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at every corner, and
+noise misses 50 nV/rtHz at every corner. The supply current is 21.2 uA at tt, 15.4 uA at
+ss_cold and 30.2 uA at ff_hot (`doc/datasheet.rst` gives it by block).
+`signoff/pending` lists every open item with its reason.
 
-The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at tt and ss_cold and
-misses it at ff_hot (57.0 uV/V), and noise misses 50 nV/rtHz at every corner. The supply
-current is 21.2 uA at tt, 15.4 uA at ss_cold and 30.2 uA at ff_hot (`doc/error_budget.rst`
-gives it by block). `signoff/pending` lists every open item with its reason.
-
-The Verilog-A model (`model/pace_bridge.va`) takes its parameters from block testbenches
-at the same corner, common mode and mismatch sample (`benches/model_blocks.sp`,
-`scripts/model.tcl`): each input amplifier with its real load, the gain network and the
-extracted difference stage. Its 50 Hz CMRR is within 0.3 % of the transistors' at every
-corner. Its planted fault (`tests/faults/ib_b_source.patch`, the ib_b sink's source on the
-wrong net in `bias_ref`) fails `model_cmrr_tt` with 431 uV/V. The model carries the long
-records of `make model-records`, and `doc/datasheet.rst` gives them with the model beside
-the transistors.
+The Verilog-A model (`model/pace_bridge.va`) takes its parameters from runs of the whole
+extracted amplifier at the same corner, common mode and mismatch sample as the CMRR rows
+(`benches/model_blocks.sp`, `scripts/model.tcl`), reading each input amplifier, the gain
+network and the difference stage in place. Its 50 Hz CMRR is within @MODELPCT@ of the
+transistors' at every corner. Its planted fault (`tests/faults/diff_bias_on_b.patch`, the
+difference stage's bias pin on amplifier B's line in the top level) fails
+`model_cmrr_tt` with @MODELFAULT@ uV/V. The model carries the long records of
+`make model-records`, and `doc/datasheet.rst` gives them with the model beside the
+transistors.
 
 pace_bridge has no logic (`en` is an analog pin), so no logic testbench, OpenROAD flow or
 logic fault applies.
@@ -108,24 +115,25 @@ the pending list.
 | `make model` | compiles `model/pace_bridge.va` with OpenVAF into `build/model/pace_bridge.osdi` |
 | `make sim BENCH=cmrr CORNER=ss_cold` | runs one testbench at one corner |
 | `make blocks CORNER=tt` | runs the block testbenches in `benches/blocks/` |
-| `make layout` | draws the difference stage into `build/gds/diff_stage.gds` |
-| `make rules` | measures LU.b and the wide-line spacing rules on the drawn layout |
+| `make layout` | draws the three leaves into `build/gds/NAME.gds` and adds EXTBlock over their resistors |
+| `make layout-png` | pictures each drawn leaf into `doc/NAME_layout.png` |
 | `make budget` | CMRR and offset at tt with mismatch on one device group at a time |
 | `make montecarlo` | CMRR at tt with 200 fixed-seed samples |
 | `make records` | the datasheet's transistor records (Bode plot, noise spectrum, start-up, CMRR against frequency and common mode) |
 | `make model-records` | the model's long records (linearity, 50 Hz common-mode sweep, CMRR against frequency) beside the transistors |
 | `make plots` | draws `doc/plots/*.png` from the records |
-| `make area` | estimates the area of the blocks that are not drawn from their device areas |
-| `make test` | builds the model, runs the tcltest cases, `make rules`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make noise-groups` | the input noise by device group at every corner, on the schematic |
+| `make test` | builds the model, runs the tcltest cases, draws the leaves, then runs `signoff run` on each configuration in `signoff/` side by side and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit file for each block, and the top level |
+| `circuits/` | one SPICE subcircuit file for each block, the top level, and the script that writes the difference stage's resistor segments |
+| `layout/` | one Magic script for each drawn leaf, and the EXTBlock and picture helpers |
 | `model/` | the Verilog-A model |
 | `benches/` | the ngspice testbenches named by the limits, the model's block testbench, block testbenches in `benches/blocks/` and the datasheet records in `benches/records/` |
 | `scripts/` | Tcl measurements that turn each testbench's records into figures, the model's parameter extraction, and the plot scripts in `scripts/plots/` |
 | `tests/` | tcltest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole amplifier and each drawn leaf), the locked limits and the pending list |
 | `doc/` | datasheet, error budget, corners, design review, design failures, and the plots in `doc/plots/` |
