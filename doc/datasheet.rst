@@ -127,121 +127,141 @@ extracted ones, in `Verification and open items`_, come from
      - Source
    * - Gain, DC sweep
      - Slope of a ±10 mV differential DC sweep, vcm 0.7 and 1.3 V
-     - 99.7547
-     - 99.8705
-     - 99.9306
+     - 99.7628
+     - 99.8793
+     - 99.9403
      - V/V
      - 99 to 101
      - extracted, ``signoff run signoff/pace_bridge.toml`` (gain)
    * - Gain, DC sweep at the lowest supply
      - ff_hot with vdd at 3.0 V, vcm 0.7 and 1.3 V
-     - 99.7514
+     - 99.7595
      -
-     - 99.7839
+     - 99.7921
      - V/V
      - 99 to 101
      - extracted, ``signoff run signoff/pace_bridge.toml`` (gain_ff_low)
    * - Gain, transient
      - Supply ramp, en, ±10 mV through the bridge with 50 Hz common mode, settled outputs
-     - 99.7763
-     - 99.89
-     - 99.9225
+     - 99.7844
+     - 99.8988
+     - 99.9321
      - V/V
      - 99 to 101
      - extracted, ``signoff run signoff/pace_bridge.toml`` (function, function_tt)
    * - -3 dB bandwidth
      - Differential gain, vcm 0.7 and 1.3 V
-     - 22.68
-     - 26.768
-     - 31.553
+     - 22.745
+     - 26.859
+     - 31.672
      - kHz
      - 10 or more
      - extracted, ``signoff run signoff/pace_bridge.toml`` (bandwidth)
    * - CMRR at 50 Hz, signed
      - Common-mode gain over differential gain, referred to the input, mean ± 3 sigma,
        worse bound, vcm 0.7 and 1.3 V
-     - 37.753
-     - 38.919
-     - 56.977
+     - 30.092
+     - 30.919
+     - 44.151
      - uV/V
      - -199.53 to 199.53
      - extracted, ``signoff run signoff/pace_bridge.toml`` (cmrr_tt, cmrr_ss_cold,
        cmrr_ff_hot)
    * - CMRR at 50 Hz in dB
      - 20 log10 of the inverse of the worse bound above
-     - 84.89
-     - 88.20
-     - 88.46
+     - 87.10
+     - 90.20
+     - 90.43
      - dB
      - 74 or more
      - extracted, from the row above
    * - Input offset before trim
-     - tt, vcm 1.0 V, mean ± 3 sigma, worse bound (the other is -1.069)
+     - tt, vcm 1.0 V, mean ± 3 sigma, worse bound (the other is -1.350)
      -
-     - 1.1431
+     - 1.4200
      -
      - mV
      - -9 to 9
      - extracted, ``signoff run signoff/pace_bridge.toml`` (offset)
    * - Input noise at 1 kHz
      - .noise, bridge resistance noiseless
-     - 60.035
-     - 66.976
-     - 76.545
+     - 60.000
+     - 66.933
+     - 76.488
      - nV/rtHz
      - 80 or less
      - extracted, ``signoff run signoff/pace_bridge.toml`` (noise)
    * - Phase margin, input amplifiers
      - Lower of the common-mode and differential loops, at rest and at the worst
        output-current points
-     - 62.24
-     - 66.76
-     - 67.04
+     - 61.45
+     - 65.90
+     - 66.17
      - deg
      - 55 or more
      - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input)
    * - Phase margin, input amplifiers at the lowest supply
      - ff_hot with vdd at 3.0 V
      -
-     - 61.73
+     - 60.95
      -
      - deg
      - 55 or more
      - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input_ff_low)
    * - Phase margin, difference stage
      - 10 pF and 1 Mohm, at rest and at out = 0.5 V and 2.5 V
-     - 66.89
-     - 67.84
-     - 67.84
+     - 65.87
+     - 66.88
+     - 66.88
      - deg
      - 55 or more
      - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_diff)
-   * - Phase margin, difference stage alone
-     - Drawn block fed through a real source impedance, 10 pF and 1 Mohm, at rest and at
-       out = 0.5 V and 2.5 V
-     - 65.6204
-     - 68.2097
-     - 70.6956
+   * - Phase margin, front_end alone
+     - Drawn leaf fed through the bridge halves, biased from bias_ref, each output
+       loaded by the difference stage's input resistance, probes in phase and in antiphase,
+       at rest and at ±10 mV at vcm 0.7 and 1.3 V
+     - 68.19
+     - 74.63
+     - 78.13
      - deg
      - 55 or more
-     - extracted block, ``signoff run signoff/diff_stage.toml`` (pm_diff)
+     - extracted leaf, ``signoff run signoff/front_end.toml`` (pm_front)
+   * - Phase margin, difference stage alone
+     - Drawn leaf fed through a real source impedance, biased from bias_ref, 10 pF and
+       1 Mohm, at rest and at out = 0.5 V and 2.5 V
+     - 66.384
+     - 67.350
+     - 67.350
+     - deg
+     - 55 or more
+     - extracted leaf, ``signoff run signoff/diff_stage.toml`` (pm_diff)
    * - Start-up after the supply ramp
      - 10 us ramp with en following it, from the start of the ramp until the supply
        current is in its window and out has settled
-     - 21.91
-     - 25.23
-     - 31.93
+     - 21.40
+     - 25.26
+     - 31.59
      - us
      - 100 or less
      - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
    * - Start-up after en rises
      - en rising 100 us after the supply, from the edge, same criterion
-     - 17.59
-     - 20.36
-     - 26.63
+     - 8.679
+     - 19.44
+     - 25.30
      - us
      - 100 or less
      - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
+   * - Start-up of bias_ref alone
+     - 10 us ramp with en following it, each output into a diode-connected PMOS, until
+       every output current stays within 5 % of its final value, no figure unless every
+       final current lies in 0.15 to 0.45 uA
+     - 10.476
+     - 10.656
+     - 10.897
+     - us
+     - 100 or less
+     - extracted leaf, ``signoff run signoff/bias_ref.toml`` (start_bias)
    * - Supply current
      - vcm 1.0 V, no differential input, settled after start-up
      - 15.38
@@ -253,7 +273,7 @@ extracted ones, in `Verification and open items`_, come from
    * - Power
      - tt, 3.3 V, transient after start-up
      -
-     - 69.861
+     - 69.866
      -
      - uW
      - 130 or less

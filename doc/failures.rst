@@ -240,7 +240,15 @@ Model fault
    A slip in ``bias_ref`` that unbalances the two amplifiers does. A doubled ib_b sink
    gave only 161 uV/V (10 samples). The source of the ib_b sink on ``src`` gave 460 uV/V
    (10 samples) and 431 uV/V in the fault run of ``signoff run`` (30 samples),
-   and that slip is the planted fault ``tests/faults/ib_b_source.patch``.
+   and that slip was the planted fault until ``bias_ref`` was drawn.
+
+   Once the whole amplifier simulates the extraction of ``bias_ref``, a slip in its
+   schematic no longer reaches any run, so the fault moved to the top level, which stays
+   a circuit: the difference stage's bias pin on ``ib_b`` instead of ``ib_d``
+   (``tests/faults/diff_bias_on_b.patch``). Amplifier B and ``opamp_out`` then share one
+   sink at about half their bias each. ``model_cmrr_tt`` gave 314.7 uV/V with the
+   schematics of ``bias_ref`` and ``front_end`` (30 samples) and gives 272.7 uV/V in the
+   fault run of ``signoff run`` on the extractions.
 
 Testbenches and measurements
 ----------------------------

@@ -66,20 +66,37 @@ resistance. The top level is a schematic with estimated loads for the wires betw
 leaves. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and
 ff_hot (3.6 V, 125 C, bcs passives). Where a row has two common-mode points or two cases,
 the worse one is given. CMRR and offset are mean ± 3 sigma of 30 fixed-seed mismatch
-samples, and the worse bound is given.
+samples, and the worse bound is given. Rows marked *extracted leaf* come from
+`signoff run signoff/NAME.toml`, which runs the drawn leaf alone on its extraction, biased
+from the schematic of `bias_ref`. Every figure is from the clean-clone run of `.ci/run`,
+which took 1163 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-@TABLE@
+| Gain, transient (function) | 99 to 101 V/V | 99.90 | 99.93 | 99.78 | extracted |
+| Gain, DC sweep | 99 to 101 V/V | 99.88 | 99.92 | 99.76 | extracted |
+| -3 dB bandwidth | ≥ 10 kHz | 26.9 | 22.7 | 31.2 | extracted |
+| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 30.9 | 30.1 | 44.2 | extracted |
+| Offset before trim | ±9 mV | 1.42 | | | extracted |
+| Input noise at 1 kHz | ≤ 80 nV/rtHz | 66.9 | 60.0 | 76.5 | extracted |
+| Phase margin, input amplifiers | ≥ 55 deg | 65.9 | 66.2 | 61.5 | extracted |
+| Phase margin, difference stage | ≥ 55 deg | 66.9 | 66.8 | 65.9 | extracted |
+| Phase margin, front_end alone | ≥ 55 deg | 74.6 | 78.1 | 68.2 | extracted leaf |
+| Phase margin, diff_stage alone | ≥ 55 deg | 67.4 | 67.3 | 66.4 | extracted leaf |
+| Start-up | ≤ 100 us | 25.3 | 31.6 | 21.4 | extracted |
+| Start-up, bias_ref alone | ≤ 100 us | 10.7 | 10.9 | 10.5 | extracted leaf |
+| Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted |
+| Model CMRR at 50 Hz, signed | ±199.5 uV/V | 30.9 | 30.1 | 44.1 | model |
+| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.9998 | 0.9999 | 0.9994 | model |
 
 Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
-crossing at the lowest supply: the gain is @GAINLOW@ V/V and the input amplifiers' phase
-margin @PMLOW@ degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
+crossing at the lowest supply: the gain is 99.76 V/V and the input amplifiers' phase
+margin 60.95 degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
 
 Each drawn leaf is also judged alone by `signoff run signoff/NAME.toml`, which requires
 zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its own locked row
 on the extraction. All three end in `SIGNOFF PASS`. The project's own measurement of two
-layout rules, the bench `rules` of `signoff/pace_bridge.toml`, gives @LUB@ um for the
+layout rules, the bench `rules` of `signoff/pace_bridge.toml`, gives 5.55 um for the
 largest LU.b distance (limit 20 um) and no wide-line spacing violation on any leaf.
 
 The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at every corner, and
@@ -90,10 +107,10 @@ ss_cold and 30.2 uA at ff_hot (`doc/datasheet.rst` gives it by block).
 The Verilog-A model (`model/pace_bridge.va`) takes its parameters from runs of the whole
 extracted amplifier at the same corner, common mode and mismatch sample as the CMRR rows
 (`benches/model_blocks.sp`, `scripts/model.tcl`), reading each input amplifier, the gain
-network and the difference stage in place. Its 50 Hz CMRR is within @MODELPCT@ of the
+network and the difference stage in place. Its 50 Hz CMRR is within 0.06 % of the
 transistors' at every corner. Its planted fault (`tests/faults/diff_bias_on_b.patch`, the
 difference stage's bias pin on amplifier B's line in the top level) fails
-`model_cmrr_tt` with @MODELFAULT@ uV/V. The model carries the long records of
+`model_cmrr_tt` with 272.7 uV/V. The model carries the long records of
 `make model-records`, and `doc/datasheet.rst` gives them with the model beside the
 transistors.
 
