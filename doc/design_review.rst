@@ -145,11 +145,12 @@ unless stated otherwise.
        30-sample estimates of the same 3 sigma differ by about 18 %, which puts the 3 dB goal
        at risk at every corner.
      - Serious
-     - ``benches/model_blocks.sp`` places the blocks first and in the top level's order,
-       with their loads after them, so each sample draws the same mismatch as in the
-       whole-amplifier testbenches.
-     - Goals ``model_cmrr_ratio_*`` (0.998 to 1.000 in ``signoff run signoff/pace_bridge.toml``), and the model beside
-       the transistors in ``doc/datasheet.rst``.
+     - ``benches/model_blocks.sp`` builds the whole amplifier exactly as the cmrr
+       testbench does and reads the blocks in place (D1), so each sample draws the same
+       mismatch as in the whole-amplifier testbenches.
+     - Goals ``model_cmrr_ratio_*`` (0.9994 to 0.9999 in
+       ``signoff run signoff/pace_bridge.toml``), and the model beside the transistors in
+       ``doc/datasheet.rst``.
    * - M2
      - A planted fault inside ``opamp_in`` reaches both input amplifiers alike. Removing
        the booster's gain (booster gate on its drain) moved ``model_cmrr_tt`` only from
