@@ -131,8 +131,10 @@ unless stated otherwise.
      - ``opamp_in`` and ``bias_ref`` carried no estimated wire loads on their long nets.
      - Minor
      - Wire loads on the common source, mirror gate, first-stage output and output of
-       ``opamp_in``, and on the bias lines of ``bias_ref``.
-     - Every row, on the schematic.
+       ``opamp_in``, and on the bias lines of ``bias_ref``, until the leaves were drawn. The
+       extractions now carry the leaves' own capacitance, and the top level carries
+       estimated loads for the wires between the leaves.
+     - Every row, on the extractions.
    * - C6
      - The supply-current window of 10 to 50 uA, typed into eight testbenches, passed an
        amplifier with one input amplifier dead.

@@ -192,9 +192,10 @@ Root sum of squares                                                1.12      1.3
 
 The offset testbench runs at a common mode of 1.0 V against the 1.5 V reference, so the
 resistor ratios turn that 0.5 V difference into a small offset. For opamp_out, gm3/gm1 is
-taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.14 mV at 3 sigma with
-the difference stage extracted (``signoff run signoff/pace_bridge.toml``, 30 samples), in
-line with the sum of the groups.
+taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.42 mV at 3 sigma with
+every leaf extracted (``signoff run signoff/pace_bridge.toml``, 30 samples), near the sum of
+the groups. It gave 1.14 mV when only the difference stage was drawn, with its units as
+straight strips.
 
 The runs disagree with the estimates in two places:
 

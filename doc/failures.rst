@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what failed, why, and what was changed. Circuit runs are schematic runs
-unless an entry names the extracted difference stage. Model entries name the model runs.
+unless an entry names an extraction. Model entries name the model runs.
 
 Input amplifier
 ---------------
