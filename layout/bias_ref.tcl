@@ -181,25 +181,11 @@ puts "bias_ref: placing devices"
 cellname create bias_ref_parts
 load bias_ref_parts
 foreach {name device parameters x y} $devices {
-    box values 0 0 0 0
     set extra [dict get $options $device]
     if {$name in $switches} {
         lappend extra viasrc 0 viadrn 0 viagate 0
     }
-
-    # draw each distinct device once and place copies of its cell
-    set key "$device $parameters $extra"
-    if {[info exists drawn($key)]} {
-        # away from the copies already placed, which Magic refuses to overlap exactly
-        select clear
-        box values -1000 -1000 -1000 -1000
-        getcell $drawn($key) 0
-        identify $name
-    } else {
-        magic::gencell sg13g2::$device $name {*}$parameters {*}$extra
-        set drawn($key) [instance list celldef $name]
-    }
-    select cell $name
+    generate $name $device $parameters $extra
 
     # lay the resistor segments across the block
     if {$device eq "rppd"} {
@@ -209,17 +195,7 @@ foreach {name device parameters x y} $devices {
 }
 
 # Record every terminal position
-foreach {name device parameters x y} $devices {
-    foreach label [labels $device $parameters] {
-        box values -1000 -1000 -1000 -1000
-        findlabel $name/$label
-        lassign [box values] label_x label_y
-        if {$label_x == -1000} {
-            error "bias_ref: no label $name/$label"
-        }
-        set pins($name.$label) [list $label_x $label_y]
-    }
-}
+record bias_ref $devices
 
 # Flatten into the top cell
 select top cell

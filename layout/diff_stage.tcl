@@ -158,29 +158,9 @@ proc terminal {name index layer x y} {
     port make $index
 }
 
-# Place devices in a scratch cell
+# Place a device in the scratch cell
 proc place {name device parameters x y} {
-    global options drawn
-    box values 0 0 0 0
-    set extra [dict get $options $device]
-    if {$device eq "cap_cmim"} {
-        # lift the generator's 30 um limit to the size asked for
-        lappend extra wmax [dict get $parameters w] lmax [dict get $parameters l]
-    }
-
-    # draw each distinct device once and place copies of its cell
-    set key "$device $parameters"
-    if {[info exists drawn($key)]} {
-        # away from the copies already placed, which Magic refuses to overlap exactly
-        select clear
-        box values -1000 -1000 -1000 -1000
-        getcell $drawn($key) 0
-        identify $name
-    } else {
-        magic::gencell sg13g2::$device $name {*}$parameters {*}$extra
-        set drawn($key) [instance list celldef $name]
-    }
-    select cell $name
+    generate $name $device $parameters [extras $device $parameters]
     move to ${x}um ${y}um
 }
 
@@ -196,17 +176,7 @@ foreach {name x y length} $segments {
 }
 
 # Record every terminal position
-foreach {name device parameters x y} $devices {
-    foreach label [labels $device $parameters] {
-        box values -1000 -1000 -1000 -1000
-        findlabel $name/$label
-        lassign [box values] label_x label_y
-        if {$label_x == -1000} {
-            error "diff_stage: no label $name/$label"
-        }
-        set pins($name.$label) [list $label_x $label_y]
-    }
-}
+record diff_stage $devices
 
 # Flatten into the top cell
 select top cell

@@ -111,44 +111,13 @@ proc tag {name layer x y} {
 # Place devices in a scratch cell, record their terminals and flatten them
 # into the named cell
 proc place {cell devices} {
-    global options drawn pins
     cellname create ${cell}_parts
     load ${cell}_parts
     foreach {name device parameters x y} $devices {
-        box values 0 0 0 0
-        set extra [dict get $options $device]
-        if {$device eq "cap_cmim"} {
-            # lift the generator's 30 um limit to the size asked for
-            lappend extra wmax [dict get $parameters w] lmax [dict get $parameters l]
-        }
-
-        # draw each distinct device once and place copies of its cell
-        set key "$device $parameters"
-        if {[info exists drawn($key)]} {
-            # away from the copies already placed, which Magic refuses to overlap exactly
-            select clear
-            box values -1000 -1000 -1000 -1000
-            getcell $drawn($key) 0
-            identify $name
-        } else {
-            magic::gencell sg13g2::$device $name {*}$parameters {*}$extra
-            set drawn($key) [instance list celldef $name]
-        }
-        select cell $name
+        generate $name $device $parameters [extras $device $parameters]
         move to ${x}um ${y}um
     }
-
-    foreach {name device parameters x y} $devices {
-        foreach label [labels $device $parameters] {
-            box values -1000 -1000 -1000 -1000
-            findlabel $name/$label
-            lassign [box values] label_x label_y
-            if {$label_x == -1000} {
-                error "front_end: no label $name/$label"
-            }
-            set pins($name.$label) [list $label_x $label_y]
-        }
-    }
+    record front_end $devices
 
     select top cell
     flatten -nolabels $cell

@@ -97,3 +97,47 @@ proc comb {track args} {
     }
     wire metal3 0.3 [tcl::mathfunc::min {*}$xs] $track [tcl::mathfunc::max {*}$xs] $track
 }
+
+# Draw a device with the kit's generator, or copy the cell of one already
+# drawn with the same parameters, and leave it selected
+proc generate {name device parameters extra} {
+    global drawn
+    box values 0 0 0 0
+    set key "$device $parameters $extra"
+    if {[info exists drawn($key)]} {
+        # away from the copies already placed, which Magic refuses to overlap exactly
+        select clear
+        box values -1000 -1000 -1000 -1000
+        getcell $drawn($key) 0
+        identify $name
+    } else {
+        magic::gencell sg13g2::$device $name {*}$parameters {*}$extra
+        set drawn($key) [instance list celldef $name]
+    }
+    select cell $name
+}
+
+# Extra generator parameters of a device: the options of its generator, and
+# a cap_cmim's own size as the limit in place of the generator's 30 um
+proc extras {device parameters} {
+    set extra [dict get $::options $device]
+    if {$device eq "cap_cmim"} {
+        lappend extra wmax [dict get $parameters w] lmax [dict get $parameters l]
+    }
+    return $extra
+}
+
+# Terminal positions of placed devices, from the labels their generators write
+proc record {owner devices} {
+    foreach {name device parameters x y} $devices {
+        foreach label [labels $device $parameters] {
+            box values -1000 -1000 -1000 -1000
+            findlabel $name/$label
+            lassign [box values] label_x label_y
+            if {$label_x == -1000} {
+                error "$owner: no label $name/$label"
+            }
+            set ::pins($name.$label) [list $label_x $label_y]
+        }
+    }
+}
