@@ -47,7 +47,10 @@ given in ``doc/error_budget.rst``.
 
 The amplifier block testbenches (``opamp_in_*`` and ``diff_stage_*``) feed ``ib`` from an
 ideal 0.25 uA source. They show the effect of process, temperature, supply and passives on
-each amplifier, but not the drift of the reference, which ``bias_ref_dc`` shows.
+each amplifier, but not the drift of the reference, which ``bias_ref_dc`` shows. The
+testbenches of the drawn leaves that signoff runs (``front_loop`` and ``diff_loop``) take
+their bias from the schematic of ``bias_ref`` instead, so their margins include that
+drift.
 
 Bias reference
 --------------
