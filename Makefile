@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -36,22 +37,22 @@ blocks:
 budget:
 	@set -e; groups=$$(tclsh scripts/budget.tcl groups); for group in $$groups; do \
 		tclsh scripts/budget.tcl prepare $$group; \
-		$(SIGNOFF) sim build/budget/$$group/$$group.toml cmrr offset --corner tt -j 3 --schematic \
+		$(SIGNOFF) sim build/budget/$$group/$$group.toml cmrr offset --corner tt -j $(JOBS) --schematic \
 			--out build/budget/$$group/run || echo "budget: signoff sim failed for $$group, see its report line"; \
 	done
 	tclsh scripts/budget.tcl report
 
 # 200-sample CMRR at tt, both common-mode ends
 montecarlo:
-	$(SIGNOFF) sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j 3 --out build/montecarlo
+	$(SIGNOFF) sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j $(JOBS) --out build/montecarlo
 	tclsh scripts/montecarlo.tcl build/montecarlo 200
 
 # datasheet records on transistors with the extracted difference stage, then their data files
 .PHONY: records plots
 RECORDS := benches/records/records.toml
 records:
-	$(SIGNOFF) sim $(RECORDS) bode noise_spectrum startup_ramp --corner tt,ss_cold,ff_hot -j 2 --out build/records/corners
-	$(SIGNOFF) sim $(RECORDS) cmrr_sweep --corner tt --samples 30 --at vcm=0.7,0.8,0.9,1.0,1.1,1.2,1.3 -j 2 \
+	$(SIGNOFF) sim $(RECORDS) bode noise_spectrum startup_ramp --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/corners
+	$(SIGNOFF) sim $(RECORDS) cmrr_sweep --corner tt --samples 30 --at vcm=0.7,0.8,0.9,1.0,1.1,1.2,1.3 -j $(JOBS) \
 		--out build/records/cmrr_sweep
 	tclsh scripts/records.tcl build/records build/records/data
 
@@ -60,11 +61,11 @@ records:
 .PHONY: model-records
 MODEL_RECORDS := build/model_records
 model-records: model layout
-	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt,ss_cold,ff_hot --samples 0 --at vcm=0.7,1.0,1.3 -j 4 \
+	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt,ss_cold,ff_hot --samples 0 --at vcm=0.7,1.0,1.3 -j $(JOBS) \
 		--out $(MODEL_RECORDS)/nominal
-	$(SIGNOFF) sim signoff/pace_bridge.toml gain --corner tt,ss_cold,ff_hot --samples 0 --at vcm=1.0 -j 4 \
+	$(SIGNOFF) sim signoff/pace_bridge.toml gain --corner tt,ss_cold,ff_hot --samples 0 --at vcm=1.0 -j $(JOBS) \
 		--out $(MODEL_RECORDS)/gain
-	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt --samples 30 --at vcm=0.7,1.0,1.3 -j 4 \
+	$(SIGNOFF) sim signoff/pace_bridge.toml model --corner tt --samples 30 --at vcm=0.7,1.0,1.3 -j $(JOBS) \
 		--out $(MODEL_RECORDS)/samples
 	tclsh scripts/model_records.tcl linearity $(MODEL_RECORDS) build/records/data
 	tclsh scripts/model_records.tcl common_mode $(MODEL_RECORDS) build/records/data
@@ -79,7 +80,7 @@ plots:
 # extraction renumbers the devices that the groups are matched by
 .PHONY: noise-groups
 noise-groups:
-	$(SIGNOFF) sim signoff/pace_bridge.toml noise --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/noise_groups
+	$(SIGNOFF) sim signoff/pace_bridge.toml noise --corner tt,ss_cold,ff_hot --schematic -j $(JOBS) --out build/noise_groups
 
 # drawn leaves, each then given EXTBlock over its resistors, which Magic leaves out
 LEAVES := bias_ref front_end diff_stage
