@@ -572,6 +572,27 @@ Frequency   tt          ss_cold     ff_hot
 The 1 kHz figures meet the 80 nV/rtHz limit and miss the 50 nV/rtHz stretch target at
 every corner.
 
+Input noise at 1 kHz by device group, referred to the input, from ``make noise-groups``
+(``signoff sim signoff/pace_bridge.toml noise --schematic``). It is a schematic run,
+because the extraction renumbers the devices that the groups are matched by. The groups
+add in power to the total.
+
+=========================  =========  =========  =========
+Group (nV/rtHz)            tt         ss_cold    ff_hot
+=========================  =========  =========  =========
+Input pairs                52.95      47.78      60.68
+Input mirrors              35.36      30.99      40.55
+Gain network               17.27      15.89      19.06
+Difference resistors       8.52       7.83       9.41
+Difference amplifier       7.75       6.83       8.99
+Input second stages        0.52       0.55       0.53
+Input amplifiers, other    0.38       0.30       0.63
+Bias reference             0.22       0.23       0.24
+Input tails                0.11       0.08       0.18
+Total                      66.98      60.04      76.55
+Supply current (uA)        21.17      15.38      30.15
+=========================  =========  =========  =========
+
 Start-up
 ~~~~~~~~
 
@@ -718,7 +739,7 @@ Verification and open items
 configuration in ``signoff/`` side by side, and prints ``signoff/pending``. CI runs
 ``.ci/run``, which installs the Debian packages it uses, checks that ngspice, OpenVAF,
 Magic, netgen, signoff and the KLayout Python module are present, calls ``make test`` and
-prints its wall time (@CITIME@ on a clean clone). ``make records``, ``make model-records``,
+prints its wall time (1163 s on a clean clone). ``make records``, ``make model-records``,
 ``make budget``, ``make montecarlo`` and ``make noise-groups`` are long runs outside
 ``make test``.
 
@@ -745,7 +766,15 @@ every failing item is on the pending list.
 Each leaf's own row, on its extraction and on its schematic
 (``signoff sim signoff/NAME.toml BENCH --schematic``):
 
-@LEAFTABLE@
+=============  ==========  ====  ================  ================  ================
+Leaf           Row         Unit  tt                ss_cold           ff_hot
+=============  ==========  ====  ================  ================  ================
+bias_ref       start_bias  us    10.66 / 10.31     10.90 / 10.53     10.48 / 10.09
+front_end      pm_front    deg   74.63 / 76.13     78.13 / 79.72     68.19 / 69.53
+diff_stage     pm_diff     deg   67.35 / 68.73     67.34 / 68.67     66.38 / 67.83
+=============  ==========  ====  ================  ================  ================
+
+Each cell gives the extracted figure, then the schematic one.
 
 ``pm_front`` and ``pm_diff`` are read with each block biased from the schematic of
 ``bias_ref``, so the second stages see the reference's current at each corner. The probes
@@ -755,7 +784,33 @@ whole amplifier's stability testbench does.
 The whole amplifier's rows on the extractions beside the same testbenches on the
 schematics:
 
-@SCHEMTABLE@
+Each cell gives the extracted figure, then the schematic one. CMRR is the worse bound of
+mean ± 3 sigma over both common-mode ends, the gain and bandwidth the worse common-mode
+end, and the start-up the slower of its two cases.
+
+============================  =======  ================  ================  ================
+Row                           Unit     tt                ss_cold           ff_hot
+============================  =======  ================  ================  ================
+Gain, transient               V/V      99.899 / 99.899   99.932 / 99.932   99.784 / 99.784
+Gain, DC sweep                V/V      99.879 / 99.879   99.918 / 99.918   99.763 / 99.763
+-3 dB bandwidth               kHz      26.86 / 26.70     22.75 / 22.63     31.24 / 31.04
+CMRR at 50 Hz                 uV/V     30.92 / 27.65     30.09 / 28.98     44.15 / 43.13
+Offset                        mV       1.420 / 1.063
+Input noise at 1 kHz          nV/rtHz  66.93 / 66.98     60.00 / 60.04     76.49 / 76.55
+Phase margin, input amps      deg      65.90 / 67.50     66.17 / 67.84     61.45 / 62.90
+Phase margin, diff. stage     deg      66.88 / 68.39     66.77 / 68.21     65.87 / 67.45
+Start-up                      us       25.26 / 26.16     31.59 / 32.89     21.40 / 21.81
+Power at 3.3 V                uW       69.87 / 69.85
+Model CMRR at 50 Hz           uV/V     30.91 / 27.65     30.09 / 28.98     44.13 / 43.11
+Gain at 3.0 V                 V/V                                          99.760 / 99.760
+Phase margin at 3.0 V         deg                                          60.95 / 62.39
+============================  =======  ================  ================  ================
+
+The extracted figures come from the clean-clone run of ``.ci/run`` and the schematic ones
+from ``signoff sim signoff/pace_bridge.toml function gain cmrr offset noise stability
+startup power model --corner tt,ss_cold,ff_hot --schematic``. The extraction costs the
+input amplifiers 1.4 to 1.7 degrees of margin and the difference stage 1.5 to 1.6 degrees,
+and it raises the 3 sigma CMRR by 1 to 3 uV/V and the offset from 1.06 to 1.42 mV.
 
 The planted faults show that the rows catch real defects.
 
@@ -766,11 +821,19 @@ The planted faults show that the rows catch real defects.
    * - Fault
      - Caught by
      - Result
-@FAULTS@
+   * - Start-up injector XMSU of ``bias_ref`` left out, in its schematic and its drawing
+     - ``startup`` (pace_bridge), ``start_bias`` (bias_ref)
+     - no start-up figure at tt and ss_cold in both
+   * - One R4 unit of ``diff_stage`` strapped end to end, in the drawing only
+     - ``cmrr_tt``
+     - -1029.8 uV/V at vcm 1.3 V, while the schematic passes
+   * - Difference stage's bias pin on ``ib_b`` instead of ``ib_d``, in the top level
+     - ``model_cmrr_tt``
+     - 272.7 uV/V at vcm 1.3 V
 
 The stretch rows are printed but do not gate the sign-off. ``cmrr_86db`` (50.119 uV/V,
-86 dB) is met at every corner (@CMRRSTRETCH@). ``noise_50nv`` (50 nV/rtHz) is missed at
-every corner (@NOISESTRETCH@). ``signoff/pending`` lists the open items with their
+86 dB) is met at every corner (30.92 at tt, 30.09 at ss_cold and 44.15 at ff_hot). ``noise_50nv`` (50 nV/rtHz) is missed at
+every corner (66.93, 60.00 and 76.49 nV/rtHz). ``signoff/pending`` lists the open items with their
 reasons, and holds only the noise stretch row.
 
 The project's own measurement of LU.b and the wide-line spacing rules is the command
@@ -779,8 +842,8 @@ testbench ``rules`` of ``signoff/pace_bridge.toml``, run on every drawn leaf.
 ============  ============================  ==========================
 Leaf          LU.b, farthest N+ point (um)  Wide-line spacing errors
 ============  ============================  ==========================
-bias_ref      @LUBBIAS@                     0
-front_end     @LUBFRONT@                    0
-diff_stage    @LUBDIFF@                     0
+bias_ref      5.12                     0
+front_end     5.55                    0
+diff_stage    3.423                     0
 Limit         20                            0
 ============  ============================  ==========================
