@@ -761,7 +761,9 @@ every failing item is on the pending list.
    * - ``signoff run signoff/diff_stage.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_diff`` pass.
 
-@RELEASE@
+The release bars give the same picture: ``signoff run signoff/NAME.toml --release`` ends
+in ``SIGNOFF PASS`` for all four configurations, since nothing is open except the noise
+stretch row, which gates nothing.
 
 Each leaf's own row, on its extraction and on its schematic
 (``signoff sim signoff/NAME.toml BENCH --schematic``):
