@@ -279,14 +279,14 @@ extracted ones, in `Verification and open items`_, come from
      - 130 or less
      - extracted, ``signoff run signoff/pace_bridge.toml`` (power)
    * - Output swing, low
-     - Difference stage into 10 pF and 1 Mohm, large-signal DC sweep, vcm 0.7, 1.0 and
-       1.3 V, Typ at vcm 1.0 V (``vol`` of the model card)
-     - 4.034
-     - 8.844
-     - 25.09
+     - Whole amplifier into 10 pF and 1 Mohm, DC sweep of ±40 mV of differential input,
+       vcm 0.7, 1.0 and 1.3 V, Typ at vcm 1.0 V (``vol`` of the model card)
+     - 4.235
+     - 9.048
+     - 25.13
      - mV
      - 500 or less (output range)
-     - extracted difference stage, nominal runs of ``make model-records``
+     - extracted, nominal runs of ``make model-records``
    * - Output swing, high
      - As above (``voh`` of the model card)
      - 2.950
@@ -294,13 +294,13 @@ extracted ones, in `Verification and open items`_, come from
      - 3.557
      - V
      - 2.5 or more (output range)
-     - extracted difference stage, nominal runs of ``make model-records``
+     - extracted, nominal runs of ``make model-records``
    * - Gain linearity
      - Peak error from the best straight line over ±10 mV, 1 mV steps, vcm 1.0 V,
        referred to the input
      - 0.482
-     - 0.568
-     - 1.38
+     - 0.567
+     - 1.384
      - uV
      - none
      - extracted, gain testbench of ``make model-records``
@@ -386,13 +386,13 @@ tt:
 =======================================  ==================  ==================  =====
 Figure                                   Transistors         Model               Unit
 =======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -34.101 to 38.919   -34.096 to 38.828   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -34.889 to 33.144   -34.907 to 33.088   uV/V
-CMRR at 50 Hz, worse bound               38.919              38.828              uV/V
-Ratio model/transistors                                      0.99765
-Gain                                     99.8705             99.906              V/V
--3 dB bandwidth                          26.768              28.11               kHz
-Offset, worse bound of mean ± 3 sigma    1.1431              1.144               mV
+CMRR at 50 Hz, vcm 0.7 V                 -22.132 to 30.919   -22.128 to 30.912   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -23.218 to 27.156   -23.216 to 27.152   uV/V
+CMRR at 50 Hz, worse bound               30.919              30.912              uV/V
+Ratio model/transistors                                      0.99976
+Gain                                     99.8793             99.867              V/V
+-3 dB bandwidth                          26.859              26.94               kHz
+Offset, worse bound of mean ± 3 sigma    1.4200              1.422               mV
 =======================================  ==================  ==================  =====
 
 ss_cold:
@@ -400,12 +400,12 @@ ss_cold:
 =======================================  ==================  ==================  =====
 Figure                                   Transistors         Model               Unit
 =======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -36.278 to 37.753   -36.280 to 37.681   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -37.236 to 34.882   -37.256 to 34.842   uV/V
-CMRR at 50 Hz, worse bound               37.753              37.681              uV/V
-Ratio model/transistors                                      0.9981
-Gain                                     99.9088             99.93               V/V
--3 dB bandwidth                          22.68               23.92               kHz
+CMRR at 50 Hz, vcm 0.7 V                 -23.967 to 30.092   -23.964 to 30.088   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -25.201 to 28.263   -25.200 to 28.261   uV/V
+CMRR at 50 Hz, worse bound               30.092              30.088              uV/V
+Ratio model/transistors                                      0.99985
+Gain                                     99.9184             99.894              V/V
+-3 dB bandwidth                          22.745              22.96               kHz
 =======================================  ==================  ==================  =====
 
 ff_hot:
@@ -413,16 +413,16 @@ ff_hot:
 =======================================  ==================  ==================  =====
 Figure                                   Transistors         Model               Unit
 =======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -38.176 to 56.977   -38.155 to 56.988   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -32.659 to 33.825   -32.672 to 33.751   uV/V
-CMRR at 50 Hz, worse bound               56.977              56.988              uV/V
-Ratio model/transistors                                      1.0002
-Gain                                     99.7547             99.839              V/V
--3 dB bandwidth                          31.122              32.47               kHz
+CMRR at 50 Hz, vcm 0.7 V                 -24.846 to 44.151   -24.834 to 44.125   uV/V
+CMRR at 50 Hz, vcm 1.3 V                 -21.709 to 27.520   -21.705 to 27.512   uV/V
+CMRR at 50 Hz, worse bound               44.151              44.125              uV/V
+Ratio model/transistors                                      0.99943
+Gain                                     99.7628             99.786              V/V
+-3 dB bandwidth                          31.237              31.25               kHz
 =======================================  ==================  ==================  =====
 
 The offset is specified at tt only, so it is compared there. The model's bandwidth is
-4 to 5 % above the transistors' at every corner.
+within 1 % of the transistors' at every corner.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -430,12 +430,13 @@ Limits of the model
 * The model has no noise sources. Use the noise figures above.
 * ``en`` sets only the supply current. The signal path is modelled with ``en`` high, so
   the model still drives ``out`` when ``en`` is low.
-* The nonlinearity comes from the DC sweeps of the blocks, and its peak error is about
-  half of the transistors' (0.245 against 0.568 uV at tt, `Gain linearity`_).
+* The nonlinearity comes from the DC sweep of the whole amplifier, read at each block,
+  and its peak error is within 2 % of the transistors' (0.577 against 0.567 uV at tt,
+  `Gain linearity`_).
 * The quadrature terms of the common-mode errors and dividers are measured at 50 Hz and
   grow linearly with frequency. The model's CMRR follows the transistors' to within
-  2 % up to 10 kHz, and at 100 kHz its magnitude is 18 to 22 % high (`CMRR against
-  frequency`_).
+  0.5 % up to 1 kHz. From about 3 to 30 kHz its magnitude is up to 25 % low, and at
+  100 kHz it is 8 to 19 % high (`CMRR against frequency`_).
 * The output swing is a smooth limit between ``vol`` and ``voh``, and the model has no
   slew-rate limit.
 
@@ -443,8 +444,9 @@ Typical performance curves
 --------------------------
 
 The curves come from ``make records`` (``benches/records/records.toml``, transistors
-with the extracted difference stage) and ``make model-records`` (the model, with the
-transistors' DC sweeps beside it). Their data files are in ``build/records/data``.
+with every leaf extracted) and ``make model-records`` (the model, with the transistors'
+DC sweeps beside it), both run on the revision that this datasheet describes. Their data
+files are in ``build/records/data``.
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
@@ -457,9 +459,9 @@ Differential gain at vcm 1.0 V, nominal, ``make records``, extracted.
 ========  ==========  ==============
 Corner    Gain (V/V)  -3 dB (kHz)
 ========  ==========  ==============
-tt        99.89       27.01
-ss_cold   99.93       22.92
-ff_hot    99.78       31.36
+tt        99.90       27.11
+ss_cold   99.94       22.99
+ff_hot    99.79       31.48
 ========  ==========  ==============
 
 CMRR against frequency
@@ -475,17 +477,18 @@ Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` (extracted) and
 Frequency   vcm 0.7 V (uV/V)        vcm 1.3 V (uV/V)
             transistors / model     transistors / model
 ==========  ======================  ======================
-1 Hz        37.11 / 37.02           -32.93 / -32.96
-10 Hz       37.18 / 37.09           -33.02 / -33.05
-50 Hz       38.92 / 38.84           -34.89 / -34.92
-100 Hz      43.9 / 43.82            -40.12 / -40.12
-1 kHz       236.8 / 237.9           -230.4 / 231.4
-10 kHz      -2283 / 2327            -2279 / 2249
-100 kHz     -2.49e+04 / 2.933e+04   2.455e+04 / 2.99e+04
+1 Hz        29.71 / 29.70           25.74 / 25.74
+10 Hz       29.76 / 29.75           25.81 / 25.80
+50 Hz       30.92 / 30.92           27.16 / 27.16
+100 Hz      34.26 / 34.26           30.89 / 30.90
+1 kHz       171.9 / 172.4           170.8 / 171.1
+10 kHz      -1687 / 1276            1657 / 1277
+100 kHz     -1.742e+04 / 1.883e+04  -1.794e+04 / 2.138e+04
 ==========  ======================  ======================
 
 Above about 1 kHz the common-mode gain is almost purely imaginary, so the sign of the
-worse bound changes from run to run and only its magnitude can be compared.
+worse bound changes from run to run and only its magnitude can be compared. The model's
+50 Hz point is read at 50.12 Hz, the nearest point of its sweep.
 
 CMRR against common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -498,13 +501,13 @@ CMRR at 50 Hz at tt, 30 samples, ``make records``, extracted.
 =========  ===========  ============  ==================
 vcm (V)    Mean (uV/V)  Sigma (uV/V)  Worse bound (uV/V)
 =========  ===========  ============  ==================
-0.7        2.409        12.17         38.92
-0.8        1.31         11.78         36.66
-0.9        0.6889       11.58         35.44
-1.0        0.1128       11.48         34.56
-1.1        -0.2018      11.42         -34.46
-1.2        -0.4357      11.38         -34.58
-1.3        -0.8724      11.34         -34.89
+0.7        4.394        8.842         30.92
+0.8        3.610        8.593         29.39
+0.9        2.996        8.512         28.53
+1.0        2.603        8.459         27.98
+1.1        2.328        8.427         27.61
+1.2        2.123        8.408         27.35
+1.3        1.969        8.396         27.16
 =========  ===========  ============  ==================
 
 Common-mode error in time
@@ -519,11 +522,11 @@ Falling half of a 0.7 to 1.3 V sine at 50 Hz, output change from rest divided by
 =========  ===========  =============
 vcm (V)    Mean (uV)    3 sigma (uV)
 =========  ===========  =============
-0.70       -0.213       9.91
-0.85       -0.234       6.19
-1.00       -0.21        3.32
-1.15       -0.24        5.23
-1.30       -0.221       9.63
+0.70       -0.880       7.36
+0.85       -0.379       4.32
+1.00       0.026        2.42
+1.15       0.346        4.14
+1.30       0.572        7.18
 =========  ===========  =============
 
 The output is read against its value at rest with the common mode at 1.0 V, so the
@@ -542,12 +545,13 @@ steps and transistors (extracted) in 1 mV steps.
 Corner    Model gain      Model peak (uV)     Transistor      Transistor
           (V/V)                               gain (V/V)      peak (uV)
 ========  ==============  ==================  ==============  ==================
-tt        99.916          0.245               99.892          0.568
-ss_cold   99.939          0.198               99.925          0.482
-ff_hot    99.839          0.603               99.779          1.38
+tt        99.881          0.577               99.900          0.567
+ss_cold   99.906          0.489               99.934          0.482
+ff_hot    99.788          1.403               99.787          1.384
 ========  ==============  ==================  ==============  ==================
 
-The model has the transistors' shape at about half their size.
+The model has the transistors' shape and size, because each amplifier's nonlinearity is
+now read in place, with its real load.
 
 Input noise
 ~~~~~~~~~~~
@@ -563,10 +567,10 @@ Frequency   tt          ss_cold     ff_hot
 ==========  ==========  ==========  ==========
 1           1543        1377        1764
 10          433.6       386.3       495.9
-100         134.3       119.6       153.5
-1000        66.98       60.04       76.54
-10000       58.25       52.46       66.5
-100000      69.13       66.68       75.4
+100         134.2       119.6       153.5
+1000        66.93       60.00       76.49
+10000       58.20       52.42       66.43
+100000      69.09       66.64       75.36
 ==========  ==========  ==========  ==========
 
 The 1 kHz figures meet the 80 nV/rtHz limit and miss the 50 nV/rtHz stretch target at
@@ -605,9 +609,9 @@ it, ``make records``, extracted.
 ========  ================  ==========  ==================
 Corner    Start-up (us)     out (V)     Supply current (uA)
 ========  ================  ==========  ==================
-tt        25.23             1.5         21.17
-ss_cold   31.93             1.5         15.38
-ff_hot    21.91             1.5         30.15
+tt        25.26             1.5         21.17
+ss_cold   31.59             1.5         15.38
+ff_hot    21.40             1.5         30.15
 ========  ================  ==========  ==================
 
 Drawn leaves
