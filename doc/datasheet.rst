@@ -730,7 +730,7 @@ limits the amplifier. The error is also common to both input amplifiers, and the
 stage passes the common mode with a gain of exactly 1, so it cancels there and only the
 difference between A and B reaches the output. The CMRR of pace_bridge is set mainly by
 the resistor matching of the difference stage. In ``doc/error_budget.rst`` the resistor
-ratios give 30.04 uV/V of the 30.8 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
+ratios give 29.51 uV/V of the 31.1 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
 schematic, ``make budget``). The booster makes the tail current nearly independent of
 the common mode, but in these runs it leaves the amplifier's own 50 Hz error unchanged
 to within 0.0025 uV/V.

@@ -113,21 +113,20 @@ Input pairs                                           under 1     0.97        0.
 Input mirrors                                         under 1     0.68        0.30
 Tails and boosters                                    13          4.03        2.82
 Second stages                                         3.6         2.13        0.55
-Bias reference                                        13          5.11        4.01
-Input amplifiers, A against B (the above)   120       19          6.95        4.95
+Bias reference                                        13          8.73        4.57
+Input amplifiers, A against B (the above)   120       19          9.92        5.42
 Gain network                                          0           0.01        0.00
-Difference-stage resistor ratios            30        26          30.04       30.04
+Difference-stage resistor ratios            30        26          29.51       29.51
 opamp_out                                   20        under 1     0.24        0.08
-Root sum of squares                         126       32          30.8        30.5
+Root sum of squares                         126       32          31.1        30.0
 ==========================================  ========  ==========  ==========  ==========
 
 The resistor ratios dominate, as planned, and the amplifiers' share is well inside its
 budget. The runs disagree with the estimates in these places:
 
-* The resistor ratios measure 30.0 uV/V against an estimate of 26 uV/V. The 3 sigma of
-  30 samples has a standard error of about 13 %, so the two agree. The 200-sample run of
-  the whole amplifier below, 26.1 and 24.3 uV/V, is closer to the estimate.
-* The tails and boosters and the bias reference measure 2.5 to 4.6 times less than
+* The resistor ratios measure 29.5 uV/V against an estimate of 26 uV/V. The 3 sigma of
+  30 samples has a standard error of about 13 %, so the two agree.
+* The tails and boosters and the bias reference measure 1.5 to 4.6 times less than
   estimated. A tail-current difference moves each amplifier's first pole, and at 50 Hz,
   above that pole, the resulting error is mostly in quadrature. The row's figure is the
   magnitude of the common-mode gain with the sign of its in-phase part. With all mismatch
@@ -143,10 +142,11 @@ budget. The runs disagree with the estimates in these places:
   depend on its resistors.
 
 The whole amplifier, with every group's mismatch on, gives the figures below at tt. The
-30-sample figures come from ``signoff sim signoff/pace_bridge.toml cmrr --corner tt
---schematic -j 3 --out build/corner_runs/cmrr30`` and ``tclsh scripts/montecarlo.tcl
-build/corner_runs/cmrr30 30``. The 200-sample figures come from ``make montecarlo``, which
-runs ``signoff sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic -j 3
+30-sample figures come from the schematic run of every testbench at the three corners
+(``signoff sim signoff/pace_bridge.toml function gain cmrr offset noise stability startup
+power model --corner tt,ss_cold,ff_hot --schematic --out build/schematic``) and
+``tclsh scripts/montecarlo.tcl build/schematic 30``. The 200-sample figures come from
+``make montecarlo``, which runs ``signoff sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic
 --out build/montecarlo`` and ``scripts/montecarlo.tcl``. Mean and sigma are taken over the
 cm_uvv figure of every sample, sigma with n - 1 as signoff takes it. The worst bound is the
 row's figure from ``spec/values.csv``. All are in uV/V and come from the schematic.
@@ -154,14 +154,14 @@ row's figure from ``spec/values.csv``. All are in uV/V and come from the schemat
 ===========  =======  ======  ======  ========  ============
 vcm          Samples  Mean    Sigma   3 sigma   Worst bound
 ===========  =======  ======  ======  ========  ============
-0.7 V        30       6.24    9.59    28.78     35.02
-0.7 V        200      4.19    8.69    26.07     30.26
-1.3 V        30       2.96    8.75    26.25     29.21
-1.3 V        200      1.04    8.08    24.25     25.29
+0.7 V        30       1.99    8.55    25.66     27.65
+0.7 V        200      5.25    10.03   30.09     35.33
+1.3 V        30       -0.85   8.42    25.27     -26.12
+1.3 V        200      2.15    9.61    28.83     30.98
 ===========  =======  ======  ======  ========  ============
 
-The 200-sample 3 sigma is 9 % lower than the 30-sample one at 0.7 V and 8 % lower at
-1.3 V, inside the scatter expected of 30 samples. Both meet the 140 uV/V budget and the
+The 200-sample 3 sigma is 17 % higher than the 30-sample one at 0.7 V and 14 % higher at
+1.3 V, about the scatter expected of 30 samples. Both meet the 140 uV/V budget and the
 stretch limit of 50.1 uV/V (86 dB) at tt.
 
 Offset
@@ -178,7 +178,7 @@ Input pairs                 sqrt(2) x 4.5 mV / sqrt(1000) = 0.20   0.85      0.7
 Input mirrors               sqrt(2) x 7 mV / sqrt(300) x 0.29      0.72      1.035
                             = 0.17 mV each, sqrt(2) x 0.17 for
                             both
-Tails and boosters          second order                           about 0   0.010
+Tails and boosters          second order                           about 0   0.008
 Second stages               divided by the first-stage gain        about 0   0.002
 Bias reference              second order                           about 0   0.003
 Gain network                no offset to scale                     0         0 (every
