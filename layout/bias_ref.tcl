@@ -79,20 +79,6 @@ array set track {
 # Paint helpers, shared and own, all in um
 source [file join [file dirname [info script]] paint.tcl]
 
-# Strips of one terminal of a multi-finger device. With an even finger
-# count the generator leaves the last drain unlabelled, one pitch on.
-proc strips {name prefix} {
-    set xs {}
-    foreach key [lsort -dictionary [array names ::pins $name.$prefix*]] {
-        lappend xs [lindex $::pins($key) 0]
-    }
-    set xs [lsort -real $xs]
-    if {$prefix eq "D" && [llength $xs] > 1 && [llength [array names ::pins $name.S*]] == [llength $xs]} {
-        lappend xs [expr {2 * [lindex $xs end] - [lindex $xs end-1]}]
-    }
-    return $xs
-}
-
 # Source strip tied to the device's own guard ring on metal1
 proc tie {name} {
     lassign [pin $name S] x y

@@ -61,7 +61,9 @@ source [file join [file dirname [info script]] paint.tcl]
 
 # Strips of one terminal of a multi-finger device. The generator leaves the
 # last strip unlabelled, one pitch on: a drain for an even finger count, a
-# source for an odd one.
+# source for an odd one. This replaces the shared strips, which add only the
+# last drain, because the odd-fingered tail and output devices here tie their
+# last source too.
 proc strips {name prefix} {
     set xs {}
     foreach key [lsort -dictionary [array names ::pins $name.$prefix*]] {

@@ -141,3 +141,17 @@ proc record {owner devices} {
         }
     }
 }
+
+# Strips of one terminal of a multi-finger device. With an even finger
+# count the generator leaves the last drain unlabelled, one pitch on.
+proc strips {name prefix} {
+    set xs {}
+    foreach key [lsort -dictionary [array names ::pins $name.$prefix*]] {
+        lappend xs [lindex $::pins($key) 0]
+    }
+    set xs [lsort -real $xs]
+    if {$prefix eq "D" && [llength $xs] > 1 && [llength [array names ::pins $name.S*]] == [llength $xs]} {
+        lappend xs [expr {2 * [lindex $xs end] - [lindex $xs end-1]}]
+    }
+    return $xs
+}
