@@ -27,11 +27,9 @@ sim:
 	$(SIGNOFF) sim signoff/pace_bridge.toml $(BENCH) --corner $(CORNER)
 
 # every block testbench at one corner
-BLOCK_BENCHES := bias_ref_dc bias_ref_start opamp_in_ac opamp_in_tran diff_stage_dc diff_stage_loop
+BLOCK_BENCHES := bias_ref_dc bias_ref_start opamp_in_ac opamp_in_tran opamp_in_tail diff_stage_dc diff_stage_loop currents
 blocks:
-	@set -e; for bench in $(BLOCK_BENCHES); do \
-		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER); \
-	done
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --out build/blocks/$(CORNER)
 
 # CMRR and offset at tt with mismatch on one device group at a time
 budget:
@@ -104,19 +102,22 @@ test: model tcltest layout signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
-# Run the configurations side by side, because the whole amplifier's run
-# leaves cores idle while its faults run, then print each log in turn.
+# Run the configurations and the block testbenches side by side, because the
+# whole amplifier's run leaves cores idle while its faults run, then print each
+# log in turn.
 signoff:
 	@mkdir -p build/logs
-	@echo "signoff: running $(CONFIGS) side by side, logs in build/logs"
+	@echo "signoff: running $(CONFIGS) and make blocks side by side, logs in build/logs"
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
 		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "signoff run $$config"; cat build/logs/$$name.log; \
-		if [ "$$(cat build/logs/$$name.rc 2>/dev/null)" != 0 ]; then echo "signoff: $$config failed"; status=1; fi; \
+	done; \
+	rm -f build/logs/blocks.rc; \
+	( $(MAKE) --no-print-directory blocks CORNER=tt > build/logs/blocks.log 2>&1; echo $$? > build/logs/blocks.rc ) & \
+	wait
+	@status=0; for name in $(notdir $(basename $(CONFIGS))) blocks; do \
+		echo "== $$name"; cat build/logs/$$name.log; \
+		if [ "$$(cat build/logs/$$name.rc 2>/dev/null)" != 0 ]; then echo "signoff: $$name failed"; status=1; fi; \
 	done; exit $$status
 
 pending:

@@ -26,8 +26,14 @@ echo "ib_d_ua = $&id_ua"
 echo "isup_block_ua = $&isup_ua"
 echo "istartup_na = $&istart_na"
 print v(xdut.nbias) v(xdut.pbias) v(xdut.src) v(xdut.nmir) v(xdut.sense) v(na)
-print @n.xdut.xmn1.nsg13_hv_nmos[ids] @n.xdut.xmn2.nsg13_hv_nmos[ids] @n.xdut.xmn3.nsg13_hv_nmos[ids] @n.xdut.xmp2.nsg13_hv_pmos[ids]
-print @n.xdut.xmn1.nsg13_hv_nmos[gm] @n.xdut.xmn2.nsg13_hv_nmos[gm] @n.xdut.xmn3.nsg13_hv_nmos[gm] @n.xdut.xmp2.nsg13_hv_pmos[gm]
+
+* Sum the parts of XMN1 and XMN2, which the common centroid splits
+let mn1_ids = @n.xdut.xmn1a.nsg13_hv_nmos[ids] + @n.xdut.xmn1b.nsg13_hv_nmos[ids]
+let mn2_ids = @n.xdut.xmn2a.nsg13_hv_nmos[ids] + @n.xdut.xmn2b.nsg13_hv_nmos[ids] + @n.xdut.xmn2c.nsg13_hv_nmos[ids] + @n.xdut.xmn2d.nsg13_hv_nmos[ids]
+let mn1_gm = @n.xdut.xmn1a.nsg13_hv_nmos[gm] + @n.xdut.xmn1b.nsg13_hv_nmos[gm]
+let mn2_gm = @n.xdut.xmn2a.nsg13_hv_nmos[gm] + @n.xdut.xmn2b.nsg13_hv_nmos[gm] + @n.xdut.xmn2c.nsg13_hv_nmos[gm] + @n.xdut.xmn2d.nsg13_hv_nmos[gm]
+print mn1_ids mn2_ids @n.xdut.xmn3.nsg13_hv_nmos[ids] @n.xdut.xmp2.nsg13_hv_pmos[ids]
+print mn1_gm mn2_gm @n.xdut.xmn3.nsg13_hv_nmos[gm] @n.xdut.xmp2.nsg13_hv_pmos[gm]
 
 * Sweep the supply for line sensitivity
 echo "line sweep 3.0 V to 3.6 V"
