@@ -84,7 +84,7 @@ noise-groups:
 
 # drawn leaves, each then given EXTBlock over its resistors, which Magic leaves out
 LEAVES := bias_ref front_end diff_stage
-layout: $(addprefix layout-,$(LEAVES))
+layout: $(addprefix layout-,$(LEAVES)) layout-pace_bridge
 
 layout-%:
 	mkdir -p build/gds
@@ -93,10 +93,19 @@ layout-%:
 	test -s build/gds/$*.gds
 	$(PYTHON_EXE) layout/extblock.py build/gds/$*.gds
 
-# pictures of the drawn leaves for the documents
+# top level and its LEF, drawn after the leaves so that a changed leaf reaches it
+layout-pace_bridge: $(addprefix layout-,$(LEAVES))
+	mkdir -p build/gds build/lef
+	rm -f build/gds/pace_bridge.gds build/lef/pace_bridge.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pace_bridge.tcl </dev/null
+	test -s build/gds/pace_bridge.gds
+	test -s build/lef/pace_bridge.lef
+	$(PYTHON_EXE) layout/extblock.py build/gds/pace_bridge.gds
+
+# pictures of the drawn blocks for the documents
 layout-png: layout
-	@set -e; for leaf in $(LEAVES); do \
-		$(PYTHON_EXE) layout/picture.py build/gds/$$leaf.gds doc/$${leaf}_layout.png; \
+	@set -e; for block in $(LEAVES) pace_bridge; do \
+		$(PYTHON_EXE) layout/picture.py build/gds/$$block.gds doc/$${block}_layout.png; \
 	done
 
 test: model tcltest layout signoff pending
