@@ -108,6 +108,14 @@ layout-png: layout
 		$(PYTHON_EXE) layout/picture.py build/gds/$$block.gds doc/$${block}_layout.png; \
 	done
 
+# capacitance that the top level's wires add between the leaves, for the
+# stability bench, from flat extractions of the whole and of each leaf
+.PHONY: wire-loads
+wire-loads: layout
+	rm -rf build/wire_loads
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wire_loads.tcl </dev/null
+	tclsh scripts/wire_loads.tcl build/wire_loads
+
 test: model tcltest layout signoff pending
 
 tcltest:
