@@ -9,12 +9,13 @@ import klayout.lay as lay
 gds, png = sys.argv[1], sys.argv[2]
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# Turn a tall cell by 90 degrees inside a wrapper cell
+# Turn a cell much taller than wide by 90 degrees inside a wrapper cell. A
+# nearly square one, such as the top level, stays upright as it is placed.
 layout = db.Layout()
 layout.read(gds)
 top = layout.top_cell()
 box = top.dbbox()
-angle = 1 if box.height() > box.width() else 0
+angle = 1 if box.height() > 1.5 * box.width() else 0
 view_cell = layout.create_cell("picture")
 view_cell.insert(db.DCellInstArray(top.cell_index(), db.DTrans(angle, False, 0, 0)))
 
@@ -29,10 +30,13 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-# Size the picture to the turned cell
-long_side = max(box.width(), box.height())
-short_side = min(box.width(), box.height())
-width = 1200
-height = max(200, round(width * short_side / long_side))
+# Size the picture to the cell as shown, 1200 pixels along its longer side
+shown_width, shown_height = (box.height(), box.width()) if angle else (box.width(), box.height())
+if shown_width >= shown_height:
+    width = 1200
+    height = max(200, round(width * shown_height / shown_width))
+else:
+    height = 1200
+    width = max(200, round(height * shown_width / shown_height))
 view.save_image(png, width, height)
 print(f"picture: wrote {png}")
