@@ -32,11 +32,13 @@ proc lift {x y from to} {
     square metal$to $x $y $pad($to)
 }
 
-proc terminal {name index layer x y} {
+proc terminal {name index direction use layer x y} {
     square $layer $x $y 0.3
     box values $x $y $x $y
     label $name c $layer
     port make $index
+    port class $direction
+    port use $use
 }
 
 proc tag {name layer x y} {
@@ -287,8 +289,16 @@ set pin(en) [list metal3 $x 0.15]
 set pin(vss) [list metal6 [expr {$width / 2.0 - 40.0}] [expr {$height - 0.15}]]
 set pin(vdd) [list metal7 [expr {$width / 2.0 + 40.0}] [expr {$height - 0.15}]]
 set index 0
-foreach name {vdd vss inp inn ref en out} {
-    terminal $name [incr index] {*}$pin($name)
+foreach {name direction use} {
+    vdd inout power
+    vss inout ground
+    inp input analog
+    inn input analog
+    ref input analog
+    en  input signal
+    out output analog
+} {
+    terminal $name [incr index] $direction $use {*}$pin($name)
 }
 tag outp metal5 [xat Xfront 160.0 0] [yat Xfront 0 33.0]
 tag outn metal5 [xat Xfront 165.0 0] [yat Xfront 0 27.0]
