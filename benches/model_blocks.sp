@@ -32,22 +32,22 @@ set wr_vecnames
 * common mode at 50 Hz
 alter @vcm[acmag] = 1
 ac lin 1 50 50
-wrdata blocks_cm.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+wrdata blocks_cm.dat v(inp) v(xdut.xfront_fbp) v(xdut.outp) v(inn) v(xdut.xfront_fbn) v(xdut.outn) v(xdut.xdiff_np) v(xdut.xdiff_nn) v(out)
 
 * differential, swept from 5 Hz so that 50 Hz is one of its points
 alter @vcm[acmag] = 0
 alter @vdp[acmag] = 0.5
 ac dec 10 5 100Meg
-wrdata blocks_dm_sweep.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+wrdata blocks_dm_sweep.dat v(inp) v(xdut.xfront_fbp) v(xdut.outp) v(inn) v(xdut.xfront_fbn) v(xdut.outn) v(xdut.xdiff_np) v(xdut.xdiff_nn) v(out)
 
 * +-40 mV of differential input, out to both rails; its middle point is the
 * operating point, and the middle +-10 mV carry the gain network's ratios
 dc vdp -20m 20m 1m
 let idd = -i(vdd)
-wrdata blocks_dc.dat idd v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+wrdata blocks_dc.dat idd v(inp) v(xdut.xfront_fbp) v(xdut.outp) v(inn) v(xdut.xfront_fbn) v(xdut.outn) v(xdut.xdiff_np) v(xdut.xdiff_nn) v(out)
 
 * common mode from 0.7 to 1.3 V at DC
 dc vcm 0.7 1.3 0.3
-wrdata blocks_vcm.dat v(inp) v(xdut.xfront.fbp) v(xdut.outp) v(inn) v(xdut.xfront.fbn) v(xdut.outn) v(xdut.xdiff.np) v(xdut.xdiff.nn) v(out)
+wrdata blocks_vcm.dat v(inp) v(xdut.xfront_fbp) v(xdut.outp) v(inn) v(xdut.xfront_fbn) v(xdut.outn) v(xdut.xdiff_np) v(xdut.xdiff_nn) v(out)
 .endc
 .end

@@ -5,11 +5,12 @@ The plan of pace_bridge was reviewed before any circuit was drawn, by reading th
 specification and the plan and working concrete cases by hand. A second reading of the
 plan later added one more case (S1), and a review of the first schematic and its CI
 records added the cases C1 to C6. A review of the plan to draw every leaf added the cases
-D1 to D5. Every case below was shown to fail the design as it stood, and the design was
-changed. The last column names the test or run that now covers each case. Runs named
-there are runs of ``signoff run signoff/pace_bridge.toml``, in which every leaf
-(``bias_ref``, ``front_end`` and ``diff_stage``) is simulated from its extracted layout,
-unless stated otherwise.
+D1 to D5, and a review of the plan to draw the top level added T1 to T5 and three lesser
+cases (T6 to T8). Every case below was shown to fail the design as it stood, and the
+design was changed. The last column names the test or run that now covers each case.
+Runs named there are runs of ``signoff run signoff/pace_bridge.toml``, in which every
+bench that places ``pace_bridge`` simulates the flat extraction of the drawn whole and
+the stability bench simulates the three leaf extractions, unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,62 @@ unless stated otherwise.
      - ``scripts/rules.tcl`` runs as the command bench ``rules`` of
        ``signoff/pace_bridge.toml`` on every drawn leaf.
      - Rows ``lu_b`` and ``wide_spacing``, and tests ``rules-1`` to ``rules-32``.
+   * - T1
+     - Once only the drawn whole is listed, the stability bench, which places the three
+       leaves with Tian probes between them, reaches ngspice with the leaves undefined, and
+       the drawn whole joins senp, senn and fb to their outputs in metal, where no probe
+       fits.
+     - Serious
+     - ``signoff/pace_bridge.toml`` lists ``pace_bridge`` and the three leaves, each with
+       its layout. The stability bench places the leaf extractions with the capacitance of
+       the top level's own wires between them, from ``make wire-loads``.
+     - Rows ``pm_input``, ``pm_diff`` and ``pm_input_ff_low`` at every corner.
+   * - T2
+     - The model bench, listed on the three leaves, finds no listed cell once the whole is
+       drawn. Kept on the leaves beside cmrr rows on the whole, sample k draws different
+       mismatch in the two, and about one landing in six fails a 3 dB goal.
+     - Serious
+     - The model bench lists ``cell = "pace_bridge"`` and its decks probe the flat names
+       (``v(xdut.xfront_fbp)``, ``v(xdut.xdiff_np)``), which labels in the top cell keep.
+     - Rows ``model_cmrr_*`` and goals ``model_cmrr_ratio_*``, and the fault
+       ``diff_bias_on_b``.
+   * - T3
+     - A slip in the top level planted in its schematic alone changes nothing that is
+       simulated once the rows run on the drawn whole, and fails LVS of the whole instead.
+     - Serious
+     - ``tests/faults/diff_bias_on_b.patch`` carries the slip into
+       ``layout/pace_bridge.tcl`` as well, built by ``make layout``.
+     - The fault entry ``diff_bias_on_b`` in ``signoff/pace_bridge.toml``, failing
+       ``model_cmrr_tt`` on the extraction of the drawn whole.
+   * - T4
+     - The top level is the one block that may carry TopMetal2, the layer of the widest
+       spacing rule, and the rule measurement skipped it.
+     - Minor
+     - The bench ``rules`` measures ``build/gds/pace_bridge.gds`` beside the three leaves.
+     - Rows ``lu_b`` and ``wide_spacing``.
+   * - T5
+     - With ``rshunt=1e12`` an input that touches only gates reads 1 pA at 1 V, and the
+       shutdown current gets a floor of about 3 pA for each node near vdd.
+     - Minor
+     - The input bias and shutdown records run in ``benches/records/leakage.toml``, whose
+       options leave ``rshunt`` out.
+     - ``make inbias`` and ``make shutdown`` (``doc/datasheet.rst``).
+   * - T6
+     - front_end's terminals lie in the order outp, senn, senp, outn, so the joins of senp
+       to outp and senn to outn cross.
+     - Lesser
+     - Each join changes layer once, at mirrored points, so the pair stays balanced.
+     - LVS of ``signoff/pace_bridge_top.toml``, and rows ``cmrr_*`` on the drawn whole.
+   * - T7
+     - No run gives a 60 Hz figure, and benches share no results.
+     - Lesser
+     - A records bench of its own runs 50 and 60 Hz on the 30 samples.
+     - ``make cmrr60`` (``doc/datasheet.rst``).
+   * - T8
+     - Runs with ``--schematic`` lose the loads of the wires between the leaves once the
+       top level is drawn.
+     - Lesser
+     - None needed: at 50 Hz and 1 kHz tens of femtofarads change nothing. The documents
+       name every such run as a schematic run.
+     - ``make montecarlo``, ``make budget`` and ``make noise-groups``, each named as a
+       schematic run in ``doc/error_budget.rst`` and ``doc/datasheet.rst``.

@@ -11,9 +11,9 @@ namespace eval model {
     # Nets of the whole amplifier that the blocks are read at: each input
     # amplifier's inputs and output, the difference stage's summing nodes and out
     variable nets {
-        pa v(inp) na v(xdut.xfront.fbp) outa v(xdut.outp)
-        pb v(inn) nb v(xdut.xfront.fbn) outb v(xdut.outn)
-        np v(xdut.xdiff.np) nn v(xdut.xdiff.nn) out v(out)
+        pa v(inp) na v(xdut.xfront_fbp) outa v(xdut.outp)
+        pb v(inn) nb v(xdut.xfront_fbn) outb v(xdut.outn)
+        np v(xdut.xdiff_np) nn v(xdut.xdiff_nn) out v(out)
     }
 }
 
@@ -350,15 +350,13 @@ proc model::ngspice {dir deck} {
     }
 }
 
-# Block testbench with this run's header, the leaves' netlist and the top
-# level in front
+# Block testbench with this run's header and the drawn whole's netlist in front
 proc model::block_deck {dir header netlist} {
     variable root
     set body [wrdata::slurp [file join $root benches model_blocks.sp] model]
     set lines [lrange [split $body \n] 1 end]
-    set top [file join $root circuits pace_bridge.spice]
     model::write [file join $dir blocks.sp] [join [list "* pace_bridge model block runs" \
-        ".include $header" ".include $netlist" ".include $top" {*}$lines] \n]
+        ".include $header" ".include $netlist" {*}$lines] \n]
 }
 
 # The model's .model line

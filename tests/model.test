@@ -191,10 +191,10 @@ test model-18 {a garbled block record fails} -body {
 test model-19 {a record without an inner node fails} -body {
     set dir [makeDirectory model19]
     model_records $dir
-    set names [string map {v(xdut.xdiff.np) v(xdiff.np)} [concat v-sweep [model_names]]]
+    set names [string map {v(xdut.xdiff_np) v(xdiff.np)} [concat v-sweep [model_names]]]
     write_table [file join $dir blocks_vcm.dat] $names {{0.7 0.7 0.7 1 0.7 0.7 1 0.6 0.6 1.5} {1.0 1 1 1 1 1 1 0.9 0.9 1.5} {1.3 1.3 1.3 1 1.3 1.3 1 1.2 1.2 1.5}}
     model::parameters $dir 1.0
-} -returnCodes error -match glob -result {*no vector 'v(xdut.xdiff.np)'*}
+} -returnCodes error -match glob -result {*no vector 'v(xdut.xdiff_np)'*}
 
 test model-19b {the gain network's two sides come back unswapped} -body {
     set dir [makeDirectory model19b]
