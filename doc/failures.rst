@@ -194,6 +194,37 @@ Start-up fault in the drawing
    with the supply up), so the fault is caught at tt and ss_cold in the block and at every
    corner in the whole amplifier.
 
+Top level
+---------
+
+These failures were met while drawing the top level, which places the three leaves and
+wires them. Each was found in the extraction of ``signoff extract
+signoff/pace_bridge_top.toml pace_bridge`` or by its LVS.
+
+Coupling between outp and outn
+   The first channel ran the two outputs 1 um apart, with their sense joins 2 um apart,
+   which gave 4.8 fF between them. The joins are now 6 um apart and the tracks 4.5 um
+   apart, which leaves 1.25 fF.
+
+outp beside a vss line
+   The outp branch ran 2 um from a Metal4 vss line inside ``front_end``, so outp carried
+   more capacitance than outn. It was moved to 3 um, and the two nets now differ by 0.5 fF.
+
+Wire loads from a hierarchical extraction
+   Magic's hierarchical extraction of the top cell drops most of the capacitance of the
+   top cell's own wires (4.5 fF on ``ib_a`` against about 27 fF from the kit's values),
+   and Magic's flattening of it falls 17 fF short of the flat extraction. ``make
+   wire-loads`` now takes each net's load as the flat whole less each leaf extracted flat
+   on its own.
+
+Tap of ib_a
+   Another net's Metal4 crosses ``front_end``'s ``ib_a`` terminal point, so a via there
+   would short the two. The tap is on the same comb 35 um further along.
+
+Labels under the top-level fault
+   Labels of the bias lines placed on the channel wires would float in the drawing of the
+   planted fault ``diff_bias_on_b``. They sit on the riser wires, which both drawings have.
+
 Behavioural model
 -----------------
 
