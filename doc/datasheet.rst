@@ -853,3 +853,173 @@ front_end     5.55                    0
 diff_stage    3.423                     0
 Limit         20                            0
 ============  ============================  ==========================
+
+Supply rejection, mains rejection and offset drift
+--------------------------------------------------
+
+These lines are the records of four make targets outside ``make test``. Each target runs
+its testbenches and prints its table. The testbenches place ``pace_bridge`` as one
+instance, fed through the bridge model (1.75 kohm in series with each input, on a common
+mode of 1.0 V unless a line gives another), with ``ref`` driven from 1.5 V through
+10 ohm and ``out`` loaded with 10 pF and 1 Mohm. Every figure comes from the extracted
+leaves with the top level from its schematic and its estimated wire loads. The mismatch
+samples use signoff's fixed seeds, so sample k is the same draw as in the rows of the
+specification. Each AC testbench reads the supply current at its operating point first,
+and its script gives no figure when the current lies outside the working window of its
+corner. The data files are written to ``build/records/data``.
+
+================================  =========  =========  =========  =====  ===================
+Line                              tt         ss_cold    ff_hot     Unit   Run
+================================  =========  =========  =========  =====  ===================
+PSRR at 50 Hz                     102.8      102.3      102.7      dB     ``make psrr``
+PSRR at 1 kHz                     102.5      101.8      102.6      dB     ``make psrr``
+CMRR at 50 Hz                     90.20      90.43      87.10      dB     ``make cmrr60``
+CMRR at 60 Hz                     90.05      90.11      87.08      dB     ``make cmrr60``
+Offset drift, worse bound         -1.285                           uV/C   ``make drift``
+Offset, worse bound, 200 samples  1.285                            mV     ``make offset200``
+================================  =========  =========  =========  =====  ===================
+
+Every line is the worse bound of mean ± 3 sigma of 30 samples, except the last, which
+takes 200. The source of every line is the extracted leaves with a schematic top level.
+
+Power-supply rejection
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/records/psrr.sp`` drives ``vdd`` with an AC source while the inputs, ``ref``
+and ``en`` stay quiet, and ``scripts/psrr.tcl`` refers the output's response to the input
+by dividing it by the differential gain of the same run at the same frequency. The figure
+is signed as the CMRR rows are, 1e6 sign(Re(Avdd/Adm)) abs(Avdd/Adm) in uV/V, and PSRR
+is 20 log10 of the inverse of the worse bound of its mean ± 3 sigma. The conditions are
+vcm 1.0 V, no differential input, ``en`` held at the DC supply of the corner and 30
+samples at each corner. The run is ``make psrr``, on extracted leaves with a schematic
+top level.
+
+=========  =========  ===========  ==============  ==================  =========
+Corner     Frequency  Mean (uV/V)  3 sigma (uV/V)  Worse bound (uV/V)  PSRR (dB)
+=========  =========  ===========  ==============  ==================  =========
+tt         50 Hz      -0.032       7.216           -7.248              102.8
+tt         1 kHz      -0.081       7.401           -7.482              102.5
+ss_cold    50 Hz      -0.046       7.658           -7.704              102.3
+ss_cold    1 kHz      -0.147       7.962           -8.109              101.8
+ff_hot     50 Hz      0.054        7.241           7.295               102.7
+ff_hot     1 kHz      0.005        7.399           7.404               102.6
+=========  =========  ===========  ==============  ==================  =========
+
+The mean stays within 0.15 uV/V of zero up to 1 kHz at every corner, so the supply gain
+there is set by mismatch and its sign changes from sample to sample.
+
+.. image:: plots/psrr.png
+   :alt: PSRR of the worse bound against frequency at three corners, with the tt band
+
+PSRR of the worse bound of mean ± 3 sigma against frequency, 30 samples at each corner,
+``make psrr``, extracted leaves with a schematic top level. The band at tt runs from the
+worse bound to the better one, and it reaches the top of the plot wherever mean ± 3 sigma
+holds zero, which is up to about 10 kHz.
+
+==========  ==========  ==========  ==========
+Frequency   tt (dB)     ss_cold     ff_hot
+                        (dB)        (dB)
+==========  ==========  ==========  ==========
+1 Hz        102.8       102.3       102.7
+10 Hz       102.8       102.3       102.7
+100 Hz      102.8       102.3       102.7
+1 kHz       102.5       101.8       102.6
+10 kHz      93.4        90.0        95.1
+100 kHz     49.9        44.2        54.6
+1 MHz       -3.0        -8.2        0.5
+==========  ==========  ==========  ==========
+
+Above about 3 kHz the mean supply gain grows (-10.6 uV/V at 10 kHz at tt). Above the
+amplifier's bandwidth the rejection falls by 40 to 50 dB per decade, because the
+differential gain that the figure is divided by falls too.
+
+CMRR at 50 and 60 Hz
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/records/cmrr60.sp`` runs AC at 50, 55 and 60 Hz, first with the differential
+drive and then with the common-mode drive, and ``scripts/cmrr60.tcl`` takes the cmrr
+row's figure at 50 and 60 Hz with the computation of ``scripts/cmrr.tcl``: 1e6
+sign(Re(Acm/Adm)) abs(Acm/Adm) in uV/V, mean ± 3 sigma, the worse bound over both common
+modes, and that bound in dB. The conditions are 30 samples at vcm 0.7 and 1.3 V at every
+corner, no differential input at rest. The run is ``make cmrr60``, on extracted leaves
+with a schematic top level.
+
+=========  =========  =====================  =====================  ==================
+Corner     Frequency  vcm 0.7 V (uV/V)       vcm 1.3 V (uV/V)       Worse bound
+                      mean, 3 sigma          mean, 3 sigma
+=========  =========  =====================  =====================  ==================
+tt         50 Hz      4.394, 26.53           1.969, 25.19           30.92 uV/V, 90.20 dB
+tt         60 Hz      4.429, 27.00           2.055, 25.69           31.43 uV/V, 90.05 dB
+ss_cold    50 Hz      3.062, 27.03           1.531, 26.73           30.09 uV/V, 90.43 dB
+ss_cold    60 Hz      3.167, 28.06           1.612, 27.85           31.23 uV/V, 90.11 dB
+ff_hot     50 Hz      9.652, 34.50           2.905, 24.61           44.15 uV/V, 87.10 dB
+ff_hot     60 Hz      9.688, 34.57           2.923, 24.82           44.25 uV/V, 87.08 dB
+=========  =========  =====================  =====================  ==================
+
+The worse bound is at vcm 0.7 V at every corner and frequency. The 50 Hz figures equal
+those of the cmrr rows in `Electrical characteristics`_ (30.919, 30.092 and 44.151 uV/V),
+because the samples are the same draws. At 60 Hz the CMRR is 0.02 to 0.32 dB lower.
+
+Offset drift
+~~~~~~~~~~~~
+
+The offset row's own testbench (``benches/offset.sp``, a 250 us transient after a 10 us
+supply ramp, out minus ref averaged from 220 us and divided by 100) runs on each of 30
+samples at -40, 27 and 125 C, and ``scripts/drift.tcl`` fits a least-squares line to each
+sample's three offsets. The conditions are the tt process, 3.3 V, typical passives, vcm
+1.0 V and no differential input. The line is defined at the tt process, so ss_cold and
+ff_hot give no figure. The run is ``make drift``, on extracted leaves with a schematic
+top level.
+
+The supply current follows the temperature, so each temperature has its own working
+window, the typical current within 15 % as for the corners: 14.7 to 20.0 uA at -40 C
+(17.35 uA typical), 18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C (26.62 uA
+typical). A sample outside its window gives no figure.
+
+=======================  ========  ========  ========  ============
+Figure                   Mean      Sigma     3 sigma   Worse bound
+=======================  ========  ========  ========  ============
+Offset at -40 C (mV)     0.0406    0.4521    1.356     1.397
+Offset at 27 C (mV)      0.0350    0.4617    1.385     1.420
+Offset at 125 C (mV)     0.0257    0.4653    1.396     1.422
+Drift (uV/C)             -0.090    0.398     1.195     -1.285
+=======================  ========  ========  ========  ============
+
+The 27 C offsets are those of the offset row (worse bound 1.420 mV). Each sample's drift
+is small beside its offset, so the offset's spread changes by less than 3 % from -40 to
+125 C.
+
+Offset from 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset200`` runs the offset row's testbench with
+``signoff sim signoff/pace_bridge.toml offset --corner tt --samples 200``, and
+``scripts/offset200.tcl`` gives the statistics of samples 1 to 30, which are the offset
+row's samples, beside those of all 200. The conditions are those of the offset row (tt,
+3.3 V, vcm 1.0 V). The source is extracted leaves with a schematic top level.
+
+=========  ==========  ==========  ============  ================  ==================
+Samples    Mean (mV)   Sigma (mV)  3 sigma (mV)  Bounds (mV)       Worse bound (mV)
+=========  ==========  ==========  ============  ================  ==================
+1 to 30    0.0350      0.4617      1.385         -1.350 to 1.420   1.420
+1 to 200   0.0482      0.4122      1.236         -1.188 to 1.285   1.285
+=========  ==========  ==========  ============  ================  ==================
+
+The 200 samples give a sigma 11 % below that of the first 30, so the 30-sample row is
+on the safe side of the spread.
+
+Cost of the runs
+~~~~~~~~~~~~~~~~
+
+Each target ran its simulations with ``-j 2``. The CPU time is the user and system time
+of the target and every process it started, and the scripts and the plot add under a
+second.
+
+==================  ======  ==============  ===============
+Target              Runs    CPU time (s)    Wall time (s)
+==================  ======  ==============  ===============
+``make psrr``       90      1568            792
+``make cmrr60``     180     2058            1035
+``make drift``      90      631             325
+``make offset200``  200     1385            702
+==================  ======  ==============  ===============

@@ -20,6 +20,15 @@ proc transient::tail_bias {time idd params} {
     list [wrdata::bias_alive $params] $mean
 }
 
+# Input offset in mV from the settled tail of out against ref
+proc transient::offset_mv {data params} {
+    set time [wrdata::vector $data time]
+    set settled [dict get $params settled]
+    set out [wrdata::tail_mean $time [wrdata::vector $data out] $settled]
+    set ref [wrdata::tail_mean $time [wrdata::vector $data ref] $settled]
+    expr {1e3 * ($out - $ref) / [dict get $params gain]}
+}
+
 proc transient::main {bench dir} {
     set params [wrdata::params [file join $dir $bench.par]]
     set data [wrdata::load [file join $dir $bench.dat]]
@@ -37,10 +46,7 @@ proc transient::main {bench dir} {
             puts [format "gain = %.6g" $gain]
         }
         offset {
-            set settled [dict get $params settled]
-            set out [wrdata::tail_mean $time [wrdata::vector $data out] $settled]
-            set ref [wrdata::tail_mean $time [wrdata::vector $data ref] $settled]
-            puts [format "vos_mv = %.5g" [expr {1e3 * ($out - $ref) / [dict get $params gain]}]]
+            puts [format "vos_mv = %.5g" [transient::offset_mv $data $params]]
         }
         power {
             set power [wrdata::tail_mean $time [wrdata::vector $data power] [dict get $params settled]]

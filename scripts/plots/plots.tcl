@@ -51,6 +51,15 @@ namespace eval plots {
                 {cmrr_50hz_vcm.dat {tt, 30 samples} band}
             }
         }
+        psrr {
+            columns {frequency_hz mean_uvv sigma_uvv worst_uvv}
+            band {low_uvv high_uvv}
+            curves {
+                {psrr_tt.dat {tt, with the band of mean ± 3σ} band}
+                {psrr_ss_cold.dat ss_cold}
+                {psrr_ff_hot.dat ff_hot}
+            }
+        }
         noise {
             columns {frequency_hz en_nv}
             curves {

@@ -138,6 +138,10 @@ the pending list.
 | `make montecarlo` | CMRR at tt with 200 fixed-seed samples |
 | `make records` | the datasheet's transistor records (Bode plot, noise spectrum, start-up, CMRR against frequency and common mode) |
 | `make model-records` | the model's long records (linearity, 50 Hz common-mode sweep, CMRR against frequency) beside the transistors |
+| `make psrr` | PSRR against frequency at every corner, 30 samples, and `doc/plots/psrr.png` |
+| `make cmrr60` | CMRR at 50 and 60 Hz at every corner and both common-mode ends, 30 samples |
+| `make drift` | offset drift at tt from 30 samples at -40, 27 and 125 C |
+| `make offset200` | the offset row's testbench with 200 samples at tt, beside its own 30 |
 | `make plots` | draws `doc/plots/*.png` from the records |
 | `make noise-groups` | the input noise by device group at every corner, on the schematic |
 | `make test` | builds the model, runs the tcltest cases, draws the leaves, then runs `signoff run` on each configuration in `signoff/` side by side and prints `signoff/pending` |
