@@ -58,23 +58,23 @@ records:
 .PHONY: psrr cmrr60 drift offset200
 RECORD_CORNERS := tt,ss_cold,ff_hot
 psrr:
-	$(SIGNOFF) sim $(RECORDS) psrr --corner $(RECORD_CORNERS) --samples 30 -j 2 --out build/records/psrr
+	$(SIGNOFF) sim $(RECORDS) psrr --corner $(RECORD_CORNERS) --samples 30 -j $(JOBS) --out build/records/psrr
 	tclsh scripts/psrr.tcl build/records/psrr build/records/data
 	tclsh scripts/plots/plots.tcl build/records/data doc/plots psrr
 
 cmrr60:
-	$(SIGNOFF) sim $(RECORDS) cmrr60 --corner $(RECORD_CORNERS) --samples 30 --at vcm=0.7,1.3 -j 2 \
+	$(SIGNOFF) sim $(RECORDS) cmrr60 --corner $(RECORD_CORNERS) --samples 30 --at vcm=0.7,1.3 -j $(JOBS) \
 		--out build/records/cmrr60
 	tclsh scripts/cmrr60.tcl build/records/cmrr60 build/records/data
 
 drift:
-	$(SIGNOFF) sim $(RECORDS) offset_drift --corner tt --samples 30 --at temp=-40,27,125 -j 2 \
+	$(SIGNOFF) sim $(RECORDS) offset_drift --corner tt --samples 30 --at temp=-40,27,125 -j $(JOBS) \
 		--out build/records/drift
 	tclsh scripts/drift.tcl build/records/drift build/records/data
 
 # the offset row's bench with 200 samples, beside its own 30
 offset200:
-	$(SIGNOFF) sim signoff/pace_bridge.toml offset --corner tt --samples 200 -j 2 --out build/offset200
+	$(SIGNOFF) sim signoff/pace_bridge.toml offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	tclsh scripts/offset200.tcl build/offset200 build/records/data
 
 # long records of the Verilog-A model, with parameters from block runs (nominal at each
