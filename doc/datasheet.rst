@@ -853,3 +853,200 @@ front_end     5.55                    0
 diff_stage    3.423                     0
 Limit         20                            0
 ============  ============================  ==========================
+
+Noise, leakage and transient response
+-------------------------------------
+
+These figures answer the questions that you meet when you place pace_bridge behind a
+bridge: how much it drifts and wanders at low frequency, what it draws when it is
+disabled, what it takes from the bridge, and how fast it comes back from a step or an
+overload. Each is the record of a make target, not a row of the specification. The
+target runs its testbench in ``benches/records/`` at tt, ss_cold and ff_hot with
+``signoff sim ... --corner tt,ss_cold,ff_hot -j 2 --out build/records/NAME`` and prints
+the table. Every testbench places the whole amplifier as one instance and feeds it as the
+specification's testbenches do: 1.75 kohm from each input to a common mode of 1.0 V,
+``ref`` driven from 1.5 V through 10 ohm, and ``out`` loaded with 10 pF and 1 Mohm. The
+source of every figure is the same: extracted leaves, schematic top level. A testbench
+that runs the amplifier first checks the supply current against the working window of
+its corner, and a corner outside the window gives no figure.
+
+============================  ==========================  =========  =========  =========  =========  =================
+Line                          Conditions                  tt         ss_cold    ff_hot     Unit       Run
+============================  ==========================  =========  =========  =========  =========  =================
+Input noise, 0.1 to 10 Hz     rms, from ``.noise``         3.338      2.981      3.817      uV         ``make lfnoise``
+Input noise, 0.1 to 10 Hz     peak-to-peak, 6.6 × rms      22.03      19.67      25.19      uV         ``make lfnoise``
+Shutdown supply current       en low, 10 s after the       7.14       < 1        6591       pA         ``make shutdown``
+                              supply ramp
+Input bias current            inp and inn                  < 0.001    < 0.001    < 0.001    pA         ``make inbias``
+Input capacitance, inp        inn held, 1 kHz              0.0871     0.0863     0.0909     pF         ``make inbias``
+Input capacitance, inn        inp held, 1 kHz              0.1283     0.1271     0.1347     pF         ``make inbias``
+Overload recovery             ±30 mV for 1 ms, then        52.92      63.72      45.60      us         ``make recovery``
+                              +5 mV, worse of the two
+Slew rate, rising             10 % to 90 % slope,          0.1253     0.1063     0.1451     V/us       ``make step``
+                              -10 to +10 mV
+Slew rate, falling            10 % to 90 % slope,          0.1226     0.1036     0.1426     V/us       ``make step``
+                              +10 to -10 mV
+Settling time to 0.1 %        -10 to +10 mV step           40.91      48.01      35.58      us         ``make step``
+============================  ==========================  =========  =========  =========  =========  =================
+
+The corners are those of `Operating conditions`_. All runs are deterministic: the inputs
+are PWL sources with 100 ns edges and no mismatch is drawn.
+
+Low-frequency noise
+~~~~~~~~~~~~~~~~~~~
+
+``make lfnoise`` runs ``benches/records/lfnoise.sp``, a ``.noise`` analysis from 0.1 to
+10 Hz at 20 points a decade with the bridge resistors, the reference resistor and the
+load noiseless, as in the noise row. ``scripts/lfnoise.tcl`` integrates the square of the
+input-referred density over the band, taking each interval between two points as a power
+law, which is exact for a flat and for a 1/f density. It fails unless its integral agrees
+with ngspice's own integral of the same sweep within 2 %. The peak-to-peak figure is
+6.6 times the rms, the usual crest factor for Gaussian noise (0.1 % of the time outside).
+These figures come from ``.noise``, not from a transient noise run.
+
+=========  ==========  ===============  ================  ===================
+Corner     rms (uV)    Peak-to-peak     Density at 1 Hz   Supply current (uA)
+                       (uV)             (nV/rtHz)
+=========  ==========  ===============  ================  ===================
+tt         3.338       22.03            1543              21.17
+ss_cold    2.981       19.67            1377              15.38
+ff_hot     3.817       25.19            1764              30.15
+=========  ==========  ===============  ================  ===================
+
+The density falls by a factor of 3.6 from 1 to 10 Hz (`Input noise`_), so flicker noise
+sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes 2.2 mV, which
+you should compare with the step of your converter.
+
+Shutdown current
+~~~~~~~~~~~~~~~~
+
+``make shutdown`` runs ``benches/records/shutdown.sp`` in its own configuration,
+``benches/records/leakage.toml``. It holds the same leaves and the same ``[spice]``
+options as ``benches/records/records.toml`` less ``rshunt``, because ``rshunt=1e12``
+alone puts about 3 pA on every node near ``vdd``. The supply ramps from zero in 10 us
+with ``en`` held low, and the transient runs for 10 s. ``scripts/leakage.tcl`` gives the
+mean supply current over the last second. It calls the figure settled when the mean
+over 4 to 5 s is within 5 % of it, and otherwise a bound, since the current only falls.
+
+=========  ============  =========  ===================  ==========
+Corner     Supply (pA)   State      Current from ref     out (mV)
+                                    (uA)
+=========  ============  =========  ===================  ==========
+tt         7.142         settled    0.2808               261.9
+ss_cold    0.761         falling    0.2512               251.2
+ff_hot     6591          settled    0.2899               289.1
+=========  ============  =========  ===================  ==========
+
+At ss_cold the current is below ngspice's current tolerance (``abstol``, 1 pA), so it is
+given as less than 1 pA. Note that ``ref`` keeps supplying about 0.28 uA while ``en`` is
+low, nearly all of which flows through the resistor networks into the 1 Mohm load, so
+``out`` rests near 0.26 V. If you disable pace_bridge to save power, disconnect or
+disable the source of ``ref`` as well.
+
+An operating point is never used for this figure. Without ``rshunt`` the operating point
+at full supply with ``en`` low does not converge. At tt ngspice fell back to its
+transient operating point after gmin and source stepping failed, and the transient that
+followed drew 3 to 7 nA. At ss_cold it needed the same fallback, and the 100 ms transient
+after it had not finished after 12 minutes of CPU time. The start
+from the supply ramp's zero converges at every corner. The floating nodes settle slowly,
+so the run must be long: at tt the current is still about 30 pA after 100 ms and stays
+near 7 pA from about 3 s on.
+
+Input bias current and capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make inbias`` runs ``benches/records/inbias.sp`` in ``benches/records/leakage.toml``,
+again without ``rshunt``, which alone would put vcm/1e12 (1 pA) on each input. A 0 V
+source in each input lead measures the current into ``inp`` and ``inn`` at the operating
+point with ``en`` high. ``scripts/leakage.tcl`` fails if that operating point needed the
+transient fallback. An AC run then drives one input at a time through its bridge half,
+with the other half held at the common mode, and the capacitance of the driven pin is the
+imaginary part of its admittance divided by 2πf at 1 kHz.
+
+=========  ============  ============  ==============  ==============
+Corner     Into inp      Into inn      Capacitance     Capacitance
+           (fA)          (fA)          of inp (pF)     of inn (pF)
+=========  ============  ============  ==============  ==============
+tt         -0.042        -0.042        0.0871          0.1283
+ss_cold    -0.042        -0.042        0.0863          0.1271
+ff_hot     -0.042        -0.042        0.0909          0.1347
+=========  ============  ============  ==============  ==============
+
+The inputs reach only the gates of the input pairs, and the kit's sg13_hv models carry
+no gate current (their IGINV and IGOV parameters are zero). The simulated bias current
+is therefore zero to the solver's resolution: the same -0.042 fA at every corner is
+rounding, and the table above gives it as less than 0.001 pA. The current that your
+bridge sees in silicon is set by whatever else you connect to the pins, such as pad
+protection, which is outside pace_bridge. The capacitance of ``inn`` is higher than that
+of ``inp`` on the schematic too (0.087 and 0.132 pF at tt from
+``signoff sim benches/records/leakage.toml inbias --corner tt --schematic``), so the
+difference comes from the circuit, not from the drawing.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+.. image:: plots/recovery.png
+   :alt: Output and its error after +30 mV and -30 mV overloads return to +5 mV at tt
+
+``make recovery`` runs ``benches/records/recovery.sp``. After a 10 us supply ramp with
+``en`` following it, the differential input is +5 mV, then +30 mV (three times full
+scale) for 1 ms, then +5 mV, and 1 ms later -30 mV for 1 ms and +5 mV again, with 100 ns
+edges. ``scripts/settling.tcl`` measures each recovery from the start of the edge back to
++5 mV until ``out`` stays within 0.1 % of its final value above ``ref`` (0.5 V, so a
+band of 0.5 mV). The final value is the mean over the last 100 us before the next edge,
+and the script fails if ``out`` still leaves the band there. It draws the tt
+recovery into ``doc/plots/recovery.png`` with ``scripts/plots/plots.tcl``.
+
+=========  ================  ================  ===========  ===================
+Corner     From +30 mV (us)  From -30 mV (us)  Worse (us)   Supply current (uA)
+=========  ================  ================  ===========  ===================
+tt         49.76             52.92             52.92        21.16
+ss_cold    58.42             63.72             63.72        15.37
+ff_hot     43.28             45.60             45.60        30.14
+=========  ================  ================  ===========  ===================
+
+During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail about
+7.5 us after the edge and then settles.
+
+Step response
+~~~~~~~~~~~~~
+
+``make step`` runs ``benches/records/step.sp``. After start-up the differential input
+steps from -10 mV to +10 mV with a 100 ns edge and back 500 us later, so ``out`` moves
+between 0.5 and 2.5 V. ``scripts/settling.tcl`` gives the slew rate as the slope between
+10 % and 90 % of the step, and also the largest slope of any time step. The settling time
+runs from the start of the input edge until ``out`` stays within 0.1 % of the 2 V step
+(2 mV) of its final value.
+
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+Corner     Rising slope    Rising largest  Rising       Falling slope   Falling         Falling
+           10 to 90 %      slope (V/us)    settling     10 to 90 %      largest slope   settling
+           (V/us)                          (us)         (V/us)          (V/us)          (us)
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+tt         0.1253          0.2198          40.91        0.1226          0.2340          43.57
+ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.05
+ff_hot     0.1451          0.2653          35.58        0.1426          0.2769          37.36
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+
+The rising step follows the small-signal bandwidth closely. A single pole at the -3 dB
+bandwidth of the gain row (26.86 kHz at tt) gives a 10 % to 90 % slope of 0.123 V/us and
+settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.91 us measured, so the step is
+set by the bandwidth and not by slewing. The falling step is slightly slower at every
+corner.
+
+CPU time
+~~~~~~~~
+
+Each target was run on this revision. The CPU time is the user and system time of
+``make NAME`` with its children, as ``time`` reports it, and includes signoff's netlist
+preparation.
+
+=================  ===========  ==================================================
+Target             CPU time     Simulations
+=================  ===========  ==================================================
+``make lfnoise``   34 s         three ``.noise`` sweeps
+``make inbias``    65 s         three operating points and six AC points each
+``make step``      88 s         three transients of 1.3 ms
+``make recovery``  8.9 min      three transients of 4.3 ms
+``make shutdown``  18.9 min     three transients of 10 s, 11 min of it at ss_cold
+=================  ===========  ==================================================

@@ -32,3 +32,17 @@ proc table {header rows} {
     }
     return $text
 }
+
+# Write a temporary folder tree: path inside the tree -> text
+proc make_tree {files} {
+    set dir [tcltest::makeDirectory tree[incr ::tree_count]]
+    foreach {name text} $files {
+        set path [file join $dir $name]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $dir
+}
+set tree_count 0

@@ -67,6 +67,13 @@ namespace eval plots {
                 {startup_ff_hot.dat ff_hot}
             }
         }
+        recovery {
+            columns {time_us out_v error_mv band_mv}
+            curves {
+                {recovery_positive_tt.dat {from +30 mV}}
+                {recovery_negative_tt.dat {from -30 mV}}
+            }
+        }
     }
 }
 

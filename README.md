@@ -138,6 +138,7 @@ the pending list.
 | `make montecarlo` | CMRR at tt with 200 fixed-seed samples |
 | `make records` | the datasheet's transistor records (Bode plot, noise spectrum, start-up, CMRR against frequency and common mode) |
 | `make model-records` | the model's long records (linearity, 50 Hz common-mode sweep, CMRR against frequency) beside the transistors |
+| `make lfnoise`, `make shutdown`, `make inbias`, `make recovery`, `make step` | the datasheet's lines for an integrator (0.1 to 10 Hz noise, shutdown current, input bias current and capacitance, overload recovery, step response) at every corner, each printed as a table |
 | `make plots` | draws `doc/plots/*.png` from the records |
 | `make noise-groups` | the input noise by device group at every corner, on the schematic |
 | `make test` | builds the model, runs the tcltest cases, draws the leaves, then runs `signoff run` on each configuration in `signoff/` side by side and prints `signoff/pending` |
