@@ -142,6 +142,7 @@ the pending list.
 | `make cmrr60` | CMRR at 50 and 60 Hz at every corner and both common-mode ends, 30 samples |
 | `make drift` | offset drift at tt from 30 samples at -40, 27 and 125 C |
 | `make offset200` | the offset row's testbench with 200 samples at tt, beside its own 30 |
+| `make lfnoise`, `make shutdown`, `make inbias`, `make recovery`, `make step` | the datasheet's lines for an integrator (0.1 to 10 Hz noise, shutdown current, input bias current and capacitance, overload recovery, step response) at every corner, each printed as a table |
 | `make plots` | draws `doc/plots/*.png` from the records |
 | `make noise-groups` | the input noise by device group at every corner, on the schematic |
 | `make test` | builds the model, runs the tcltest cases, draws the leaves, then runs `signoff run` on each configuration in `signoff/` side by side and prints `signoff/pending` |
