@@ -40,7 +40,7 @@ proc cmrr60::collect {runs data} {
         set rows [dict create]
         foreach level $vcm {
             set dirs [samples::folders $folder ${corner}_vcm_$level cmrr60 $corner $samples]
-            dict set rows $level [samples::bands $dirs cmrr60::points]
+            dict set rows $level [records::bands $dirs cmrr60::points]
             foreach row [dict get $rows $level] {
                 lassign $row f mean sigma low high worst
                 lappend bands [list $corner $level $f $mean [expr {3.0 * $sigma}] $low $high $worst]

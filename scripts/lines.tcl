@@ -1,6 +1,6 @@
 # datasheet line helpers
 
-source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] records.tcl]
 
 namespace eval lines {
     variable corners {tt ss_cold ff_hot}
@@ -114,21 +114,6 @@ proc lines::finish {name dead} {
     if {[llength $dead] > 0} {
         error "$name: no figure at [join $dead {, }], because the bias is dead there"
     }
-}
-
-# Write a table with a header line of column names
-proc lines::write {path columns rows} {
-    set channel [open $path w]
-    puts $channel [join $columns " "]
-    foreach row $rows {
-        if {[llength $row] != [llength $columns]} {
-            close $channel
-            error "lines: row '$row' does not fit the columns of $path"
-        }
-        puts $channel [join [lmap field $row {lines::field $field %.6g}] " "]
-    }
-    close $channel
-    puts "  wrote $path ([llength $rows] rows)"
 }
 
 # Run a script's main from the command line, exiting 1 on any error

@@ -24,7 +24,7 @@ proc psrr::collect {runs data} {
     set table {}
     foreach corner $corners {
         set dirs [samples::folders $folder $corner psrr $corner $samples]
-        set rows [samples::bands $dirs psrr::points]
+        set rows [records::bands $dirs psrr::points]
         records::write [file join $data psrr_$corner.dat] [concat frequency_hz $columns] $rows
         foreach f $spot_frequencies {
             lassign [records::pick $rows $f] -> mean sigma low high worst

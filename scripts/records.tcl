@@ -109,12 +109,13 @@ proc records::cmrr_points {dir} {
     lsort -real -index 0 $points
 }
 
-# Band rows over the samples of one common mode: frequency, mean, sigma, low, high, worst
-proc records::cmrr_band {dirs} {
+# Band rows over the samples (frequency, mean, sigma, low, high, worst), where
+# reader gives one sample's {frequency value} points
+proc records::bands {dirs reader} {
     set grid {}
     set columns {}
     foreach dir $dirs {
-        set points [records::cmrr_points $dir]
+        set points [{*}$reader $dir]
         if {$grid eq ""} {
             set grid [lmap point $points {lindex $point 0}]
             set columns [lrepeat [llength $grid] {}]
@@ -131,11 +132,19 @@ proc records::cmrr_band {dirs} {
             incr index
         }
     }
+    if {[llength $grid] == 0} {
+        error "records: no sample folders"
+    }
     set rows {}
     foreach f $grid values $columns {
         lappend rows [concat $f [records::band $values]]
     }
     return $rows
+}
+
+# Band rows over the CMRR samples of one common mode
+proc records::cmrr_band {dirs} {
+    records::bands $dirs records::cmrr_points
 }
 
 # Sample folders of the CMRR runs, as a dict of common mode -> folders

@@ -31,39 +31,6 @@ proc samples::folders {folder point bench corner count} {
     return $dirs
 }
 
-# Band rows over the samples (frequency, mean, sigma, low, high, worst), where
-# reader gives one sample's {frequency value} points
-proc samples::bands {dirs reader} {
-    set grid {}
-    set columns {}
-    foreach dir $dirs {
-        set points [{*}$reader $dir]
-        if {$grid eq ""} {
-            set grid [lmap point $points {lindex $point 0}]
-            set columns [lrepeat [llength $grid] {}]
-        }
-        if {[llength $points] != [llength $grid]} {
-            error "samples: $dir has [llength $points] frequencies, expected [llength $grid]"
-        }
-        set index 0
-        foreach point $points f $grid {
-            if {abs([lindex $point 0] / $f - 1.0) > 1e-6} {
-                error "samples: $dir has [lindex $point 0] Hz where the other samples have $f Hz"
-            }
-            lset columns $index [concat [lindex $columns $index] [lindex $point 1]]
-            incr index
-        }
-    }
-    if {[llength $grid] == 0} {
-        error "samples: no sample folders"
-    }
-    set rows {}
-    foreach f $grid values $columns {
-        lappend rows [concat $f [records::band $values]]
-    }
-    return $rows
-}
-
 # Signed ratio of two complex vectors in uV/V at every frequency of the given files, in order
 proc samples::ratios {dir files numerator} {
     set points {}

@@ -169,7 +169,7 @@ proc settling::recovery_measure {runs data_folder corner} {
     }
     if {$data_folder ne ""} {
         foreach name {positive negative} {
-            lines::write [file join $data_folder recovery_${name}_$corner.dat] {time_us out_v error_mv band_mv} \
+            records::write [file join $data_folder recovery_${name}_$corner.dat] {time_us out_v error_mv band_mv} \
                 [dict get $rows $name]
         }
     }

@@ -68,7 +68,7 @@ test psrr-6 {bands over samples, worse bound high for rising values and low for 
     foreach value {1e-4 2e-4 3e-4} {
         lappend dirs [psrr_tree [psrr_sample 21e-6 $value [expr {-$value}] 0.0]]
     }
-    lmap row [samples::bands $dirs psrr::points] {lmap field $row {format %.4g $field}}
+    lmap row [records::bands $dirs psrr::points] {lmap field $row {format %.4g $field}}
 } -result {{10 2 1 -1 5 5} {50 -2 1 -5 1 -5} {1000 0 0 0 0 0}}
 
 test psrr-7 {a record without the supply gain fails} -body {
