@@ -14,10 +14,11 @@ namespace eval leakage {
 }
 
 # Shutdown current at the end of a transient: {current state}, where state is
-# settled, or falling when the figure is only an upper bound
+# settled, or falling or bound when the figure is only an upper bound
 proc leakage::settled_current {time idd} {
     variable last
     variable drift
+    variable abstol
     set count [llength $time]
     if {$count < 10 || [llength $idd] != $count} {
         error "leakage: supply record of unequal or too short length"
@@ -38,6 +39,12 @@ proc leakage::settled_current {time idd} {
     }
     if {$middle > $final} {
         return [list $final falling]
+    }
+
+    # Give a rise below the solver's tolerance as a bound, because ngspice does not
+    # resolve it.
+    if {$final < $abstol} {
+        return [list $final bound]
     }
     error [format "leakage: the supply current still rises, from %.4g A to %.4g A" $middle $final]
 }

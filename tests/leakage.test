@@ -49,6 +49,17 @@ test leakage-3 {a current that rises at the end fails} -body {
     leakage::settled_current $grid [lmap t $grid {expr {1e-12 + 1e-12 * $t}}]
 } -returnCodes error -match glob -result {leakage: the supply current still rises, from 5.* A to 1.0* A}
 
+test leakage-3b {a rise below the solver's tolerance is a bound} -body {
+    set grid [leakage_grid]
+    lassign [leakage::settled_current $grid [lmap t $grid {expr {1e-13 + 2e-14 * $t}}]] current state
+    list [format %.2g $current] $state
+} -result {2.9e-13 bound}
+
+test leakage-3c {a current that rises through the solver's tolerance fails} -body {
+    set grid [leakage_grid]
+    leakage::settled_current $grid [lmap t $grid {expr {1e-13 + 1.5e-13 * $t}}]
+} -returnCodes error -match glob -result {leakage: the supply current still rises, from 7.7* A to 1.5* A}
+
 test leakage-4 {a current that ends negative fails} -body {
     set grid [leakage_grid]
     leakage::settled_current $grid [lrepeat [llength $grid] -1e-12]
