@@ -25,9 +25,12 @@ ff_hot_wcs     ff       3.6 V   125 C         wcs                     blocks.tom
 Running the crossings
 ---------------------
 
-Every figure in this document comes from the schematic (transistors with junction areas
-and estimated wire loads, no extracted layout). The block figures come from one command
-for all six corners::
+Every figure in this document comes from the schematic (transistors with junction areas,
+no extracted layout), unless it names ``signoff run``. The runs were made while the
+schematics still carried estimated loads for their long wires. The schematics now carry
+none, because the extraction of the drawn whole holds the capacitance of every wire, so a
+schematic run today leaves out the capacitance of the wires. The block figures come from
+one command for all six corners::
 
     signoff sim benches/blocks/blocks.toml bias_ref_dc bias_ref_start opamp_in_ac \
         opamp_in_tran diff_stage_dc diff_stage_loop \
@@ -171,14 +174,16 @@ Open-loop gain of the input amplifier at the fast corners
    10u/2u, which lifts ``n1`` and leaves XMC4 118 mV. The block testbench now gives 2210 to
    3690 at the fast corners with its 50 kohm load, which is heavier than the amplifier's
    own (the gain network and R1, about 67 kohm at rest). In the whole amplifier the stability
-   testbench gives 3710 at the worst point of ff_hot (``signoff sim signoff/pace_bridge.toml
-   stability --corner ff_hot --schematic``), so the budget is still missed by 7 % there.
-   The gain row holds at ff_hot with 99.76 V/V. Because the fast corners are where this
-   margin is smallest, ``signoff/pace_bridge.toml`` holds two rows of its own at ff_hot
-   with the supply at 3.0 V, the fast-and-hot crossing at the lowest supply:
-   ``gain_ff_low`` (99.75 V/V) and ``pm_input_ff_low`` (61.7 degrees), both on the
-   extracted difference stage. The other crossings exist only in
-   ``benches/blocks/blocks.toml``.
+   testbench gives 3710 at the worst point of ff_hot on the schematic (``signoff sim
+   signoff/pace_bridge.toml stability --corner ff_hot --schematic``) and 3727 on the leaf
+   extractions with the top level's wire loads (``signoff run signoff/pace_bridge.toml``),
+   so the budget is still missed by 7 % there. The gain row holds at ff_hot with 99.76 V/V
+   on the extracted whole. Because the fast corners are where this margin is smallest,
+   ``signoff/pace_bridge.toml`` holds two rows of its own at ff_hot with the supply at
+   3.0 V, the fast-and-hot crossing at the lowest supply. In ``signoff run
+   signoff/pace_bridge.toml`` ``gain_ff_low`` gives 99.76 V/V on the extracted whole and
+   ``pm_input_ff_low`` 61.03 degrees on the leaf extractions with the top level's wire
+   loads. The other crossings exist only in ``benches/blocks/blocks.toml``.
 
 Follower ringing in opamp_in_tran
    In the first runs the follower did not settle after the 0.1 V common-mode step at

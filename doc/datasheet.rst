@@ -44,10 +44,9 @@ units each, so G2 = 10 and ``out = ref + 10 (outp - outn) = ref + 100 (inp - inn
 and R4 load ``ref`` with about 2.2 Mohm. The common-mode rejection of the whole amplifier
 is set mainly by the matching of these resistor ratios (``doc/error_budget.rst``).
 
-The core is drawn as three leaves: ``bias_ref``, ``front_end`` (both ``opamp_in`` and
-``gain_net``) and ``diff_stage``. The top level wires them and is not drawn yet, so it
-carries estimated loads for the wires between the leaves (60 fF on ``ib_a`` and
-``ib_b``, 80 fF on ``ib_d``, 40 fF on ``outp`` and ``outn``, 20 fF on ``out``).
+pace_bridge is drawn as one block. Its top level places three drawn leaves,
+``bias_ref``, ``front_end`` (both ``opamp_in`` and ``gain_net``) and ``diff_stage``, and
+wires them (`Layout`_).
 
 pace_bridge has no logic (``en`` is an analog pin), so no logic testbench, OpenROAD flow or
 logic fault applies.
@@ -103,15 +102,18 @@ CMRR and offset are the mean ± 3 sigma of 30 fixed-seed mismatch samples, and t
 bound is given. The figures are quoted as the runs print them in ``spec/values.csv``,
 with CMRR and offset rounded as ``spec/table.md`` rounds them.
 
-The Source column names the netlist and the run. *Extracted* means transistors with
-every leaf simulated from its extracted layout (devices and the parasitic capacitance that
-Magic extracts) and the top level from its schematic with estimated wire loads. The
-extraction leaves out the capacitance of the wells (so the n-well of each input pair is
-in neither netlist) and the resistance of the wires. The extractions used are
-``build/signoff/pace_bridge/netlists/NAME.spice``. *Schematic* means every block from its
-schematic, and *model* means the Verilog-A model. The schematic figures beside the
-extracted ones, in `Verification and open items`_, come from
-``signoff sim signoff/pace_bridge.toml BENCH --schematic``.
+The Source column names the netlist and the run. *Extracted whole* means the flat
+extraction of the drawn pace_bridge, the wires between the leaves included: devices and
+the parasitic capacitance that Magic extracts. The stability rows are *extracted leaves,
+with the top level's wire loads*. Their testbench places the three leaf extractions with
+Tian probes between them, because the drawn whole joins ``senp``, ``senn`` and ``fb`` to
+their outputs in metal, and adds the capacitance of the top level's own wires from
+``make wire-loads`` (30.84 fF on ``ib_a``, 13.46 fF on ``ib_b``, 14.22 fF on ``ib_d``,
+16.27 fF on ``outp``, 16.75 fF on ``outn`` and 11.14 fF on ``out``). *Extracted leaf*
+means one drawn leaf alone, and *model* means the Verilog-A model. Every extraction
+leaves out the capacitance of the wells (so the n-well of each input pair is in no
+netlist) and the resistance of the wires. The extractions used are
+``build/signoff/pace_bridge/netlists/NAME.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +134,7 @@ extracted ones, in `Verification and open items`_, come from
      - 99.9403
      - V/V
      - 99 to 101
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (gain)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (gain)
    * - Gain, DC sweep at the lowest supply
      - ff_hot with vdd at 3.0 V, vcm 0.7 and 1.3 V
      - 99.7595
@@ -140,7 +142,7 @@ extracted ones, in `Verification and open items`_, come from
      - 99.7921
      - V/V
      - 99 to 101
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (gain_ff_low)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (gain_ff_low)
    * - Gain, transient
      - Supply ramp, en, ±10 mV through the bridge with 50 Hz common mode, settled outputs
      - 99.7844
@@ -148,41 +150,51 @@ extracted ones, in `Verification and open items`_, come from
      - 99.9321
      - V/V
      - 99 to 101
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (function, function_tt)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (function, function_tt),
+       and ``signoff run signoff/pace_bridge_top.toml`` (function_top)
    * - -3 dB bandwidth
      - Differential gain, vcm 0.7 and 1.3 V
-     - 22.745
-     - 26.859
-     - 31.672
+     - 22.744
+     - 26.858
+     - 31.671
      - kHz
      - 10 or more
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (bandwidth)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (bandwidth)
    * - CMRR at 50 Hz, signed
      - Common-mode gain over differential gain, referred to the input, mean ± 3 sigma,
        worse bound, vcm 0.7 and 1.3 V
-     - 30.092
-     - 30.919
-     - 44.151
+     - 28.489
+     - 29.255
+     - 44.262
      - uV/V
      - -199.53 to 199.53
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (cmrr_tt, cmrr_ss_cold,
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (cmrr_tt, cmrr_ss_cold,
        cmrr_ff_hot)
    * - CMRR at 50 Hz in dB
      - 20 log10 of the inverse of the worse bound above
-     - 87.10
-     - 90.20
-     - 90.43
+     - 87.08
+     - 90.68
+     - 90.91
      - dB
      - 74 or more
-     - extracted, from the row above
+     - extracted whole, from the row above
    * - Input offset before trim
-     - tt, vcm 1.0 V, mean ± 3 sigma, worse bound (the other is -1.350)
+     - tt, vcm 1.0 V, mean ± 3 sigma of 30 samples, worse bound (the other is 0.949)
      -
-     - 1.4200
+     - -1.0013
      -
      - mV
      - -9 to 9
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (offset)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (offset)
+   * - Input offset before trim, 200 samples
+     - As above with 200 samples, worse bound (the other is -1.151), the better estimate
+       of the spread
+     -
+     - 1.153
+     -
+     - mV
+     - none
+     - extracted whole, ``make offset200``
    * - Input noise at 1 kHz
      - .noise, bridge resistance noiseless
      - 60.000
@@ -190,24 +202,26 @@ extracted ones, in `Verification and open items`_, come from
      - 76.488
      - nV/rtHz
      - 80 or less
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (noise)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (noise)
    * - Phase margin, input amplifiers
      - Lower of the common-mode and differential loops, at rest and at the worst
        output-current points
-     - 61.45
-     - 65.90
-     - 66.17
+     - 61.53
+     - 65.99
+     - 66.26
      - deg
      - 55 or more
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input)
+     - extracted leaves, with the top level's wire loads, ``signoff run
+       signoff/pace_bridge.toml`` (pm_input)
    * - Phase margin, input amplifiers at the lowest supply
      - ff_hot with vdd at 3.0 V
      -
-     - 60.95
+     - 61.03
      -
      - deg
      - 55 or more
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_input_ff_low)
+     - extracted leaves, with the top level's wire loads, ``signoff run
+       signoff/pace_bridge.toml`` (pm_input_ff_low)
    * - Phase margin, difference stage
      - 10 pF and 1 Mohm, at rest and at out = 0.5 V and 2.5 V
      - 65.87
@@ -215,7 +229,8 @@ extracted ones, in `Verification and open items`_, come from
      - 66.88
      - deg
      - 55 or more
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (pm_diff)
+     - extracted leaves, with the top level's wire loads, ``signoff run
+       signoff/pace_bridge.toml`` (pm_diff)
    * - Phase margin, front_end alone
      - Drawn leaf fed through the bridge halves, biased from bias_ref, each output
        loaded by the difference stage's input resistance, probes in phase and in antiphase,
@@ -238,20 +253,20 @@ extracted ones, in `Verification and open items`_, come from
    * - Start-up after the supply ramp
      - 10 us ramp with en following it, from the start of the ramp until the supply
        current is in its window and out has settled
-     - 21.40
-     - 25.26
-     - 31.59
+     - 17.90
+     - 17.90
+     - 24.53
      - us
      - 100 or less
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (startup)
    * - Start-up after en rises
      - en rising 100 us after the supply, from the edge, same criterion
-     - 8.679
-     - 19.44
-     - 25.30
+     - 9.173
+     - 14.01
+     - 18.23
      - us
      - 100 or less
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (startup)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (startup)
    * - Start-up of bias_ref alone
      - 10 us ramp with en following it, each output into a diode-connected PMOS, until
        every output current stays within 5 % of its final value, no figure unless every
@@ -263,13 +278,13 @@ extracted ones, in `Verification and open items`_, come from
      - 100 or less
      - extracted leaf, ``signoff run signoff/bias_ref.toml`` (start_bias)
    * - Supply current
-     - vcm 1.0 V, no differential input, settled after start-up
+     - vcm 1.0 V, no differential input, operating point
      - 15.38
      - 21.17
      - 30.15
      - uA
      - none
-     - extracted, ``make records`` (start-up record)
+     - extracted whole, ``make lfnoise``
    * - Power
      - tt, 3.3 V, transient after start-up
      -
@@ -277,7 +292,7 @@ extracted ones, in `Verification and open items`_, come from
      -
      - uW
      - 130 or less
-     - extracted, ``signoff run signoff/pace_bridge.toml`` (power)
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (power)
    * - Output swing, low
      - Whole amplifier into 10 pF and 1 Mohm, DC sweep of ±40 mV of differential input,
        vcm 0.7, 1.0 and 1.3 V, Typ at vcm 1.0 V (``vol`` of the model card)
@@ -286,7 +301,8 @@ extracted ones, in `Verification and open items`_, come from
      - 25.13
      - mV
      - 500 or less (output range)
-     - extracted, nominal runs of ``make model-records``
+     - extracted leaves with a schematic top level, nominal runs of ``make
+       model-records`` in the previous revision
    * - Output swing, high
      - As above (``voh`` of the model card)
      - 2.950
@@ -294,7 +310,8 @@ extracted ones, in `Verification and open items`_, come from
      - 3.557
      - V
      - 2.5 or more (output range)
-     - extracted, nominal runs of ``make model-records``
+     - extracted leaves with a schematic top level, nominal runs of ``make
+       model-records`` in the previous revision
    * - Gain linearity
      - Peak error from the best straight line over ±10 mV, 1 mV steps, vcm 1.0 V,
        referred to the input
@@ -303,18 +320,23 @@ extracted ones, in `Verification and open items`_, come from
      - 1.384
      - uV
      - none
-     - extracted, gain testbench of ``make model-records``
-   * - Area, leaves
-     - Sum of the drawn boxes of bias_ref, front_end and diff_stage (see `Area`_)
+     - extracted leaves with a schematic top level, gain testbench of ``make
+       model-records`` in the previous revision
+   * - Area
+     - Drawn box of the whole, 339.0 by 385.43 um (see `Layout`_)
      -
-     - 114,441
+     - 130,661
      -
      - um2
      - none
-     - drawn layouts, ``signoff run signoff/NAME.toml`` (``NAME.area_um2``)
+     - drawn layout, ``signoff run signoff/pace_bridge_top.toml``
+       (``pace_bridge.area_um2``)
 
-The CMRR in dB is lowest at ff_hot, where the worse bound is largest. The stretch rows of
-the specification are described under `Verification and open items`_.
+The CMRR in dB is lowest at ff_hot, where the worse bound is largest. A 3 sigma from 30
+samples scatters by about 13 %, so you should design with the 200-sample offset
+(`Offset from 200 samples`_). The output swing and linearity rows were not run again on
+the drawn whole. The stretch rows of the specification are described under
+`Verification and open items`_.
 
 Behavioural model
 -----------------
@@ -328,21 +350,21 @@ of the drawn stage.
 How the model is built
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every parameter comes from runs of the whole amplifier at the same corner, common mode
-and mismatch sample as the CMRR rows. ``scripts/model.tcl`` runs
-``benches/model_blocks.sp``, which builds pace_bridge exactly as the cmrr testbench does,
-with the three extracted leaves, so sample k draws the same mismatch in both. It reads
-each block in place: each input amplifier at ``inp`` (or ``inn``), its feedback node
-(``v(xdut.xfront.fbp)``, labelled in the drawn ``front_end``) and its output, and the
-difference stage at its inputs, its summing nodes (``v(xdut.xdiff.np)`` and ``nn``) and
-``out``. The records are the common mode at 50 Hz, a differential sweep over frequency,
-a DC sweep of ±40 mV of differential input, whose middle point is the operating point and
-whose ends give the output swing, and a DC sweep of the common mode. The gain network's
-ratios come from the change across the ±10 mV part of the DC sweep, because at rest no
-current flows through Rg. The script writes the parameters into ``model.card`` and then
-simulates the model in a testbench that is fed and loaded as the whole amplifier's
-testbenches. The model's common-mode figure therefore comes from the block parameters
-through the model's own equations, and no transistor CMRR is copied into it.
+Every parameter comes from runs of the whole amplifier at the same corner, common mode and
+mismatch sample as the CMRR rows. ``scripts/model.tcl`` runs ``benches/model_blocks.sp``,
+which places the flat extraction of the drawn whole exactly as the cmrr testbench does, so
+sample k draws the same mismatch in both. It reads each block in place through the flat
+names that the top cell labels: each input amplifier at ``inp`` (or ``inn``), its feedback
+node (``v(xdut.xfront_fbp)``) and its output, and the difference stage at its inputs, its
+summing nodes (``v(xdut.xdiff_np)`` and ``xdiff_nn``) and ``out``. The records are the
+common mode at 50 Hz, a differential sweep over frequency, a DC sweep of ±40 mV of
+differential input, whose middle point is the operating point and whose ends give the
+output swing, and a DC sweep of the common mode. The gain network's ratios come from the
+change across the ±10 mV part of the DC sweep, because at rest no current flows through
+Rg. The script writes the parameters into ``model.card`` and then simulates the model in a
+testbench that is fed and loaded as the whole amplifier's testbenches. The model's
+common-mode figure therefore comes from the block parameters through the model's own
+equations, and no transistor CMRR is copied into it.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -372,57 +394,38 @@ records its common mode in ``vcm0``, and the curvature terms carry the error acr
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor figures and the model's CMRR come from
-``signoff run signoff/pace_bridge.toml``, which compares the rows ``cmrr_*`` with the
-rows ``model_cmrr_*``. Its goals ``model_cmrr_ratio_*`` hold the ratio of the two worse
-bounds between 0.70795 and 1.41254, within 3 dB. The transistor runs are extracted. The
-model's gain and bandwidth come from the nominal runs of ``make model-records``, and its
-offset from the 30 tt samples of the same target at vcm 1.0 V. Gain and bandwidth are the
-worse of vcm 0.7 and 1.3 V for both. CMRR is given as the two bounds of the mean ± 3 sigma
-of 30 samples.
+The CMRR figures below come from ``signoff run signoff/pace_bridge.toml``, which compares
+the rows ``cmrr_*`` (extracted whole) with the rows ``model_cmrr_*`` (model). Its goals
+``model_cmrr_ratio_*`` hold the ratio of the two worse bounds between 0.70795 and
+1.41254, within 3 dB. Each cell gives the two bounds of the mean ± 3 sigma of 30 samples,
+transistors first, in uV/V.
 
-tt:
+=========  ===========================================  ===========================================  =================  =======
+Corner     vcm 0.7 V, transistors / model               vcm 1.3 V, transistors / model               Worse bound        Ratio
+=========  ===========================================  ===========================================  =================  =======
+tt         -21.758 to 29.255 / -21.753 to 29.247        -23.762 to 25.137 / -23.759 to 25.134        29.255 / 29.247    0.99976
+ss_cold    -24.836 to 28.489 / -24.833 to 28.485        -25.936 to 26.754 / -25.934 to 26.751        28.489 / 28.485    0.99985
+ff_hot     -23.894 to 44.262 / -23.881 to 44.236        -21.981 to 25.435 / -21.976 to 25.427        44.262 / 44.236    0.99941
+=========  ===========================================  ===========================================  =================  =======
 
-=======================================  ==================  ==================  =====
-Figure                                   Transistors         Model               Unit
-=======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -22.132 to 30.919   -22.128 to 30.912   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -23.218 to 27.156   -23.216 to 27.152   uV/V
-CMRR at 50 Hz, worse bound               30.919              30.912              uV/V
-Ratio model/transistors                                      0.99976
-Gain                                     99.8793             99.867              V/V
--3 dB bandwidth                          26.859              26.94               kHz
-Offset, worse bound of mean ± 3 sigma    1.4200              1.422               mV
-=======================================  ==================  ==================  =====
+Gain, bandwidth and offset were compared in the previous revision, whose transistor runs
+placed the three leaf extractions with a schematic top level. The model's figures come
+from ``make model-records`` (gain and bandwidth from its nominal runs, the worse of vcm
+0.7 and 1.3 V, and the offset from its 30 tt samples at vcm 1.0 V), and the transistors'
+from ``signoff run signoff/pace_bridge.toml`` of that revision. Each cell gives the
+transistors, then the model.
 
-ss_cold:
+===========================  =======  ==================  ==================  ==================
+Figure                       Unit     tt                  ss_cold             ff_hot
+===========================  =======  ==================  ==================  ==================
+Gain                         V/V      99.8793 / 99.867    99.9184 / 99.894    99.7628 / 99.786
+-3 dB bandwidth              kHz      26.859 / 26.94      22.745 / 22.96      31.237 / 31.25
+Offset, worse bound          mV       1.4200 / 1.422
+===========================  =======  ==================  ==================  ==================
 
-=======================================  ==================  ==================  =====
-Figure                                   Transistors         Model               Unit
-=======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -23.967 to 30.092   -23.964 to 30.088   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -25.201 to 28.263   -25.200 to 28.261   uV/V
-CMRR at 50 Hz, worse bound               30.092              30.088              uV/V
-Ratio model/transistors                                      0.99985
-Gain                                     99.9184             99.894              V/V
--3 dB bandwidth                          22.745              22.96               kHz
-=======================================  ==================  ==================  =====
-
-ff_hot:
-
-=======================================  ==================  ==================  =====
-Figure                                   Transistors         Model               Unit
-=======================================  ==================  ==================  =====
-CMRR at 50 Hz, vcm 0.7 V                 -24.846 to 44.151   -24.834 to 44.125   uV/V
-CMRR at 50 Hz, vcm 1.3 V                 -21.709 to 27.520   -21.705 to 27.512   uV/V
-CMRR at 50 Hz, worse bound               44.151              44.125              uV/V
-Ratio model/transistors                                      0.99943
-Gain                                     99.7628             99.786              V/V
--3 dB bandwidth                          31.237              31.25               kHz
-=======================================  ==================  ==================  =====
-
-The offset is specified at tt only, so it is compared there. The model's bandwidth is
-within 1 % of the transistors' at every corner.
+The model's bandwidth was within 1 % of the transistors' at every corner. The drawn whole
+gives the same gains as the leaf extractions and bandwidths within 0.001 kHz of theirs
+(`Electrical characteristics`_).
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -431,22 +434,28 @@ Limits of the model
 * ``en`` sets only the supply current. The signal path is modelled with ``en`` high, so
   the model still drives ``out`` when ``en`` is low.
 * The nonlinearity comes from the DC sweep of the whole amplifier, read at each block,
-  and its peak error is within 2 % of the transistors' (0.577 against 0.567 uV at tt,
-  `Gain linearity`_).
+  and its peak error is within 2 % of the transistors' (0.577 against 0.567 uV at tt in
+  the previous revision's ``make model-records``, `Gain linearity`_).
 * The quadrature terms of the common-mode errors and dividers are measured at 50 Hz and
-  grow linearly with frequency. The model's CMRR follows the transistors' to within
-  0.5 % up to 1 kHz. From about 3 to 30 kHz its magnitude is up to 25 % low, and at
-  100 kHz it is 8 to 19 % high (`CMRR against frequency`_).
+  grow linearly with frequency. In the previous revision's records the model's CMRR
+  followed the transistors' to within 0.5 % up to 1 kHz. From about 3 to 30 kHz its
+  magnitude was up to 25 % low, and at 100 kHz it was 8 to 19 % high (`CMRR against
+  frequency`_).
 * The output swing is a smooth limit between ``vol`` and ``voh``, and the model has no
   slew-rate limit.
 
 Typical performance curves
 --------------------------
 
-The curves come from ``make records`` (``benches/records/records.toml``, transistors
-with every leaf extracted) and ``make model-records`` (the model, with the transistors'
-DC sweeps beside it), both run on the revision that this datasheet describes. Their data
-files are in ``build/records/data``.
+The curves come from ``make records`` (``benches/records/records.toml``) and ``make
+model-records`` (the model, with the transistors' DC sweeps beside it). Neither target
+was run again after the top level was drawn. Every curve and table in this section,
+except the noise by device group, therefore comes from the previous revision's runs,
+whose transistor netlist placed the three leaf extractions with a schematic top level
+and its estimated wire loads. The
+configuration of ``make records`` now lists the drawn whole alone, so the next run of
+either target gives figures on the extracted whole. The data files are in
+``build/records/data``.
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
@@ -454,7 +463,8 @@ Frequency response
 .. image:: plots/bode.png
    :alt: Differential gain and phase against frequency at three corners
 
-Differential gain at vcm 1.0 V, nominal, ``make records``, extracted.
+Differential gain at vcm 1.0 V, nominal, ``make records`` of the previous revision,
+extracted leaves with a schematic top level.
 
 ========  ==========  ==============
 Corner    Gain (V/V)  -3 dB (kHz)
@@ -470,8 +480,8 @@ CMRR against frequency
 .. image:: plots/cmrr_frequency.png
    :alt: Magnitude of the worse CMRR bound against frequency, transistors and model
 
-Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` (extracted) and
-``make model-records`` (model).
+Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` of the previous revision
+(extracted leaves with a schematic top level) and ``make model-records`` (model).
 
 ==========  ======================  ======================
 Frequency   vcm 0.7 V (uV/V)        vcm 1.3 V (uV/V)
@@ -496,7 +506,8 @@ CMRR against common mode
 .. image:: plots/cmrr_vcm.png
    :alt: Mean and 3 sigma band of the 50 Hz CMRR against the input common mode
 
-CMRR at 50 Hz at tt, 30 samples, ``make records``, extracted.
+CMRR at 50 Hz at tt, 30 samples, ``make records`` of the previous revision, extracted
+leaves with a schematic top level.
 
 =========  ===========  ============  ==================
 vcm (V)    Mean (uV/V)  Sigma (uV/V)  Worse bound (uV/V)
@@ -517,7 +528,8 @@ Common-mode error in time
    :alt: Output error referred to the input during a 50 Hz common-mode sweep, model
 
 Falling half of a 0.7 to 1.3 V sine at 50 Hz, output change from rest divided by 100,
-``make model-records``, model (30 tt samples, cards at vcm 1.0 V).
+``make model-records`` of the previous revision, model (30 tt samples, cards at vcm
+1.0 V).
 
 =========  ===========  =============
 vcm (V)    Mean (uV)    3 sigma (uV)
@@ -538,8 +550,9 @@ Gain linearity
 .. image:: plots/linearity.png
    :alt: Error from the best straight line against differential input, model and transistors
 
-Error from the best straight line at vcm 1.0 V, ``make model-records``, model in 0.05 mV
-steps and transistors (extracted) in 1 mV steps.
+Error from the best straight line at vcm 1.0 V, ``make model-records`` of the previous
+revision, model in 0.05 mV steps and transistors (extracted leaves with a schematic top
+level) in 1 mV steps.
 
 ========  ==============  ==================  ==============  ==================
 Corner    Model gain      Model peak (uV)     Transistor      Transistor
@@ -559,7 +572,8 @@ Input noise
 .. image:: plots/noise.png
    :alt: Input noise density against frequency at three corners
 
-Input noise density, nominal, bridge resistance noiseless, ``make records``, extracted.
+Input noise density, nominal, bridge resistance noiseless, ``make records`` of the
+previous revision, extracted leaves with a schematic top level.
 
 ==========  ==========  ==========  ==========
 Frequency   tt          ss_cold     ff_hot
@@ -578,8 +592,9 @@ every corner.
 
 Input noise at 1 kHz by device group, referred to the input, from ``make noise-groups``
 (``signoff sim signoff/pace_bridge.toml noise --schematic``). It is a schematic run,
-because the extraction renumbers the devices that the groups are matched by. The groups
-add in power to the total.
+because the extraction renumbers the devices that the groups are matched by. The
+schematic carries no load for the wires between the leaves, and at 1 kHz tens of
+femtofarads change nothing. The groups add in power to the total.
 
 =========================  =========  =========  =========
 Group (nV/rtHz)            tt         ss_cold    ff_hot
@@ -604,7 +619,9 @@ Start-up
    :alt: Output and supply current after a 10 us supply ramp at three corners
 
 Output and supply current from the start of a 10 us supply ramp with ``en`` following
-it, ``make records``, extracted.
+it, ``make records`` of the previous revision, extracted leaves with a schematic top
+level. On the drawn whole the start-up row gives 17.90, 24.53 and 22.06 us
+(`Electrical characteristics`_).
 
 ========  ================  ==========  ==================
 Corner    Start-up (us)     out (V)     Supply current (uA)
@@ -613,27 +630,6 @@ tt        25.26             1.5         21.17
 ss_cold   31.59             1.5         15.38
 ff_hot    21.40             1.5         30.15
 ========  ================  ==========  ==================
-
-Drawn leaves
-~~~~~~~~~~~~
-
-.. image:: bias_ref_layout.png
-   :alt: Layout of bias_ref
-
-.. image:: front_end_layout.png
-   :alt: Layout of front_end
-
-.. image:: diff_stage_layout.png
-   :alt: Layout of diff_stage
-
-Layouts drawn by ``make layout`` and pictured by ``make layout-png``, from the top:
-``bias_ref``, ``front_end`` and ``diff_stage``. In ``front_end`` one ``opamp_in`` is drawn
-once and placed twice, mirrored about the block's axis, with the gain network's 22 strips
-(20 units and a dummy at each end, Rg in the centre) between the two amplifiers. In
-``diff_stage`` every 200 kohm unit is ten straight segments of 76.94 um in series, placed
-in two bands of a common-centroid array beside ``opamp_out``, with dummies on every side.
-Each leaf gives no DRC violation in the kit's KLayout deck and matches in netgen in
-``signoff run signoff/NAME.toml``.
 
 Supply current by block
 -----------------------
@@ -655,22 +651,73 @@ ff_hot     1.71      7.63        7.63        13.16       30.15    0.25
 
 The current follows the reference, so it is highest at ff_hot and lowest at ss_cold.
 
-Area
-----
+Layout
+------
 
-Every leaf is drawn. The areas are the drawn boxes (``NAME.area_um2`` of
-``signoff run signoff/NAME.toml``).
+.. image:: pace_bridge_layout.png
+   :alt: Layout of pace_bridge
 
-============  ==============  ==========  ======
-Leaf          Box (um)        Area (um2)  Aspect
-============  ==============  ==========  ======
-bias_ref      131.5 by 52.5   6,902       2.5
-front_end     323.4 by 191.2  61,841      1.7
-diff_stage    268.2 by 170.4  45,698      1.6
-Sum                           114,441
-============  ==============  ==========  ======
+pace_bridge is one drawn block, built by ``make layout`` from its Magic script
+``layout/pace_bridge.tcl`` into ``build/gds/pace_bridge.gds`` with its abstract
+``build/lef/pace_bridge.lef``. The top level places ``front_end`` across the top,
+``diff_stage`` below it and ``bias_ref``, turned, beside it, and wires them. A supply ring
+runs round the block, vss on TopMetal1 and vdd on TopMetal2 above it. ``outp`` and
+``outn`` run from ``front_end`` to ``diff_stage`` as a pair of equal length on the same
+layers. The top cell labels the flat names ``xfront_fbp``, ``xfront_fbn``,
+``xfront_xa_x``, ``xfront_xb_x``, ``xdiff_np``, ``xdiff_nn``, ``outp``, ``outn``,
+``ib_a``, ``ib_b`` and ``ib_d``, so that you can probe them in the extracted netlist.
 
-The sum leaves out the wiring between the leaves, because the top level is not drawn.
+The pins are placed as in the LEF. Positions are the pin's centre from the block's
+lower left corner.
+
+=========  ==========  ============  ==================
+Pin        Layer       Side          Position (um)
+=========  ==========  ============  ==================
+vdd        TopMetal2   top (ring)    full width
+vss        TopMetal1   top (ring)    full width
+inp        Metal5      left          y = 252.5
+inn        Metal5      right         y = 252.5
+ref        Metal4      bottom        x = 162.0
+en         Metal3      bottom        x = 322.9
+out        Metal5      bottom        x = 228.2
+=========  ==========  ============  ==================
+
+The areas are the drawn boxes, ``NAME.area_um2`` of ``signoff run signoff/NAME.toml``,
+and the whole's is that of ``signoff run signoff/pace_bridge_top.toml``.
+
+=====================  ===============  ==========  ======
+Block                  Box (um)         Area (um2)  Aspect
+=====================  ===============  ==========  ======
+pace_bridge (whole)    339.0 by 385.43  130,661     1.14
+bias_ref               131.5 by 52.5    6,902       2.5
+front_end              323.4 by 191.2   61,841      1.7
+diff_stage             268.2 by 170.4   45,698      1.6
+=====================  ===============  ==========  ======
+
+The leaves take 114,441 um2, and the ring and the wiring between the leaves take the
+other 16,220 um2.
+
+.. image:: bias_ref_layout.png
+   :alt: Layout of bias_ref
+
+.. image:: front_end_layout.png
+   :alt: Layout of front_end
+
+.. image:: diff_stage_layout.png
+   :alt: Layout of diff_stage
+
+The leaves, from the top: ``bias_ref``, ``front_end`` and ``diff_stage``, pictured by
+``make layout-png``. In ``front_end`` one ``opamp_in`` is drawn once and placed twice,
+mirrored about the block's axis, with the gain network's 22 strips (20 units and a dummy
+at each end, Rg in the centre) between the two amplifiers. In ``diff_stage`` every
+200 kohm unit is ten straight segments of 76.94 um in series, placed in two bands of a
+common-centroid array beside ``opamp_out``, with dummies on every side.
+
+The whole and each leaf give no DRC violation in the kit's KLayout deck and match in
+netgen in ``signoff run signoff/NAME.toml``, and the whole's LEF passes signoff's LEF
+check in ``signoff run signoff/pace_bridge_top.toml``. That run also holds the locked row
+``function_top`` on the flat extraction of the whole: 99.899, 99.932 and 99.784 V/V at
+tt, ss_cold and ff_hot.
 
 Regulated-cascode tail
 ----------------------
@@ -731,7 +778,8 @@ stage passes the common mode with a gain of exactly 1, so it cancels there and o
 difference between A and B reaches the output. The CMRR of pace_bridge is set mainly by
 the resistor matching of the difference stage. In ``doc/error_budget.rst`` the resistor
 ratios give 29.51 uV/V of the 31.1 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
-schematic, ``make budget``). The booster makes the tail current nearly independent of
+``make budget``, a schematic run without the loads of the wires between the leaves,
+which change nothing at 50 Hz). The booster makes the tail current nearly independent of
 the common mode, but in these runs it leaves the amplifier's own 50 Hz error unchanged
 to within 0.0025 uV/V.
 
@@ -739,13 +787,13 @@ Verification and open items
 ---------------------------
 
 ``make test`` builds the model, runs the tcltest cases of the measurement scripts
-(``tclsh tests/all.tcl``), draws the three leaves, runs ``signoff run`` on each
-configuration in ``signoff/`` side by side, and prints ``signoff/pending``. CI runs
-``.ci/run``, which installs the Debian packages it uses, checks that ngspice, OpenVAF,
-Magic, netgen, signoff and the KLayout Python module are present, calls ``make test`` and
-prints its wall time (1163 s on a clean clone). ``make records``, ``make model-records``,
-``make budget``, ``make montecarlo`` and ``make noise-groups`` are long runs outside
-``make test``.
+(``tclsh tests/all.tcl``), draws the three leaves and the top level, runs ``signoff run``
+on each configuration in ``signoff/`` and the block testbenches (``make blocks`` at tt)
+side by side, and prints ``signoff/pending``. CI runs ``.ci/run``, which installs the
+Debian packages it uses, checks that ngspice, OpenVAF, Magic, netgen, xschem, signoff and
+the KLayout Python module are present, calls ``make test`` and prints its wall time. ``make records``, ``make model-records``, ``make
+budget``, ``make montecarlo`` and ``make noise-groups`` are long runs outside ``make
+test``.
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every failing item is on the pending list.
@@ -758,16 +806,14 @@ every failing item is on the pending list.
      - Verdict
    * - ``signoff run signoff/pace_bridge.toml``
      - ``SIGNOFF PASS``. 20 of 20 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
+   * - ``signoff run signoff/pace_bridge_top.toml``
+     - ``SIGNOFF PASS``. DRC, LVS, extraction, the LEF check and ``function_top`` pass.
    * - ``signoff run signoff/bias_ref.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction, ``start_bias`` and the planted fault pass.
    * - ``signoff run signoff/front_end.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_front`` pass.
    * - ``signoff run signoff/diff_stage.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_diff`` pass.
-
-The release bars give the same picture: ``signoff run signoff/NAME.toml --release`` ends
-in ``SIGNOFF PASS`` for all four configurations, since nothing is open except the noise
-stretch row, which gates nothing.
 
 Each leaf's own row, on its extraction and on its schematic
 (``signoff sim signoff/NAME.toml BENCH --schematic``):
@@ -787,38 +833,45 @@ Each cell gives the extracted figure, then the schematic one.
 of ``front_loop`` inject at both amplifiers at once, in phase and in antiphase, as the
 whole amplifier's stability testbench does.
 
-The whole amplifier's rows on the extractions beside the same testbenches on the
-schematics:
+The table below sets the whole amplifier's rows on the extracted whole beside the same
+testbenches in the previous revision, which placed the three leaf extractions with a
+schematic top level and its estimated wire loads. Each cell gives the extracted whole,
+then the extracted leaves. The stability rows, marked *(leaves)*, run on the leaf
+extractions in both, now with the top level's wire loads from ``make wire-loads``. CMRR
+is the worse bound of mean ± 3 sigma over both common-mode ends, the gain and bandwidth
+the worse common-mode end, and the start-up the slower of its two cases.
 
-Each cell gives the extracted figure, then the schematic one. CMRR is the worse bound of
-mean ± 3 sigma over both common-mode ends, the gain and bandwidth the worse common-mode
-end, and the start-up the slower of its two cases.
+====================================  =======  ==================  ==================  ==================
+Row                                   Unit     tt                  ss_cold             ff_hot
+====================================  =======  ==================  ==================  ==================
+Gain, transient                       V/V      99.899 / 99.899     99.932 / 99.932     99.784 / 99.784
+Gain, DC sweep                        V/V      99.879 / 99.879     99.918 / 99.918     99.763 / 99.763
+-3 dB bandwidth                       kHz      26.86 / 26.86       22.74 / 22.75       31.24 / 31.24
+CMRR at 50 Hz                         uV/V     29.25 / 30.92       28.49 / 30.09       44.26 / 44.15
+Offset, worse bound                   mV       -1.001 / 1.420
+Input noise at 1 kHz                  nV/rtHz  66.93 / 66.93       60.00 / 60.00       76.49 / 76.49
+Phase margin, input amps (leaves)     deg      65.99 / 65.90       66.26 / 66.17       61.53 / 61.45
+Phase margin, diff. stage (leaves)    deg      66.88 / 66.88       66.77 / 66.77       65.87 / 65.87
+Start-up                              us       17.90 / 25.26       24.53 / 31.59       22.06 / 21.40
+Power at 3.3 V                        uW       69.87 / 69.87
+Model CMRR at 50 Hz                   uV/V     29.25 / 30.91       28.48 / 30.09       44.24 / 44.13
+Ratio model/transistors               -        0.99976 / 0.99976   0.99985 / 0.99985   0.99941 / 0.99943
+Gain at 3.0 V                         V/V                                              99.760 / 99.760
+Phase margin at 3.0 V (leaves)        deg                                              61.03 / 60.95
+====================================  =======  ==================  ==================  ==================
 
-============================  =======  ================  ================  ================
-Row                           Unit     tt                ss_cold           ff_hot
-============================  =======  ================  ================  ================
-Gain, transient               V/V      99.899 / 99.899   99.932 / 99.932   99.784 / 99.784
-Gain, DC sweep                V/V      99.879 / 99.879   99.918 / 99.918   99.763 / 99.763
--3 dB bandwidth               kHz      26.86 / 26.70     22.75 / 22.63     31.24 / 31.04
-CMRR at 50 Hz                 uV/V     30.92 / 27.65     30.09 / 28.98     44.15 / 43.13
-Offset                        mV       1.420 / 1.063
-Input noise at 1 kHz          nV/rtHz  66.93 / 66.98     60.00 / 60.04     76.49 / 76.55
-Phase margin, input amps      deg      65.90 / 67.50     66.17 / 67.84     61.45 / 62.90
-Phase margin, diff. stage     deg      66.88 / 68.39     66.77 / 68.21     65.87 / 67.45
-Start-up                      us       25.26 / 26.16     31.59 / 32.89     21.40 / 21.81
-Power at 3.3 V                uW       69.87 / 69.85
-Model CMRR at 50 Hz           uV/V     30.91 / 27.65     30.09 / 28.98     44.13 / 43.11
-Gain at 3.0 V                 V/V                                          99.760 / 99.760
-Phase margin at 3.0 V         deg                                          60.95 / 62.39
-============================  =======  ================  ================  ================
+The figures on the whole come from ``signoff run signoff/pace_bridge.toml`` (``make
+signoff``), and those on the leaves from the same command in the last CI run before the
+top level was drawn. With the measured top-level wire loads, which are smaller than the
+estimates they replace, the input amplifiers' margin is 0.08 to 0.09 degrees higher and
+the difference stage's is unchanged. The gain, noise and power are unchanged. The start-up
+after the supply ramp is 7.4 and 7.1 us shorter at tt and ss_cold and 0.7 us longer at
+ff_hot. The 30-sample offset changes sign and falls from 1.420 to 1.001 mV, while the 200
+samples of ``make offset200`` give 1.153 mV on the whole against 1.285 mV on the leaves.
 
-The extracted figures come from the clean-clone run of ``.ci/run`` and the schematic ones
-from ``signoff sim signoff/pace_bridge.toml function gain cmrr offset noise stability
-startup power model --corner tt,ss_cold,ff_hot --schematic``. The extraction costs the
-input amplifiers 1.4 to 1.7 degrees of margin and the difference stage 1.5 to 1.6 degrees,
-and it raises the 3 sigma CMRR by 1 to 3 uV/V and the offset from 1.06 to 1.42 mV.
-
-The planted faults show that the rows catch real defects.
+The planted faults show that the rows catch real defects. Each is built by ``make
+layout`` in the fault run of ``signoff run signoff/pace_bridge.toml``, so the rows
+simulate the extraction of the drawn whole with the slip in it.
 
 .. list-table::
    :header-rows: 1
@@ -828,251 +881,224 @@ The planted faults show that the rows catch real defects.
      - Caught by
      - Result
    * - Start-up injector XMSU of ``bias_ref`` left out, in its schematic and its drawing
+       (``tests/faults/no_startup.patch``)
      - ``startup`` (pace_bridge), ``start_bias`` (bias_ref)
-     - no start-up figure at tt and ss_cold in both
+     - No start-up figure at tt and ss_cold in both (2 of 3 runs gave no value), and
+       186.9 us after en at ff_hot in pace_bridge
    * - One R4 unit of ``diff_stage`` strapped end to end, in the drawing only
+       (``tests/faults/r4_unit_bypassed.patch``)
      - ``cmrr_tt``
-     - -1029.8 uV/V at vcm 1.3 V, while the schematic passes
-   * - Difference stage's bias pin on ``ib_b`` instead of ``ib_d``, in the top level
+     - -1031.448 uV/V at vcm 1.3 V, 3 sigma of 30 samples
+   * - Difference stage's bias pin on ``ib_b`` instead of ``ib_d``, in the top level's
+       schematic and its drawing (``tests/faults/diff_bias_on_b.patch``)
      - ``model_cmrr_tt``
-     - 272.7 uV/V at vcm 1.3 V
+     - 289.2475 uV/V at vcm 1.3 V, 3 sigma of 30 samples
 
 The stretch rows are printed but do not gate the sign-off. ``cmrr_86db`` (50.119 uV/V,
-86 dB) is met at every corner (30.92 at tt, 30.09 at ss_cold and 44.15 at ff_hot). ``noise_50nv`` (50 nV/rtHz) is missed at
-every corner (66.93, 60.00 and 76.49 nV/rtHz). ``signoff/pending`` lists the open items with their
-reasons, and holds only the noise stretch row.
+86 dB) is met at every corner (29.25 at tt, 28.49 at ss_cold and 44.26 uV/V at ff_hot).
+``noise_50nv`` (50 nV/rtHz) is missed at every corner (66.93, 60.00 and 76.49 nV/rtHz).
+``signoff/pending`` lists the open items with their reasons, and holds only the noise
+stretch row.
 
 The project's own measurement of LU.b and the wide-line spacing rules is the command
-testbench ``rules`` of ``signoff/pace_bridge.toml``, run on every drawn leaf.
+testbench ``rules`` of ``signoff/pace_bridge.toml``, run on every drawn leaf and on the
+drawn whole, TopMetal2 included.
 
 ============  ============================  ==========================
-Leaf          LU.b, farthest N+ point (um)  Wide-line spacing errors
+Block         LU.b, farthest N+ point (um)  Wide-line spacing errors
 ============  ============================  ==========================
-bias_ref      5.12                     0
-front_end     5.55                    0
-diff_stage    3.423                     0
+bias_ref      5.12                          0
+front_end     5.55                          0
+diff_stage    3.423                         0
+pace_bridge   5.55                          0
 Limit         20                            0
 ============  ============================  ==========================
 
 Supply rejection, mains rejection and offset drift
 --------------------------------------------------
 
-These lines are the records of four make targets outside ``make test``. Each target runs
-its testbenches and prints its table. The testbenches place ``pace_bridge`` as one
-instance, fed through the bridge model (1.75 kohm in series with each input, on a common
-mode of 1.0 V unless a line gives another), with ``ref`` driven from 1.5 V through
-10 ohm and ``out`` loaded with 10 pF and 1 Mohm. Every figure comes from the extracted
-leaves with the top level from its schematic and its estimated wire loads. The mismatch
-samples use signoff's fixed seeds, so sample k is the same draw as in the rows of the
-specification. Each AC testbench reads the supply current at its operating point first,
-and its script gives no figure when the current lies outside the working window of its
-corner. The data files are written to ``build/records/data``.
+These lines are the records of make targets outside ``make test``, each of which prints
+its table. Every testbench places the flat extraction of the drawn whole as one instance
+(*extracted whole*), fed through the bridge model (1.75 kohm in series with each input,
+on a common mode of 1.0 V unless a line gives another), with ``ref`` driven from 1.5 V
+through 10 ohm and ``out`` loaded with 10 pF and 1 Mohm. The mismatch samples use
+signoff's fixed seeds, so sample k is the same draw as in the rows of the specification.
+A testbench gives no figure when the supply current at its operating point lies outside
+the working window of its corner. The data files are written to ``build/records/data``.
 
 ================================  =========  =========  =========  =====  ===================
 Line                              tt         ss_cold    ff_hot     Unit   Run
 ================================  =========  =========  =========  =====  ===================
-PSRR at 50 Hz                     102.8      102.3      102.7      dB     ``make psrr``
-PSRR at 1 kHz                     102.5      101.8      102.6      dB     ``make psrr``
-CMRR at 50 Hz                     90.20      90.43      87.10      dB     ``make cmrr60``
-CMRR at 60 Hz                     90.05      90.11      87.08      dB     ``make cmrr60``
-Offset drift, worse bound         -1.285                           uV/C   ``make drift``
-Offset, worse bound, 200 samples  1.285                            mV     ``make offset200``
+PSRR at 50 Hz                     103.0      102.3      102.9      dB     ``make psrr``
+PSRR at 1 kHz                     102.8      102.1      102.7      dB     ``make psrr``
+CMRR at 50 Hz                     90.68      90.91      87.08      dB     ``make cmrr60``
+CMRR at 60 Hz                     90.47      90.48      87.04      dB     ``make cmrr60``
+Offset drift, worse bound         0.8815                           uV/C   ``make drift``
+Offset, worse bound, 200 samples  1.153                            mV     ``make offset200``
 ================================  =========  =========  =========  =====  ===================
 
 Every line is the worse bound of mean ± 3 sigma of 30 samples, except the last, which
-takes 200. The source of every line is the extracted leaves with a schematic top level.
+takes 200.
 
 Power-supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/records/psrr.sp`` drives ``vdd`` with an AC source while the inputs, ``ref``
-and ``en`` stay quiet, and ``scripts/psrr.tcl`` refers the output's response to the input
-by dividing it by the differential gain of the same run at the same frequency. The figure
-is signed as the CMRR rows are, 1e6 sign(Re(Avdd/Adm)) abs(Avdd/Adm) in uV/V, and PSRR
-is 20 log10 of the inverse of the worse bound of its mean ± 3 sigma. The conditions are
-vcm 1.0 V, no differential input, ``en`` held at the DC supply of the corner and 30
-samples at each corner. The run is ``make psrr``, on extracted leaves with a schematic
-top level.
+``make psrr`` drives ``vdd`` with an AC source in ``benches/records/psrr.sp`` and
+``scripts/psrr.tcl`` divides the output's response by the differential gain of the same
+run at the same frequency, signed as the CMRR rows are (1e6 sign(Re(Avdd/Adm))
+abs(Avdd/Adm) in uV/V). PSRR is 20 log10 of the inverse of the worse bound. The
+conditions are vcm 1.0 V, no differential input, ``en`` at the DC supply of the corner
+and 30 samples at each corner.
 
 =========  =========  ===========  ==============  ==================  =========
 Corner     Frequency  Mean (uV/V)  3 sigma (uV/V)  Worse bound (uV/V)  PSRR (dB)
 =========  =========  ===========  ==============  ==================  =========
-tt         50 Hz      -0.032       7.216           -7.248              102.8
-tt         1 kHz      -0.081       7.401           -7.482              102.5
-ss_cold    50 Hz      -0.046       7.658           -7.704              102.3
-ss_cold    1 kHz      -0.147       7.962           -8.109              101.8
-ff_hot     50 Hz      0.054        7.241           7.295               102.7
-ff_hot     1 kHz      0.005        7.399           7.404               102.6
+tt         50 Hz      0.463        6.653           7.117               103.0
+tt         1 kHz      0.385        6.884           7.269               102.8
+ss_cold    50 Hz      0.602        7.031           7.633               102.3
+ss_cold    1 kHz      0.475        7.402           7.877               102.1
+ff_hot     50 Hz      0.248        6.924           7.172               102.9
+ff_hot     1 kHz      0.157        7.132           7.289               102.7
 =========  =========  ===========  ==============  ==================  =========
 
-The mean stays within 0.15 uV/V of zero up to 1 kHz at every corner, so the supply gain
+The mean stays within 0.61 uV/V of zero up to 1 kHz at every corner, so the supply gain
 there is set by mismatch and its sign changes from sample to sample.
 
 .. image:: plots/psrr.png
    :alt: PSRR of the worse bound against frequency at three corners, with the tt band
 
-PSRR of the worse bound of mean ± 3 sigma against frequency, 30 samples at each corner,
-``make psrr``, extracted leaves with a schematic top level. The band at tt runs from the
-worse bound to the better one, and it reaches the top of the plot wherever mean ± 3 sigma
-holds zero, which is up to about 10 kHz.
+PSRR of the worse bound against frequency, 30 samples at each corner, ``make psrr``,
+extracted whole. The band at tt runs from the worse bound to the better one, and it
+reaches the top of the plot wherever mean ± 3 sigma holds zero, which is up to about
+6 kHz.
 
 ==========  ==========  ==========  ==========
 Frequency   tt (dB)     ss_cold     ff_hot
                         (dB)        (dB)
 ==========  ==========  ==========  ==========
-1 Hz        102.8       102.3       102.7
-10 Hz       102.8       102.3       102.7
-100 Hz      102.8       102.3       102.7
-1 kHz       102.5       101.8       102.6
-10 kHz      93.4        90.0        95.1
-100 kHz     49.9        44.2        54.6
-1 MHz       -3.0        -8.2        0.5
+1 Hz        103.0       102.3       102.9
+10 Hz       103.0       102.3       102.9
+100 Hz      103.0       102.3       102.9
+1 kHz       102.8       102.1       102.7
+10 kHz      94.6        91.5        96.6
+100 kHz     52.3        47.3        56.4
+1 MHz       4.0         -0.2        6.8
 ==========  ==========  ==========  ==========
 
-Above about 3 kHz the mean supply gain grows (-10.6 uV/V at 10 kHz at tt). Above the
+Above about 3 kHz the mean supply gain grows (-11.0 uV/V at 10 kHz at tt). Above the
 amplifier's bandwidth the rejection falls by 40 to 50 dB per decade, because the
 differential gain that the figure is divided by falls too.
 
 CMRR at 50 and 60 Hz
 ~~~~~~~~~~~~~~~~~~~~
 
-``benches/records/cmrr60.sp`` runs AC at 50, 55 and 60 Hz, first with the differential
-drive and then with the common-mode drive, and ``scripts/cmrr60.tcl`` takes the cmrr
-row's figure at 50 and 60 Hz with the computation of ``scripts/cmrr.tcl``: 1e6
-sign(Re(Acm/Adm)) abs(Acm/Adm) in uV/V, mean ± 3 sigma, the worse bound over both common
-modes, and that bound in dB. The conditions are 30 samples at vcm 0.7 and 1.3 V at every
-corner, no differential input at rest. The run is ``make cmrr60``, on extracted leaves
-with a schematic top level.
+``make cmrr60`` runs AC at 50, 55 and 60 Hz in ``benches/records/cmrr60.sp``, first with
+the differential drive and then with the common-mode drive, and ``scripts/cmrr60.tcl``
+takes the figure of the cmrr rows at 50 and 60 Hz with the computation of
+``scripts/cmrr.tcl``. The conditions are 30 samples at vcm 0.7 and 1.3 V at every
+corner, with no differential input at rest.
 
 =========  =========  =====================  =====================  ==================
 Corner     Frequency  vcm 0.7 V (uV/V)       vcm 1.3 V (uV/V)       Worse bound
                       mean, 3 sigma          mean, 3 sigma
 =========  =========  =====================  =====================  ==================
-tt         50 Hz      4.394, 26.53           1.969, 25.19           30.92 uV/V, 90.20 dB
-tt         60 Hz      4.429, 27.00           2.055, 25.69           31.43 uV/V, 90.05 dB
-ss_cold    50 Hz      3.062, 27.03           1.531, 26.73           30.09 uV/V, 90.43 dB
-ss_cold    60 Hz      3.167, 28.06           1.612, 27.85           31.23 uV/V, 90.11 dB
-ff_hot     50 Hz      9.652, 34.50           2.905, 24.61           44.15 uV/V, 87.10 dB
-ff_hot     60 Hz      9.688, 34.57           2.923, 24.82           44.25 uV/V, 87.08 dB
+tt         50 Hz      3.748, 25.51           0.688, 24.45           29.25 uV/V, 90.68 dB
+tt         60 Hz      3.796, 26.15           0.739, 25.17           29.95 uV/V, 90.47 dB
+ss_cold    50 Hz      1.826, 26.66           0.409, 26.34           28.49 uV/V, 90.91 dB
+ss_cold    60 Hz      1.853, 28.08           0.479, 27.79           29.94 uV/V, 90.48 dB
+ff_hot     50 Hz      10.18, 34.08           1.727, 23.71           44.26 uV/V, 87.08 dB
+ff_hot     60 Hz      10.20, 34.24           1.722, 24.03           44.45 uV/V, 87.04 dB
 =========  =========  =====================  =====================  ==================
 
 The worse bound is at vcm 0.7 V at every corner and frequency. The 50 Hz figures equal
-those of the cmrr rows in `Electrical characteristics`_ (30.919, 30.092 and 44.151 uV/V),
-because the samples are the same draws. At 60 Hz the CMRR is 0.02 to 0.32 dB lower.
+those of the cmrr rows in `Electrical characteristics`_ (29.255, 28.489 and 44.262 uV/V),
+because the samples are the same draws on the same netlist. At 60 Hz the CMRR is 0.04 to
+0.43 dB lower.
 
 Offset drift
 ~~~~~~~~~~~~
 
-The offset row's own testbench (``benches/offset.sp``, a 250 us transient after a 10 us
-supply ramp, out minus ref averaged from 220 us and divided by 100) runs on each of 30
+``make drift`` runs the offset row's own testbench (``benches/offset.sp``) on each of 30
 samples at -40, 27 and 125 C, and ``scripts/drift.tcl`` fits a least-squares line to each
 sample's three offsets. The conditions are the tt process, 3.3 V, typical passives, vcm
-1.0 V and no differential input. The line is defined at the tt process, so ss_cold and
-ff_hot give no figure. The run is ``make drift``, on extracted leaves with a schematic
-top level.
-
-The supply current follows the temperature, so each temperature has its own working
-window, the typical current within 15 % as for the corners: 14.7 to 20.0 uA at -40 C
-(17.35 uA typical), 18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C (26.62 uA
-typical). A sample outside its window gives no figure.
+1.0 V and no differential input, so ss_cold and ff_hot give no figure. Each temperature
+has its own working window, the typical current within 15 %: 14.7 to 20.0 uA at -40 C,
+18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C.
 
 =======================  ========  ========  ========  ============
 Figure                   Mean      Sigma     3 sigma   Worse bound
 =======================  ========  ========  ========  ============
-Offset at -40 C (mV)     0.0406    0.4521    1.356     1.397
-Offset at 27 C (mV)      0.0350    0.4617    1.385     1.420
-Offset at 125 C (mV)     0.0257    0.4653    1.396     1.422
-Drift (uV/C)             -0.090    0.398     1.195     -1.285
+Offset at -40 C (mV)     -0.0283   0.3270    0.9809    -1.009
+Offset at 27 C (mV)      -0.0260   0.3251    0.9753    -1.001
+Offset at 125 C (mV)     -0.0188   0.3126    0.9377    -0.9566
+Drift (uV/C)             0.0584    0.2744    0.8232    0.8815
 =======================  ========  ========  ========  ============
 
-The 27 C offsets are those of the offset row (worse bound 1.420 mV). Each sample's drift
-is small beside its offset, so the offset's spread changes by less than 3 % from -40 to
+The 27 C offsets are those of the offset row (worse bound -1.001 mV). Each sample's drift
+is small beside its offset, so the offset's spread changes by less than 5 % from -40 to
 125 C.
 
 Offset from 200 samples
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make offset200`` runs the offset row's testbench with
-``signoff sim signoff/pace_bridge.toml offset --corner tt --samples 200``, and
-``scripts/offset200.tcl`` gives the statistics of samples 1 to 30, which are the offset
-row's samples, beside those of all 200. The conditions are those of the offset row (tt,
-3.3 V, vcm 1.0 V). The source is extracted leaves with a schematic top level.
+``make offset200`` runs ``signoff sim signoff/pace_bridge.toml offset --corner tt
+--samples 200``, and ``scripts/offset200.tcl`` gives the statistics of samples 1 to 30,
+which are the offset row's samples, beside those of all 200. The conditions are those of
+the offset row (tt, 3.3 V, vcm 1.0 V).
 
 =========  ==========  ==========  ============  ================  ==================
 Samples    Mean (mV)   Sigma (mV)  3 sigma (mV)  Bounds (mV)       Worse bound (mV)
 =========  ==========  ==========  ============  ================  ==================
-1 to 30    0.0350      0.4617      1.385         -1.350 to 1.420   1.420
-1 to 200   0.0482      0.4122      1.236         -1.188 to 1.285   1.285
+1 to 30    -0.0260     0.3251      0.9753        -1.001 to 0.949   -1.001
+1 to 200   0.0008      0.3840      1.152         -1.151 to 1.153   1.153
 =========  ==========  ==========  ============  ================  ==================
 
-The 200 samples give a sigma 11 % below that of the first 30, so the 30-sample row is
-on the safe side of the spread.
-
-Cost of the runs
-~~~~~~~~~~~~~~~~
-
-Each target ran its simulations with ``-j 2``. The CPU time is the user and system time
-of the target and every process it started, and the scripts and the plot add under a
-second.
-
-==================  ======  ==============  ===============
-Target              Runs    CPU time (s)    Wall time (s)
-==================  ======  ==============  ===============
-``make psrr``       90      1568            792
-``make cmrr60``     180     2058            1035
-``make drift``      90      631             325
-``make offset200``  200     1385            702
-==================  ======  ==============  ===============
+The 200 samples give a sigma 18 % above that of the first 30, so the 30-sample row
+understates the spread, and 1.153 mV is the better estimate of the offset before trim.
 
 Noise, leakage and transient response
 -------------------------------------
 
-These figures answer the questions that you meet when you place pace_bridge behind a
-bridge: how much it drifts and wanders at low frequency, what it draws when it is
-disabled, what it takes from the bridge, and how fast it comes back from a step or an
-overload. Each is the record of a make target, not a row of the specification. The
-target runs its testbench in ``benches/records/`` at tt, ss_cold and ff_hot with
-``signoff sim ... --corner tt,ss_cold,ff_hot -j 2 --out build/records/NAME`` and prints
-the table. Every testbench places the whole amplifier as one instance and feeds it as the
-specification's testbenches do: 1.75 kohm from each input to a common mode of 1.0 V,
-``ref`` driven from 1.5 V through 10 ohm, and ``out`` loaded with 10 pF and 1 Mohm. The
-source of every figure is the same: extracted leaves, schematic top level. A testbench
-that runs the amplifier first checks the supply current against the working window of
-its corner, and a corner outside the window gives no figure.
+These lines answer the questions that you meet when you place pace_bridge behind a
+bridge: how much it wanders at low frequency, what it draws when it is disabled, what it
+takes from the bridge, and how fast it comes back from a step or an overload. Each is the
+record of a make target, which runs its testbench in ``benches/records/`` at tt, ss_cold
+and ff_hot with ``signoff sim ... --corner tt,ss_cold,ff_hot -j 2 --out
+build/records/NAME`` and prints the table. The testbenches are fed and loaded as in the
+section above, with no mismatch drawn and PWL inputs with 100 ns edges. A testbench that
+runs the amplifier first checks the supply current against the working window of its
+corner.
 
-============================  ==========================  =========  =========  =========  =========  =================
-Line                          Conditions                  tt         ss_cold    ff_hot     Unit       Run
-============================  ==========================  =========  =========  =========  =========  =================
-Input noise, 0.1 to 10 Hz     rms, from ``.noise``         3.338      2.981      3.817      uV         ``make lfnoise``
-Input noise, 0.1 to 10 Hz     peak-to-peak, 6.6 × rms      22.03      19.67      25.19      uV         ``make lfnoise``
-Shutdown supply current       en low, 10 s after the       7.14       < 1        6591       pA         ``make shutdown``
+============================  ==========================  =========  =========  =========  =========  =================  ===============================
+Line                          Conditions                  tt         ss_cold    ff_hot     Unit       Run                Source
+============================  ==========================  =========  =========  =========  =========  =================  ===============================
+Input noise, 0.1 to 10 Hz     rms, from ``.noise``        3.338      2.981      3.817      uV         ``make lfnoise``   extracted whole
+Input noise, 0.1 to 10 Hz     peak-to-peak, 6.6 × rms     22.03      19.67      25.19      uV         ``make lfnoise``   extracted whole
+Shutdown supply current       en low, 10 s after the      7.07       < 1        6591       pA         ``make shutdown``  extracted whole
                               supply ramp
-Input bias current            inp and inn                  < 0.001    < 0.001    < 0.001    pA         ``make inbias``
-Input capacitance, inp        inn held, 1 kHz              0.0871     0.0863     0.0909     pF         ``make inbias``
-Input capacitance, inn        inp held, 1 kHz              0.1283     0.1271     0.1347     pF         ``make inbias``
-Overload recovery             ±30 mV for 1 ms, then        52.92      63.72      45.60      us         ``make recovery``
+Input bias current            inp and inn                 < 0.001    < 0.001    < 0.001    pA         ``make inbias``    extracted whole
+Input capacitance, inp        inn held, 1 kHz             0.0904     0.0897     0.0942     pF         ``make inbias``    extracted whole
+Input capacitance, inn        inp held, 1 kHz             0.1322     0.1311     0.1387     pF         ``make inbias``    extracted whole
+Overload recovery             ±30 mV for 1 ms, then       52.92      63.17      45.60      us         ``make recovery``  extracted whole
                               +5 mV, worse of the two
-Slew rate, rising             10 % to 90 % slope,          0.1253     0.1063     0.1451     V/us       ``make step``
+Slew rate, rising             10 % to 90 % slope,         0.1253     0.1063     0.1451     V/us       ``make step``      extracted whole
                               -10 to +10 mV
-Slew rate, falling            10 % to 90 % slope,          0.1226     0.1036     0.1426     V/us       ``make step``
+Slew rate, falling            10 % to 90 % slope,         0.1226     0.1036     0.1426     V/us       ``make step``      extracted whole
                               +10 to -10 mV
-Settling time to 0.1 %        -10 to +10 mV step           40.91      48.01      35.58      us         ``make step``
-============================  ==========================  =========  =========  =========  =========  =================
-
-The corners are those of `Operating conditions`_. All runs are deterministic: the inputs
-are PWL sources with 100 ns edges and no mismatch is drawn.
+Settling time to 0.1 %        -10 to +10 mV step          40.92      48.01      35.58      us         ``make step``      extracted whole
+============================  ==========================  =========  =========  =========  =========  =================  ===============================
 
 Low-frequency noise
 ~~~~~~~~~~~~~~~~~~~
 
-``make lfnoise`` runs ``benches/records/lfnoise.sp``, a ``.noise`` analysis from 0.1 to
-10 Hz at 20 points a decade with the bridge resistors, the reference resistor and the
-load noiseless, as in the noise row. ``scripts/lfnoise.tcl`` integrates the square of the
-input-referred density over the band, taking each interval between two points as a power
-law, which is exact for a flat and for a 1/f density. It fails unless its integral agrees
-with ngspice's own integral of the same sweep within 2 %. The peak-to-peak figure is
-6.6 times the rms, the usual crest factor for Gaussian noise (0.1 % of the time outside).
-These figures come from ``.noise``, not from a transient noise run.
+``make lfnoise`` runs a ``.noise`` analysis from 0.1 to 10 Hz at 20 points a decade in
+``benches/records/lfnoise.sp``, with the bridge resistors, the reference resistor and the
+load noiseless as in the noise row, and ``scripts/lfnoise.tcl`` integrates the square of
+the input-referred density over the band. The script takes each interval between two
+points as a power law, which is exact for a flat and for a 1/f density, and fails unless
+its integral agrees with ngspice's own within 2 %. The peak-to-peak figure is 6.6 times
+the rms, the usual crest factor for Gaussian noise (0.1 % of the time outside). The
+figures come from ``.noise``, not from a transient noise run.
 
 =========  ==========  ===============  ================  ===================
 Corner     rms (uV)    Peak-to-peak     Density at 1 Hz   Supply current (uA)
@@ -1083,74 +1109,73 @@ ss_cold    2.981       19.67            1377              15.38
 ff_hot     3.817       25.19            1764              30.15
 =========  ==========  ===============  ================  ===================
 
-The density falls by a factor of 3.6 from 1 to 10 Hz (`Input noise`_), so flicker noise
-sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes 2.2 mV, which
-you should compare with the step of your converter.
+Flicker noise sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes
+2.2 mV, which you should compare with the step of your converter.
 
 Shutdown current
 ~~~~~~~~~~~~~~~~
 
-``make shutdown`` runs ``benches/records/shutdown.sp`` in its own configuration,
-``benches/records/leakage.toml``. It holds the same leaves and the same ``[spice]``
-options as ``benches/records/records.toml`` less ``rshunt``, because ``rshunt=1e12``
-alone puts about 3 pA on every node near ``vdd``. The supply ramps from zero in 10 us
-with ``en`` held low, and the transient runs for 10 s. ``scripts/leakage.tcl`` gives the
-mean supply current over the last second. It calls the figure settled when the mean
-over 4 to 5 s is within 5 % of it, and otherwise a bound, since the current only falls.
+``make shutdown`` ramps the supply from zero in 10 us with ``en`` held low and runs the
+transient for 10 s in ``benches/records/shutdown.sp``, and ``scripts/leakage.tcl`` gives
+the mean supply current over the last second. The script calls the figure settled when
+the mean over 4 to 5 s is within 5 % of it, and a bound when the current is still
+falling or lies below ngspice's current tolerance (``abstol``, 1 pA). It fails when a
+current above that tolerance still rises. The testbench runs in ``benches/records/leakage.toml``,
+whose options leave out ``rshunt``, because ``rshunt=1e12`` alone puts about 3 pA on
+every node near ``vdd``.
+
+At ss_cold the current wanders between 0.3 and 0.5 pA, below ``abstol``, where ngspice
+does not resolve it.
 
 =========  ============  =========  ===================  ==========
 Corner     Supply (pA)   State      Current from ref     out (mV)
                                     (uA)
 =========  ============  =========  ===================  ==========
-tt         7.142         settled    0.2808               261.9
-ss_cold    0.761         falling    0.2512               251.2
+tt         7.071         settled    0.28                 262.4
+ss_cold    0.449         bound      0.2512               251.2
 ff_hot     6591          settled    0.2899               289.1
 =========  ============  =========  ===================  ==========
 
-At ss_cold the current is below ngspice's current tolerance (``abstol``, 1 pA), so it is
-given as less than 1 pA. Note that ``ref`` keeps supplying about 0.28 uA while ``en`` is
-low, nearly all of which flows through the resistor networks into the 1 Mohm load, so
-``out`` rests near 0.26 V. If you disable pace_bridge to save power, disconnect or
-disable the source of ``ref`` as well.
+At ss_cold the current is below ``abstol``, so it is given as less than 1 pA. Note that
+``ref`` keeps supplying about 0.28 uA while ``en`` is low, nearly all of which flows
+through the resistor networks into the 1 Mohm load, so ``out`` rests near 0.26 V. If you
+disable pace_bridge to save power, disconnect or disable the source of ``ref`` as well.
 
-An operating point is never used for this figure. Without ``rshunt`` the operating point
-at full supply with ``en`` low does not converge. At tt ngspice fell back to its
-transient operating point after gmin and source stepping failed, and the transient that
-followed drew 3 to 7 nA. At ss_cold it needed the same fallback, and the 100 ms transient
-after it had not finished after 12 minutes of CPU time. The start
-from the supply ramp's zero converges at every corner. The floating nodes settle slowly,
-so the run must be long: at tt the current is still about 30 pA after 100 ms and stays
-near 7 pA from about 3 s on.
+The run starts from the supply ramp's zero and never from an operating point, because
+without ``rshunt`` the operating point at full supply with ``en`` low did not converge
+in trial runs. The floating nodes settle slowly, so the run must
+be long: at tt the current was still about 30 pA after 100 ms and stayed near 7 pA from
+about 3 s on.
 
 Input bias current and capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make inbias`` runs ``benches/records/inbias.sp`` in ``benches/records/leakage.toml``,
-again without ``rshunt``, which alone would put vcm/1e12 (1 pA) on each input. A 0 V
-source in each input lead measures the current into ``inp`` and ``inn`` at the operating
-point with ``en`` high. ``scripts/leakage.tcl`` fails if that operating point needed the
-transient fallback. An AC run then drives one input at a time through its bridge half,
-with the other half held at the common mode, and the capacitance of the driven pin is the
-imaginary part of its admittance divided by 2πf at 1 kHz.
+``make inbias`` measures the current into ``inp`` and ``inn`` through a 0 V source in
+each lead at the operating point with ``en`` high, in ``benches/records/inbias.sp`` under
+``benches/records/leakage.toml`` (no ``rshunt``, which alone would put 1 pA on each
+input). An AC run then drives one input at a time through its bridge half with the
+other half held at the common mode, and the capacitance of the driven pin is the
+imaginary part of its admittance divided by 2πf at 1 kHz. ``scripts/leakage.tcl`` fails
+if the operating point needed the transient fallback.
 
 =========  ============  ============  ==============  ==============
 Corner     Into inp      Into inn      Capacitance     Capacitance
            (fA)          (fA)          of inp (pF)     of inn (pF)
 =========  ============  ============  ==============  ==============
-tt         -0.042        -0.042        0.0871          0.1283
-ss_cold    -0.042        -0.042        0.0863          0.1271
-ff_hot     -0.042        -0.042        0.0909          0.1347
+tt         -0.042        -0.042        0.0904          0.1322
+ss_cold    -0.042        -0.042        0.0897          0.1311
+ff_hot     -0.042        -0.042        0.0942          0.1387
 =========  ============  ============  ==============  ==============
 
 The inputs reach only the gates of the input pairs, and the kit's sg13_hv models carry
 no gate current (their IGINV and IGOV parameters are zero). The simulated bias current
-is therefore zero to the solver's resolution: the same -0.042 fA at every corner is
-rounding, and the table above gives it as less than 0.001 pA. The current that your
-bridge sees in silicon is set by whatever else you connect to the pins, such as pad
-protection, which is outside pace_bridge. The capacitance of ``inn`` is higher than that
-of ``inp`` on the schematic too (0.087 and 0.132 pF at tt from
-``signoff sim benches/records/leakage.toml inbias --corner tt --schematic``), so the
-difference comes from the circuit, not from the drawing.
+is therefore zero to the solver's resolution, and the same -0.042 fA at every corner is
+rounding. The current that your bridge sees in silicon is set by whatever else you
+connect to the pins, such as pad protection, which is outside pace_bridge. The
+capacitance of ``inn`` is higher than that of ``inp`` on the schematic too (0.087 and
+0.132 pF at tt from ``signoff sim benches/records/leakage.toml inbias --corner tt
+--schematic``), so the difference comes from the circuit, not from the drawing. The
+drawn whole adds about 3 fF to ``inp``.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
@@ -1158,65 +1183,46 @@ Overload recovery
 .. image:: plots/recovery.png
    :alt: Output and its error after +30 mV and -30 mV overloads return to +5 mV at tt
 
-``make recovery`` runs ``benches/records/recovery.sp``. After a 10 us supply ramp with
-``en`` following it, the differential input is +5 mV, then +30 mV (three times full
-scale) for 1 ms, then +5 mV, and 1 ms later -30 mV for 1 ms and +5 mV again, with 100 ns
-edges. ``scripts/settling.tcl`` measures each recovery from the start of the edge back to
-+5 mV until ``out`` stays within 0.1 % of its final value above ``ref`` (0.5 V, so a
-band of 0.5 mV). The final value is the mean over the last 100 us before the next edge,
-and the script fails if ``out`` still leaves the band there. It draws the tt
-recovery into ``doc/plots/recovery.png`` with ``scripts/plots/plots.tcl``.
+``make recovery`` steps the differential input of ``benches/records/recovery.sp`` from
++5 mV to +30 mV (three times full scale) for 1 ms and back to +5 mV, then 1 ms later to
+-30 mV for 1 ms and back, and ``scripts/settling.tcl`` measures each recovery from the
+start of the edge back to +5 mV until ``out`` stays within 0.1 % of its final value
+above ``ref`` (0.5 V, so a band of 0.5 mV). The final value is the mean over the last
+100 us before the next edge, and the script fails if ``out`` still leaves the band there.
+The picture shows the tt recovery.
 
 =========  ================  ================  ===========  ===================
 Corner     From +30 mV (us)  From -30 mV (us)  Worse (us)   Supply current (uA)
 =========  ================  ================  ===========  ===================
 tt         49.76             52.92             52.92        21.16
-ss_cold    58.42             63.72             63.72        15.37
+ss_cold    58.43             63.17             63.17        15.37
 ff_hot     43.28             45.60             45.60        30.14
 =========  ================  ================  ===========  ===================
 
-During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail about
-7.5 us after the edge and then settles.
+During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail 7 to
+8 us after the edge and then settles.
 
 Step response
 ~~~~~~~~~~~~~
 
-``make step`` runs ``benches/records/step.sp``. After start-up the differential input
-steps from -10 mV to +10 mV with a 100 ns edge and back 500 us later, so ``out`` moves
-between 0.5 and 2.5 V. ``scripts/settling.tcl`` gives the slew rate as the slope between
-10 % and 90 % of the step, and also the largest slope of any time step. The settling time
-runs from the start of the input edge until ``out`` stays within 0.1 % of the 2 V step
-(2 mV) of its final value.
+``make step`` steps the differential input of ``benches/records/step.sp`` from -10 mV to
++10 mV and back 500 us later, so ``out`` moves between 0.5 and 2.5 V, and
+``scripts/settling.tcl`` gives the slew rate as the slope between 10 % and 90 % of the
+step, the largest slope of any time step, and the settling time from the start of the
+input edge until ``out`` stays within 0.1 % of the 2 V step (2 mV) of its final value.
 
 =========  ==============  ==============  ===========  ==============  ==============  ===========
 Corner     Rising slope    Rising largest  Rising       Falling slope   Falling         Falling
            10 to 90 %      slope (V/us)    settling     10 to 90 %      largest slope   settling
            (V/us)                          (us)         (V/us)          (V/us)          (us)
 =========  ==============  ==============  ===========  ==============  ==============  ===========
-tt         0.1253          0.2198          40.91        0.1226          0.2340          43.57
-ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.05
+tt         0.1253          0.2198          40.92        0.1226          0.2340          43.57
+ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.06
 ff_hot     0.1451          0.2653          35.58        0.1426          0.2769          37.36
 =========  ==============  ==============  ===========  ==============  ==============  ===========
 
 The rising step follows the small-signal bandwidth closely. A single pole at the -3 dB
 bandwidth of the gain row (26.86 kHz at tt) gives a 10 % to 90 % slope of 0.123 V/us and
-settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.91 us measured, so the step is
+settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.92 us measured, so the step is
 set by the bandwidth and not by slewing. The falling step is slightly slower at every
 corner.
-
-CPU time
-~~~~~~~~
-
-Each target was run on this revision. The CPU time is the user and system time of
-``make NAME`` with its children, as ``time`` reports it, and includes signoff's netlist
-preparation.
-
-=================  ===========  ==================================================
-Target             CPU time     Simulations
-=================  ===========  ==================================================
-``make lfnoise``   34 s         three ``.noise`` sweeps
-``make inbias``    65 s         three operating points and six AC points each
-``make step``      88 s         three transients of 1.3 ms
-``make recovery``  8.9 min      three transients of 4.3 ms
-``make shutdown``  18.9 min     three transients of 10 s, 11 min of it at ss_cold
-=================  ===========  ==================================================

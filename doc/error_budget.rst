@@ -47,9 +47,9 @@ opamp_out               every device of opamp_out
 bias_ref                every device of bias_ref
 ======================  ================================================================
 
-The groups cover every device with mismatch exactly once. The estimated wire loads
-(cparasitic) have no mismatch and are left as they are. Every figure in the tables below
-comes from the schematic.
+The groups cover every device with mismatch exactly once. Every figure in the tables
+below comes from the schematic, which carries no load for the wires between the leaves.
+At 50 Hz tens of femtofarads change nothing.
 
 CMRR
 ----
@@ -149,7 +149,8 @@ power model --corner tt,ss_cold,ff_hot --schematic --out build/schematic``) and
 ``make montecarlo``, which runs ``signoff sim signoff/pace_bridge.toml cmrr --corner tt --samples 200 --schematic
 --out build/montecarlo`` and ``scripts/montecarlo.tcl``. Mean and sigma are taken over the
 cm_uvv figure of every sample, sigma with n - 1 as signoff takes it. The worst bound is the
-row's figure from ``spec/values.csv``. All are in uV/V and come from the schematic.
+row's figure from ``spec/values.csv``. All are in uV/V and come from the schematic, without
+the loads of the wires between the leaves, which change nothing at 50 Hz.
 
 ===========  =======  ======  ======  ========  ============
 vcm          Samples  Mean    Sigma   3 sigma   Worst bound
@@ -162,7 +163,9 @@ vcm          Samples  Mean    Sigma   3 sigma   Worst bound
 
 The 200-sample 3 sigma is 17 % higher than the 30-sample one at 0.7 V and 14 % higher at
 1.3 V, about the scatter expected of 30 samples. Both meet the 140 uV/V budget and the
-stretch limit of 50.1 uV/V (86 dB) at tt.
+stretch limit of 50.1 uV/V (86 dB) at tt. On the flat extraction of the drawn whole the
+row ``cmrr_tt`` gives a worst bound of 29.255 uV/V at 0.7 V (``signoff run
+signoff/pace_bridge.toml``, 30 samples).
 
 Offset
 ------
@@ -192,10 +195,12 @@ Root sum of squares                                                1.12      1.3
 
 The offset testbench runs at a common mode of 1.0 V against the 1.5 V reference, so the
 resistor ratios turn that 0.5 V difference into a small offset. For opamp_out, gm3/gm1 is
-taken as 0.3, as in the input amplifiers. The whole amplifier gives 1.42 mV at 3 sigma with
-every leaf extracted (``signoff run signoff/pace_bridge.toml``, 30 samples), near the sum of
-the groups. It gave 1.14 mV when only the difference stage was drawn, with its units as
-straight strips.
+taken as 0.3, as in the input amplifiers. On the flat extraction of the drawn whole the
+offset row gives a worse bound of -1.001 mV from 30 samples (``signoff run
+signoff/pace_bridge.toml``) and 1.153 mV from 200 samples (``make offset200``), near the
+root sum of squares of the groups. In earlier revisions the 30 samples gave 1.42 mV on the
+three leaf extractions with a schematic top level, and 1.14 mV when only the difference
+stage was drawn, with its units as straight strips.
 
 The runs disagree with the estimates in two places:
 

@@ -11,7 +11,7 @@ namespace eval records {
     variable band_vcm {0.7 1.3}
     variable table_frequencies {1 10 50 100 1e3 1e4 1e5}
     variable noise_frequencies {1 10 100 1e3 1e4 1e5}
-    variable netlist "every leaf extracted, top level from its schematic"
+    variable netlist "the drawn whole, extracted flat"
 }
 
 # Fail unless the run's supply current sits inside its corner's window

@@ -104,7 +104,7 @@ CI_SECONDS s.
 | Start-up, bias_ref alone | ≤ 100 us | 10.7 | 10.9 | 10.5 | extracted leaf |
 | Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted whole |
 | Model CMRR at 50 Hz, signed | ±199.5 uV/V | 29.2 | 28.5 | 44.2 | model |
-| Model against transistor CMRR | ratio 0.708 to 1.413 | RATIO_TT | RATIO_SS | RATIO_FF | model |
+| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.9998 | 0.9999 | 0.9994 | model |
 
 Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
 crossing at the lowest supply: the gain is 99.76 V/V and the input amplifiers' phase
@@ -131,7 +131,7 @@ extracted whole at the same corner, common mode and mismatch sample as the CMRR 
 network and the difference stage in place. Its 50 Hz CMRR is within 0.06 % of the
 transistors' at every corner. Its planted fault (`tests/faults/diff_bias_on_b.patch`, the
 difference stage's bias pin on amplifier B's line, in the top level's schematic and its
-drawing) fails `model_cmrr_tt` with FAULT_UVV uV/V. The model carries the long records of
+drawing) fails `model_cmrr_tt` with 289.2 uV/V. The model carries the long records of
 `make model-records`, and `doc/datasheet.rst` gives them with the model beside the
 transistors.
 
