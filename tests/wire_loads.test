@@ -1,6 +1,8 @@
 # Wire loads of the top level
 
-set wire_cases [file join $cases wire_loads]
+# write the case extractions
+set wire_cases [tcltest::makeDirectory wire_cases]
+exec tclsh [file join $cases wire_loads.tcl] $wire_cases
 
 # Copy the four case extractions into a run folder, each changed by a
 # string map, leaving out the files named in drop
