@@ -95,34 +95,32 @@ model-records: model layout
 
 # datasheet lines for an integrator, each at every corner and printed as a table
 .PHONY: lfnoise shutdown inbias recovery step
-LINE_CORNERS := tt,ss_cold,ff_hot
-LINE_JOBS ?= 2
 LEAKAGE := benches/records/leakage.toml
 
 # 0.1 to 10 Hz input noise, integrated from .noise
 lfnoise:
-	$(SIGNOFF) sim $(RECORDS) lfnoise --corner $(LINE_CORNERS) -j $(LINE_JOBS) --out build/records/lfnoise
+	$(SIGNOFF) sim $(RECORDS) lfnoise --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/lfnoise
 	tclsh scripts/lfnoise.tcl build/records/lfnoise
 
 # supply current with en low, from a transient without rshunt
 shutdown:
-	$(SIGNOFF) sim $(LEAKAGE) shutdown --corner $(LINE_CORNERS) -j $(LINE_JOBS) --out build/records/shutdown
+	$(SIGNOFF) sim $(LEAKAGE) shutdown --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/shutdown
 	tclsh scripts/leakage.tcl shutdown build/records/shutdown
 
 # input bias current and input capacitance, without rshunt
 inbias:
-	$(SIGNOFF) sim $(LEAKAGE) inbias --corner $(LINE_CORNERS) -j $(LINE_JOBS) --out build/records/inbias
+	$(SIGNOFF) sim $(LEAKAGE) inbias --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/inbias
 	tclsh scripts/leakage.tcl inbias build/records/inbias
 
 # recovery from +-30 mV to +5 mV, with its picture at tt
 recovery:
-	$(SIGNOFF) sim $(RECORDS) recovery --corner $(LINE_CORNERS) -j $(LINE_JOBS) --out build/records/recovery
+	$(SIGNOFF) sim $(RECORDS) recovery --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/recovery
 	tclsh scripts/settling.tcl recovery build/records/recovery build/records/data
 	tclsh scripts/plots/plots.tcl build/records/data doc/plots recovery
 
 # slew rate and settling of a -10 mV to +10 mV step and back
 step:
-	$(SIGNOFF) sim $(RECORDS) step --corner $(LINE_CORNERS) -j $(LINE_JOBS) --out build/records/step
+	$(SIGNOFF) sim $(RECORDS) step --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/step
 	tclsh scripts/settling.tcl step build/records/step
 
 # datasheet pictures from build/records/data, beside the layout pictures that make layout-png draws

@@ -1063,7 +1063,7 @@ These lines answer the questions that you meet when you place pace_bridge behind
 bridge: how much it wanders at low frequency, what it draws when it is disabled, what it
 takes from the bridge, and how fast it comes back from a step or an overload. Each is the
 record of a make target, which runs its testbench in ``benches/records/`` at tt, ss_cold
-and ff_hot with ``signoff sim ... --corner tt,ss_cold,ff_hot -j 2 --out
+and ff_hot with ``signoff sim ... --corner tt,ss_cold,ff_hot --out
 build/records/NAME`` and prints the table. The testbenches are fed and loaded as in the
 section above, with no mismatch drawn and PWL inputs with 100 ns edges. A testbench that
 runs the amplifier first checks the supply current against the working window of its
