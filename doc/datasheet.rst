@@ -815,6 +815,10 @@ every failing item is on the pending list.
    * - ``signoff run signoff/diff_stage.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_diff`` pass.
 
+Each of the five configurations also ends in ``SIGNOFF PASS`` with ``--release``, which
+allows no open item but stretch rows. Those runs were made on this revision's layout and
+benches, before the last changes to documents, the record targets and one test's inputs.
+
 Each leaf's own row, on its extraction and on its schematic
 (``signoff sim signoff/NAME.toml BENCH --schematic``):
 
