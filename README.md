@@ -85,7 +85,7 @@ is given. CMRR and offset are mean ± 3 sigma of 30 fixed-seed mismatch samples,
 worse bound is given. Rows marked *extracted leaf* come from `signoff run
 signoff/NAME.toml`, which runs the drawn leaf alone on its extraction, biased from the
 schematic of `bias_ref`. Every figure is from the clean-clone run of `.ci/run`, which took
-1437 s.
+1160 s (an earlier clean-clone run of this revision took 1437 s).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
