@@ -71,12 +71,5 @@ proc cmrr60::main {runs data} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/cmrr60.tcl RUN_FOLDER DATA_FOLDER"
-        exit 1
-    }
-    if {[catch {cmrr60::main {*}$argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    records::run "tclsh scripts/cmrr60.tcl RUN_FOLDER DATA_FOLDER" 2 cmrr60::main
 }

@@ -131,12 +131,5 @@ proc drift::main {runs data} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/drift.tcl RUN_FOLDER DATA_FOLDER"
-        exit 1
-    }
-    if {[catch {drift::main {*}$argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    records::run "tclsh scripts/drift.tcl RUN_FOLDER DATA_FOLDER" 2 drift::main
 }

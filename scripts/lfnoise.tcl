@@ -87,5 +87,5 @@ proc lfnoise::main {runs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lines::run "tclsh scripts/lfnoise.tcl RUN_FOLDER" 1 lfnoise::main
+    records::run "tclsh scripts/lfnoise.tcl RUN_FOLDER" 1 lfnoise::main
 }

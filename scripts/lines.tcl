@@ -116,14 +116,3 @@ proc lines::finish {name dead} {
     }
 }
 
-# Run a script's main from the command line, exiting 1 on any error
-proc lines::run {usage count main} {
-    if {[llength $::argv] != $count} {
-        puts stderr "usage: $usage"
-        exit 1
-    }
-    if {[catch {{*}$main {*}$::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
-}

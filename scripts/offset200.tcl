@@ -60,12 +60,5 @@ proc offset200::main {runs data} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/offset200.tcl RUN_FOLDER DATA_FOLDER"
-        exit 1
-    }
-    if {[catch {offset200::main {*}$argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    records::run "tclsh scripts/offset200.tcl RUN_FOLDER DATA_FOLDER" 2 offset200::main
 }

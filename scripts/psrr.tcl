@@ -48,12 +48,5 @@ proc psrr::main {runs data} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/psrr.tcl RUN_FOLDER DATA_FOLDER"
-        exit 1
-    }
-    if {[catch {psrr::main {*}$argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    records::run "tclsh scripts/psrr.tcl RUN_FOLDER DATA_FOLDER" 2 psrr::main
 }

@@ -174,6 +174,18 @@ proc records::cmrr_runs {folder} {
     return $result
 }
 
+# Run a script's main from the command line, exiting 1 on any error
+proc records::run {usage count main} {
+    if {[llength $::argv] != $count} {
+        puts stderr "usage: $usage"
+        exit 1
+    }
+    if {[catch {{*}$main {*}$::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 # Number in the given format or as a whole number, any other word as it is
 proc records::field {field format} {
     if {![string is double -strict $field]} {
@@ -354,12 +366,5 @@ proc records::main {runs data} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/records.tcl RUN_FOLDER DATA_FOLDER"
-        exit 1
-    }
-    if {[catch {records::main {*}$argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    records::run "tclsh scripts/records.tcl RUN_FOLDER DATA_FOLDER" 2 records::main
 }

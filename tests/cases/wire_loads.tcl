@@ -3,9 +3,8 @@
 set folder [lindex $argv 0]
 file mkdir $folder
 
-# write bias_ref
-set channel [open [file join $folder bias_ref_flat.ext] w]
-puts -nonewline $channel {timestamp 0
+set extractions {
+    bias_ref {timestamp 0
 version 8.3
 tech ihp-sg13g2
 style ngspice()
@@ -16,11 +15,7 @@ node "ib_d" 0 3000 0 0 m3 0 0
 node "vss" 0 20000 0 0 m1 0 0
 cap "ib_a" "ib_b" 500
 }
-close $channel
-
-# write front_end
-set channel [open [file join $folder front_end_flat.ext] w]
-puts -nonewline $channel {timestamp 0
+    front_end {timestamp 0
 version 8.3
 tech ihp-sg13g2
 style ngspice()
@@ -37,11 +32,7 @@ cap "outp" "vss" 3000
 cap "senn" "outn" 1000
 cap "vss" "outn" 2000
 }
-close $channel
-
-# write diff_stage
-set channel [open [file join $folder diff_stage_flat.ext] w]
-puts -nonewline $channel {timestamp 0
+    diff_stage {timestamp 0
 version 8.3
 tech ihp-sg13g2
 style ngspice()
@@ -55,11 +46,7 @@ node "vss" 0 40000 0 0 m1 0 0
 cap "out" "fb" 700
 cap "ib" "vss" 400
 }
-close $channel
-
-# write pace_bridge
-set channel [open [file join $folder pace_bridge_flat.ext] w]
-puts -nonewline $channel {timestamp 0
+    pace_bridge {timestamp 0
 version 8.3
 tech ihp-sg13g2
 style ngspice()
@@ -88,4 +75,11 @@ cap "vss" "outn" 3000
 cap "ib_a" "ib_b" 2000
 cap "out" "ref" 1000
 }
-close $channel
+}
+
+# write each cell's file
+foreach {cell text} $extractions {
+    set channel [open [file join $folder ${cell}_flat.ext] w]
+    puts -nonewline $channel $text
+    close $channel
+}
