@@ -165,9 +165,9 @@ layout-png: layout
 wire-loads: layout
 	rm -rf build/wire_loads
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wire_loads.tcl </dev/null
-	tclsh scripts/wire_loads.tcl build/wire_loads
+	tclsh scripts/wire_loads.tcl build/wire_loads build/wire_loads/wire_loads.spice
 
-test: model tcltest layout signoff pending
+test: model tcltest layout wire-loads signoff pending
 
 tcltest:
 	tclsh tests/all.tcl

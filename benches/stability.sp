@@ -23,13 +23,8 @@ Xbias vdd 0 en ib_a ib_b ib_d bias_ref
 Xfront vdd 0 inp inn oa ob outp outn ib_a ib_b front_end
 Xdiff vdd 0 outp outn ref out fb ib_d diff_stage
 
-* capacitance of the top level's own wires between the leaves (make wire-loads)
-XCWA ib_a 0 cparasitic c=30.84f
-XCWB ib_b 0 cparasitic c=13.46f
-XCWD ib_d 0 cparasitic c=14.22f
-XCWP outp 0 cparasitic c=16.27f
-XCWN outn 0 cparasitic c=16.75f
-XCWO out 0 cparasitic c=11.14f
+* capacitance of the top level's own wires between the leaves, written by make wire-loads
+.include $ROOT/build/wire_loads/wire_loads.spice
 
 * Tian probes: source from driver to load side, current into the load side
 Vpra outp oa dc 0 ac 0

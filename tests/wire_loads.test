@@ -6,7 +6,7 @@ exec tclsh [file join $cases wire_loads.tcl] $wire_cases
 
 # Copy the four case extractions into a run folder, each changed by a
 # string map, leaving out the files named in drop
-proc wire_run {{changes {}} {drop {}}} {
+proc wire_run_dir {{changes {}} {drop {}}} {
     set files {}
     foreach cell {pace_bridge bias_ref front_end diff_stage} {
         if {$cell in $drop} {
@@ -20,7 +20,11 @@ proc wire_run {{changes {}} {drop {}}} {
         }
         lappend files ${cell}_flat.ext $text
     }
-    run_script wire_loads.tcl [make_run $files]
+    make_run $files
+}
+
+proc wire_run {{changes {}} {drop {}}} {
+    run_script wire_loads.tcl [wire_run_dir $changes $drop]
 }
 
 proc wire_figures {result} {
@@ -77,3 +81,20 @@ test wire_loads-10 {an empty extraction fails} -body {
     set result [wire_run [dict create diff_stage {node nodes cap caps}]]
     list [lindex $result 0] [string match "*no node record*" [lindex $result 1]]
 } -result {1 1}
+
+test wire_loads-10 {the include holds one capacitor a net with its load} -body {
+    set include [file join [tcltest::makeDirectory wire_include] loads.spice]
+    set result [run_script wire_loads.tcl $wire_cases $include]
+    set channel [open $include r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [lindex $result 0] [lrange $lines 1 end]
+} -result {0 {{XCW_ib_a ib_a 0 cparasitic c=10.50f} {XCW_ib_b ib_b 0 cparasitic c=3.50f} {XCW_ib_d ib_d 0 cparasitic c=2.60f} {XCW_outp outp 0 cparasitic c=20.00f} {XCW_outn outn 0 cparasitic c=19.50f} {XCW_out out 0 cparasitic c=4.00f}}}
+
+test wire_loads-11 {a failed measurement writes no include} -body {
+    set include [file join [tcltest::makeDirectory wire_include_failed] loads.spice]
+    set changes [dict create pace_bridge {{node "out" 0 9000} {node "out" 0 1000}}]
+    set dir [wire_run_dir $changes]
+    set result [run_script wire_loads.tcl $dir $include]
+    list [lindex $result 0] [file exists $include]
+} -result {1 0}
