@@ -176,10 +176,23 @@ proc stability::main {dir} {
         return
     }
 
-    # every loop at every point
+    # every loop at every point, in each parked phase when the bench chops
+    set names $points
+    if {[dict exists $params phases]} {
+        set phases [dict get $params phases]
+        if {$phases != 2} {
+            error "stability: $phases parked phases, where a chopped bench has 2"
+        }
+        set names {}
+        foreach phase {p1 p2} {
+            foreach point $points {
+                lappend names ${point}_$phase
+            }
+        }
+    }
     set margins [dict create input {} diff {}]
     set failed [dict create input 0 diff 0]
-    foreach point $points {
+    foreach point $names {
         foreach loop {cm dm diff} {
             set stage [expr {$loop eq "diff" ? "diff" : "input"}]
             set data [wrdata::load [file join $dir loop_${point}_$loop.dat]]

@@ -112,3 +112,53 @@ test stability-11 {the phase branch follows the reference where the loop gain tu
     set margin [lindex [stability::phase_margin $frequency $gain $reference] 0]
     expr {abs($margin - [two_pole_margin 1e4 10.0 1e6]) < 0.5}
 } -result 1
+
+# Run folder of a chopped bench: the loops of phase 1, then of phase 2
+proc stability_phased_run {loops1 loops2 {phases 2}} {
+    set files [list stability.par "idd 20e-6\nstep 50e-6\nphases $phases\n"]
+    foreach phase {p1 p2} loops [list $loops1 $loops2] {
+        lassign $loops cm dm diff
+        foreach point {rest low high} {
+            lappend files loop_${point}_${phase}_cm.dat [loop_file cm {*}$cm]
+            lappend files loop_${point}_${phase}_dm.dat [loop_file dm {*}$dm]
+            lappend files loop_${point}_${phase}_diff.dat [loop_file diff {*}$diff]
+        }
+    }
+    set rows {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set t [expr {$index / 1e6}]
+        lappend rows [list $t [expr {$t < 49.5e-6 ? 0.3 : 0.3 + 0.02 * exp(-($t - 50e-6) / 5e-6)}]]
+    }
+    lappend files booster.dat [table "time headroom" $rows]
+    make_run $files
+}
+
+test stability-12 {parked phases: the worse phase sets each figure, phase 2 worse} -body {
+    set dir [stability_phased_run {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}} \
+        {{1e4 100.0 2e5} {1e4 100.0 2e6} {1e3 100.0 5e5}}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    list [close_to [regexp -all -inline {pm_input = ([0-9.]+)} $output] [list [two_pole_margin 1e4 100.0 2e5]]] \
+        [close_to [regexp -all -inline {pm_diff = ([0-9.]+)} $output] [list [two_pole_margin 1e3 100.0 5e5]]] \
+        [regexp {pm_rest_p2_cm = } $output]
+} -result {1 1 1}
+
+test stability-13 {parked phases: the worse phase sets each figure, phase 1 worse} -body {
+    set dir [stability_phased_run {{1e4 100.0 2e5} {1e4 100.0 2e6} {1e3 100.0 5e5}} \
+        {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}}]
+    set output [lindex [run_script stability.tcl $dir] 1]
+    list [close_to [regexp -all -inline {pm_input = ([0-9.]+)} $output] [list [two_pole_margin 1e4 100.0 2e5]]] \
+        [close_to [regexp -all -inline {pm_diff = ([0-9.]+)} $output] [list [two_pole_margin 1e3 100.0 5e5]]]
+} -result {1 1}
+
+test stability-14 {a missing phase-2 loop file fails} -body {
+    set dir [stability_phased_run {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}} \
+        {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}}]
+    file delete [file join $dir loop_low_p2_diff.dat]
+    run_script stability.tcl $dir
+} -match glob -result {1 *cannot read*loop_low_p2_diff.dat*}
+
+test stability-15 {a phase count other than two fails} -body {
+    set dir [stability_phased_run {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}} \
+        {{1e4 100.0 2e6} {1e4 100.0 2e6} {1e3 100.0 5e6}} 3]
+    run_script stability.tcl $dir
+} -match glob -result {1 *3 parked phases*}
