@@ -107,9 +107,12 @@ extraction of the drawn pace_bridge, the wires between the leaves included: devi
 the parasitic capacitance that Magic extracts. The stability rows are *extracted leaves,
 with the top level's wire loads*. Their testbench places the three leaf extractions with
 Tian probes between them, because the drawn whole joins ``senp``, ``senn`` and ``fb`` to
-their outputs in metal, and adds the capacitance of the top level's own wires from
-``make wire-loads`` (30.84 fF on ``ib_a``, 13.46 fF on ``ib_b``, 14.22 fF on ``ib_d``,
-16.27 fF on ``outp``, 16.75 fF on ``outn`` and 11.14 fF on ``out``). *Extracted leaf*
+their outputs in metal, and adds the capacitance of the top level's own wires. ``make
+wire-loads`` measures these from flat extractions of the whole and of each leaf in every
+``make test``, and writes them to ``build/wire_loads/wire_loads.spice``, which the
+testbench includes (30.84 fF on ``ib_a``, 13.46 fF on ``ib_b``, 14.22 fF on ``ib_d``,
+16.27 fF on ``outp``, 16.75 fF on ``outn`` and 11.14 fF on ``out`` for this layout).
+*Extracted leaf*
 means one drawn leaf alone, and *model* means the Verilog-A model. Every extraction
 leaves out the capacitance of the wells (so the n-well of each input pair is in no
 netlist) and the resistance of the wires. The extractions used are
@@ -322,6 +325,118 @@ netlist) and the resistance of the wires. The extractions used are
      - none
      - extracted leaves with a schematic top level, gain testbench of ``make
        model-records`` in the previous revision
+   * - PSRR at 50 Hz
+     - vdd driven by an AC source, vcm 1.0 V, no differential input, 20 log10 of the inverse of the worse bound of mean ± 3 sigma of 30 samples
+     - 102.3
+     - 103.0
+     - 103.0
+     - dB
+     - none
+     - extracted whole, ``make psrr``
+   * - PSRR at 1 kHz
+     - As above at 1 kHz
+     - 102.1
+     - 102.8
+     - 102.8
+     - dB
+     - none
+     - extracted whole, ``make psrr``
+   * - CMRR at 60 Hz in dB
+     - As the 50 Hz row, 30 samples at vcm 0.7 and 1.3 V
+     - 87.04
+     - 90.47
+     - 90.48
+     - dB
+     - none
+     - extracted whole, ``make cmrr60``
+   * - Offset drift
+     - tt process, 3.3 V, vcm 1.0 V, least-squares slope of each sample's offset at -40, 27 and 125 C, worse bound of mean ± 3 sigma of 30 samples
+     -
+     - 0.8815
+     -
+     - uV/C
+     - none
+     - extracted whole, ``make drift``
+   * - Input noise, 0.1 to 10 Hz, rms
+     - ``.noise`` integrated over the band, bridge resistance noiseless
+     - 2.981
+     - 3.338
+     - 3.817
+     - uV
+     - none
+     - extracted whole, ``make lfnoise``
+   * - Input noise, 0.1 to 10 Hz, peak-to-peak
+     - 6.6 times the rms
+     - 19.67
+     - 22.03
+     - 25.19
+     - uV
+     - none
+     - extracted whole, ``make lfnoise``
+   * - Shutdown supply current
+     - en low, mean over the last second of 10 s after the supply ramp; ss_cold lies below ngspice's 1 pA current tolerance
+     - < 1
+     - 7.07
+     - 6591
+     - pA
+     - none
+     - extracted whole, ``make shutdown``
+   * - Input bias current
+     - inp and inn at the operating point, en high
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - pA
+     - none
+     - extracted whole, ``make inbias``
+   * - Input capacitance, inp
+     - inn held at the common mode, 1 kHz
+     - 0.0897
+     - 0.0904
+     - 0.0942
+     - pF
+     - none
+     - extracted whole, ``make inbias``
+   * - Input capacitance, inn
+     - inp held at the common mode, 1 kHz
+     - 0.1311
+     - 0.1322
+     - 0.1387
+     - pF
+     - none
+     - extracted whole, ``make inbias``
+   * - Overload recovery
+     - ±30 mV for 1 ms, then +5 mV, until out stays within 0.1 % of its final value above ref, worse of the two
+     - 45.60
+     - 52.92
+     - 63.17
+     - us
+     - none
+     - extracted whole, ``make recovery``
+   * - Slew rate, rising
+     - 10 % to 90 % slope of a -10 to +10 mV step
+     - 0.1063
+     - 0.1253
+     - 0.1451
+     - V/us
+     - none
+     - extracted whole, ``make step``
+   * - Slew rate, falling
+     - 10 % to 90 % slope of a +10 to -10 mV step
+     - 0.1036
+     - 0.1226
+     - 0.1426
+     - V/us
+     - none
+     - extracted whole, ``make step``
+   * - Settling time to 0.1 %
+     - ±10 mV steps, out within 2 mV of its final value, worse of the rising and falling steps
+     - 37.36
+     - 43.57
+     - 52.06
+     - us
+     - none
+     - extracted whole, ``make step``
    * - Area
      - Drawn box of the whole, 339.0 by 385.43 um (see `Layout`_)
      -
@@ -631,6 +746,43 @@ ss_cold   31.59             1.5         15.38
 ff_hot    21.40             1.5         30.15
 ========  ================  ==========  ==================
 
+Power-supply rejection against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/psrr.png
+   :alt: PSRR of the worse bound against frequency at three corners, with the tt band
+
+PSRR of the worse bound against frequency, 30 samples at each corner, ``make psrr``,
+extracted whole. The band at tt runs from the worse bound to the better one, and it
+reaches the top of the plot wherever mean ± 3 sigma holds zero, which is up to about
+6 kHz.
+
+==========  ==========  ==========  ==========
+Frequency   tt (dB)     ss_cold     ff_hot
+                        (dB)        (dB)
+==========  ==========  ==========  ==========
+1 Hz        103.0       102.3       102.9
+10 Hz       103.0       102.3       102.9
+100 Hz      103.0       102.3       102.9
+1 kHz       102.8       102.1       102.7
+10 kHz      94.6        91.5        96.6
+100 kHz     52.3        47.3        56.4
+1 MHz       4.0         -0.2        6.8
+==========  ==========  ==========  ==========
+
+Above about 3 kHz the mean supply gain grows (-11.0 uV/V at 10 kHz at tt). Above the
+amplifier's bandwidth the rejection falls by 40 to 50 dB per decade, because the
+differential gain that the figure is divided by falls too.
+
+Recovery from overload
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/recovery.png
+   :alt: Output and its error after +30 mV and -30 mV overloads return to +5 mV at tt
+
+Output after +30 mV and -30 mV overloads return to +5 mV at tt, nominal, ``make recovery``,
+extracted whole.
+
 Supply current by block
 -----------------------
 
@@ -783,6 +935,259 @@ which change nothing at 50 Hz). The booster makes the tail current nearly indepe
 the common mode, but in these runs it leaves the amplifier's own 50 Hz error unchanged
 to within 0.0025 uV/V.
 
+Supply rejection, mains rejection and offset drift in detail
+------------------------------------------------------------
+
+The rows of `Electrical characteristics`_ on supply and mains rejection, drift and the
+200-sample offset come from make targets outside ``make test``, each of which prints its
+table below. Every testbench places the flat extraction of the drawn whole as one instance
+(*extracted whole*), fed through the bridge model (1.75 kohm in series with each input,
+on a common mode of 1.0 V unless a line gives another), with ``ref`` driven from 1.5 V
+through 10 ohm and ``out`` loaded with 10 pF and 1 Mohm. The mismatch samples use
+signoff's fixed seeds, so sample k is the same draw as in the rows of the specification.
+A testbench gives no figure when the supply current at its operating point lies outside
+the working window of its corner. The data files are written to ``build/records/data``.
+
+Power-supply rejection
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make psrr`` drives ``vdd`` with an AC source in ``benches/records/psrr.sp`` and
+``scripts/psrr.tcl`` divides the output's response by the differential gain of the same
+run at the same frequency, signed as the CMRR rows are (1e6 sign(Re(Avdd/Adm))
+abs(Avdd/Adm) in uV/V). PSRR is 20 log10 of the inverse of the worse bound. The
+conditions are vcm 1.0 V, no differential input, ``en`` at the DC supply of the corner
+and 30 samples at each corner.
+
+=========  =========  ===========  ==============  ==================  =========
+Corner     Frequency  Mean (uV/V)  3 sigma (uV/V)  Worse bound (uV/V)  PSRR (dB)
+=========  =========  ===========  ==============  ==================  =========
+tt         50 Hz      0.463        6.653           7.117               103.0
+tt         1 kHz      0.385        6.884           7.269               102.8
+ss_cold    50 Hz      0.602        7.031           7.633               102.3
+ss_cold    1 kHz      0.475        7.402           7.877               102.1
+ff_hot     50 Hz      0.248        6.924           7.172               102.9
+ff_hot     1 kHz      0.157        7.132           7.289               102.7
+=========  =========  ===========  ==============  ==================  =========
+
+The mean stays within 0.61 uV/V of zero up to 1 kHz at every corner, so the supply gain
+there is set by mismatch and its sign changes from sample to sample.
+
+CMRR at 50 and 60 Hz
+~~~~~~~~~~~~~~~~~~~~
+
+``make cmrr60`` runs AC at 50, 55 and 60 Hz in ``benches/records/cmrr60.sp``, first with
+the differential drive and then with the common-mode drive, and ``scripts/cmrr60.tcl``
+takes the figure of the cmrr rows at 50 and 60 Hz with the computation of
+``scripts/cmrr.tcl``. The conditions are 30 samples at vcm 0.7 and 1.3 V at every
+corner, with no differential input at rest.
+
+=========  =========  =====================  =====================  ==================
+Corner     Frequency  vcm 0.7 V (uV/V)       vcm 1.3 V (uV/V)       Worse bound
+                      mean, 3 sigma          mean, 3 sigma
+=========  =========  =====================  =====================  ==================
+tt         50 Hz      3.748, 25.51           0.688, 24.45           29.25 uV/V, 90.68 dB
+tt         60 Hz      3.796, 26.15           0.739, 25.17           29.95 uV/V, 90.47 dB
+ss_cold    50 Hz      1.826, 26.66           0.409, 26.34           28.49 uV/V, 90.91 dB
+ss_cold    60 Hz      1.853, 28.08           0.479, 27.79           29.94 uV/V, 90.48 dB
+ff_hot     50 Hz      10.18, 34.08           1.727, 23.71           44.26 uV/V, 87.08 dB
+ff_hot     60 Hz      10.20, 34.24           1.722, 24.03           44.45 uV/V, 87.04 dB
+=========  =========  =====================  =====================  ==================
+
+The worse bound is at vcm 0.7 V at every corner and frequency. The 50 Hz figures equal
+those of the cmrr rows in `Electrical characteristics`_ (29.255, 28.489 and 44.262 uV/V),
+because the samples are the same draws on the same netlist. At 60 Hz the CMRR is 0.04 to
+0.43 dB lower.
+
+Offset drift
+~~~~~~~~~~~~
+
+``make drift`` runs the offset row's own testbench (``benches/offset.sp``) on each of 30
+samples at -40, 27 and 125 C, and ``scripts/drift.tcl`` fits a least-squares line to each
+sample's three offsets. The conditions are the tt process, 3.3 V, typical passives, vcm
+1.0 V and no differential input, so ss_cold and ff_hot give no figure. Each temperature
+has its own working window, the typical current within 15 %: 14.7 to 20.0 uA at -40 C,
+18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C.
+
+=======================  ========  ========  ========  ============
+Figure                   Mean      Sigma     3 sigma   Worse bound
+=======================  ========  ========  ========  ============
+Offset at -40 C (mV)     -0.0283   0.3270    0.9809    -1.009
+Offset at 27 C (mV)      -0.0260   0.3251    0.9753    -1.001
+Offset at 125 C (mV)     -0.0188   0.3126    0.9377    -0.9566
+Drift (uV/C)             0.0584    0.2744    0.8232    0.8815
+=======================  ========  ========  ========  ============
+
+The 27 C offsets are those of the offset row (worse bound -1.001 mV). Each sample's drift
+is small beside its offset, so the offset's spread changes by less than 5 % from -40 to
+125 C.
+
+Offset from 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset200`` runs ``signoff sim signoff/pace_bridge.toml offset --corner tt
+--samples 200``, and ``scripts/offset200.tcl`` gives the statistics of samples 1 to 30,
+which are the offset row's samples, beside those of all 200. The conditions are those of
+the offset row (tt, 3.3 V, vcm 1.0 V).
+
+=========  ==========  ==========  ============  ================  ==================
+Samples    Mean (mV)   Sigma (mV)  3 sigma (mV)  Bounds (mV)       Worse bound (mV)
+=========  ==========  ==========  ============  ================  ==================
+1 to 30    -0.0260     0.3251      0.9753        -1.001 to 0.949   -1.001
+1 to 200   0.0008      0.3840      1.152         -1.151 to 1.153   1.153
+=========  ==========  ==========  ============  ================  ==================
+
+The 200 samples give a sigma 18 % above that of the first 30, so the 30-sample row
+understates the spread, and 1.153 mV is the better estimate of the offset before trim.
+
+Noise, leakage and transient response in detail
+-----------------------------------------------
+
+The rows on noise, leakage and transient response answer the questions that you meet when you place pace_bridge behind a
+bridge: how much it wanders at low frequency, what it draws when it is disabled, what it
+takes from the bridge, and how fast it comes back from a step or an overload. Each is the
+record of a make target, which runs its testbench in ``benches/records/`` at tt, ss_cold
+and ff_hot with ``signoff sim ... --corner tt,ss_cold,ff_hot --out
+build/records/NAME`` and prints the table. The testbenches are fed and loaded as in the
+section above, with no mismatch drawn and PWL inputs with 100 ns edges. A testbench that
+runs the amplifier first checks the supply current against the working window of its
+corner.
+
+Low-frequency noise
+~~~~~~~~~~~~~~~~~~~
+
+``make lfnoise`` runs a ``.noise`` analysis from 0.1 to 10 Hz at 20 points a decade in
+``benches/records/lfnoise.sp``, with the bridge resistors, the reference resistor and the
+load noiseless as in the noise row, and ``scripts/lfnoise.tcl`` integrates the square of
+the input-referred density over the band. The script takes each interval between two
+points as a power law, which is exact for a flat and for a 1/f density, and fails unless
+its integral agrees with ngspice's own within 2 %. The peak-to-peak figure is 6.6 times
+the rms, the usual crest factor for Gaussian noise (0.1 % of the time outside). The
+figures come from ``.noise``, not from a transient noise run.
+
+=========  ==========  ===============  ================  ===================
+Corner     rms (uV)    Peak-to-peak     Density at 1 Hz   Supply current (uA)
+                       (uV)             (nV/rtHz)
+=========  ==========  ===============  ================  ===================
+tt         3.338       22.03            1543              21.17
+ss_cold    2.981       19.67            1377              15.38
+ff_hot     3.817       25.19            1764              30.15
+=========  ==========  ===============  ================  ===================
+
+Flicker noise sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes
+2.2 mV, which you should compare with the step of your converter.
+
+Shutdown current
+~~~~~~~~~~~~~~~~
+
+``make shutdown`` ramps the supply from zero in 10 us with ``en`` held low and runs the
+transient for 10 s in ``benches/records/shutdown.sp``, and ``scripts/leakage.tcl`` gives
+the mean supply current over the last second. The script calls the figure settled when
+the mean over 4 to 5 s is within 5 % of it, and a bound when the current is still
+falling or lies below ngspice's current tolerance (``abstol``, 1 pA). It fails when a
+current above that tolerance still rises. The testbench runs in ``benches/records/leakage.toml``,
+whose options leave out ``rshunt``, because ``rshunt=1e12`` alone puts about 3 pA on
+every node near ``vdd``.
+
+At ss_cold the current wanders between 0.3 and 0.5 pA, below ``abstol``, where ngspice
+does not resolve it.
+
+=========  ============  =========  ===================  ==========
+Corner     Supply (pA)   State      Current from ref     out (mV)
+                                    (uA)
+=========  ============  =========  ===================  ==========
+tt         7.071         settled    0.28                 262.4
+ss_cold    0.449         bound      0.2512               251.2
+ff_hot     6591          settled    0.2899               289.1
+=========  ============  =========  ===================  ==========
+
+At ss_cold the current is below ``abstol``, so it is given as less than 1 pA. Note that
+``ref`` keeps supplying about 0.28 uA while ``en`` is low, nearly all of which flows
+through the resistor networks into the 1 Mohm load, so ``out`` rests near 0.26 V. If you
+disable pace_bridge to save power, disconnect or disable the source of ``ref`` as well.
+
+The run starts from the supply ramp's zero and never from an operating point, because
+without ``rshunt`` the operating point at full supply with ``en`` low did not converge
+in trial runs. The floating nodes settle slowly, so the run must
+be long: at tt the current was still about 30 pA after 100 ms and stayed near 7 pA from
+about 3 s on.
+
+Input bias current and capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make inbias`` measures the current into ``inp`` and ``inn`` through a 0 V source in
+each lead at the operating point with ``en`` high, in ``benches/records/inbias.sp`` under
+``benches/records/leakage.toml`` (no ``rshunt``, which alone would put 1 pA on each
+input). An AC run then drives one input at a time through its bridge half with the
+other half held at the common mode, and the capacitance of the driven pin is the
+imaginary part of its admittance divided by 2πf at 1 kHz. ``scripts/leakage.tcl`` fails
+if the operating point needed the transient fallback.
+
+=========  ============  ============  ==============  ==============
+Corner     Into inp      Into inn      Capacitance     Capacitance
+           (fA)          (fA)          of inp (pF)     of inn (pF)
+=========  ============  ============  ==============  ==============
+tt         -0.042        -0.042        0.0904          0.1322
+ss_cold    -0.042        -0.042        0.0897          0.1311
+ff_hot     -0.042        -0.042        0.0942          0.1387
+=========  ============  ============  ==============  ==============
+
+The inputs reach only the gates of the input pairs, and the kit's sg13_hv models carry
+no gate current (their IGINV and IGOV parameters are zero). The simulated bias current
+is therefore zero to the solver's resolution, and the same -0.042 fA at every corner is
+rounding. The current that your bridge sees in silicon is set by whatever else you
+connect to the pins, such as pad protection, which is outside pace_bridge. The
+capacitance of ``inn`` is higher than that of ``inp`` on the schematic too (0.087 and
+0.132 pF at tt from ``signoff sim benches/records/leakage.toml inbias --corner tt
+--schematic``), so the difference comes from the circuit, not from the drawing. The
+drawn whole adds about 3 fF to ``inp``.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+``make recovery`` steps the differential input of ``benches/records/recovery.sp`` from
++5 mV to +30 mV (three times full scale) for 1 ms and back to +5 mV, then 1 ms later to
+-30 mV for 1 ms and back, and ``scripts/settling.tcl`` measures each recovery from the
+start of the edge back to +5 mV until ``out`` stays within 0.1 % of its final value
+above ``ref`` (0.5 V, so a band of 0.5 mV). The final value is the mean over the last
+100 us before the next edge, and the script fails if ``out`` still leaves the band there.
+The picture shows the tt recovery.
+
+=========  ================  ================  ===========  ===================
+Corner     From +30 mV (us)  From -30 mV (us)  Worse (us)   Supply current (uA)
+=========  ================  ================  ===========  ===================
+tt         49.76             52.92             52.92        21.16
+ss_cold    58.43             63.17             63.17        15.37
+ff_hot     43.28             45.60             45.60        30.14
+=========  ================  ================  ===========  ===================
+
+During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail 7 to
+8 us after the edge and then settles.
+
+Step response
+~~~~~~~~~~~~~
+
+``make step`` steps the differential input of ``benches/records/step.sp`` from -10 mV to
++10 mV and back 500 us later, so ``out`` moves between 0.5 and 2.5 V, and
+``scripts/settling.tcl`` gives the slew rate as the slope between 10 % and 90 % of the
+step, the largest slope of any time step, and the settling time from the start of the
+input edge until ``out`` stays within 0.1 % of the 2 V step (2 mV) of its final value.
+
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+Corner     Rising slope    Rising largest  Rising       Falling slope   Falling         Falling
+           10 to 90 %      slope (V/us)    settling     10 to 90 %      largest slope   settling
+           (V/us)                          (us)         (V/us)          (V/us)          (us)
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+tt         0.1253          0.2198          40.92        0.1226          0.2340          43.57
+ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.06
+ff_hot     0.1451          0.2653          35.58        0.1426          0.2769          37.36
+=========  ==============  ==============  ===========  ==============  ==============  ===========
+
+The rising step follows the small-signal bandwidth closely. A single pole at the -3 dB
+bandwidth of the gain row (26.86 kHz at tt) gives a 10 % to 90 % slope of 0.123 V/us and
+settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.92 us measured, so the step is
+set by the bandwidth and not by slewing. The falling step is slightly slower at every
+corner.
+
 Verification and open items
 ---------------------------
 
@@ -917,316 +1322,3 @@ diff_stage    3.423                         0
 pace_bridge   5.55                          0
 Limit         20                            0
 ============  ============================  ==========================
-
-Supply rejection, mains rejection and offset drift
---------------------------------------------------
-
-These lines are the records of make targets outside ``make test``, each of which prints
-its table. Every testbench places the flat extraction of the drawn whole as one instance
-(*extracted whole*), fed through the bridge model (1.75 kohm in series with each input,
-on a common mode of 1.0 V unless a line gives another), with ``ref`` driven from 1.5 V
-through 10 ohm and ``out`` loaded with 10 pF and 1 Mohm. The mismatch samples use
-signoff's fixed seeds, so sample k is the same draw as in the rows of the specification.
-A testbench gives no figure when the supply current at its operating point lies outside
-the working window of its corner. The data files are written to ``build/records/data``.
-
-================================  =========  =========  =========  =====  ===================
-Line                              tt         ss_cold    ff_hot     Unit   Run
-================================  =========  =========  =========  =====  ===================
-PSRR at 50 Hz                     103.0      102.3      102.9      dB     ``make psrr``
-PSRR at 1 kHz                     102.8      102.1      102.7      dB     ``make psrr``
-CMRR at 50 Hz                     90.68      90.91      87.08      dB     ``make cmrr60``
-CMRR at 60 Hz                     90.47      90.48      87.04      dB     ``make cmrr60``
-Offset drift, worse bound         0.8815                           uV/C   ``make drift``
-Offset, worse bound, 200 samples  1.153                            mV     ``make offset200``
-================================  =========  =========  =========  =====  ===================
-
-Every line is the worse bound of mean ± 3 sigma of 30 samples, except the last, which
-takes 200.
-
-Power-supply rejection
-~~~~~~~~~~~~~~~~~~~~~~
-
-``make psrr`` drives ``vdd`` with an AC source in ``benches/records/psrr.sp`` and
-``scripts/psrr.tcl`` divides the output's response by the differential gain of the same
-run at the same frequency, signed as the CMRR rows are (1e6 sign(Re(Avdd/Adm))
-abs(Avdd/Adm) in uV/V). PSRR is 20 log10 of the inverse of the worse bound. The
-conditions are vcm 1.0 V, no differential input, ``en`` at the DC supply of the corner
-and 30 samples at each corner.
-
-=========  =========  ===========  ==============  ==================  =========
-Corner     Frequency  Mean (uV/V)  3 sigma (uV/V)  Worse bound (uV/V)  PSRR (dB)
-=========  =========  ===========  ==============  ==================  =========
-tt         50 Hz      0.463        6.653           7.117               103.0
-tt         1 kHz      0.385        6.884           7.269               102.8
-ss_cold    50 Hz      0.602        7.031           7.633               102.3
-ss_cold    1 kHz      0.475        7.402           7.877               102.1
-ff_hot     50 Hz      0.248        6.924           7.172               102.9
-ff_hot     1 kHz      0.157        7.132           7.289               102.7
-=========  =========  ===========  ==============  ==================  =========
-
-The mean stays within 0.61 uV/V of zero up to 1 kHz at every corner, so the supply gain
-there is set by mismatch and its sign changes from sample to sample.
-
-.. image:: plots/psrr.png
-   :alt: PSRR of the worse bound against frequency at three corners, with the tt band
-
-PSRR of the worse bound against frequency, 30 samples at each corner, ``make psrr``,
-extracted whole. The band at tt runs from the worse bound to the better one, and it
-reaches the top of the plot wherever mean ± 3 sigma holds zero, which is up to about
-6 kHz.
-
-==========  ==========  ==========  ==========
-Frequency   tt (dB)     ss_cold     ff_hot
-                        (dB)        (dB)
-==========  ==========  ==========  ==========
-1 Hz        103.0       102.3       102.9
-10 Hz       103.0       102.3       102.9
-100 Hz      103.0       102.3       102.9
-1 kHz       102.8       102.1       102.7
-10 kHz      94.6        91.5        96.6
-100 kHz     52.3        47.3        56.4
-1 MHz       4.0         -0.2        6.8
-==========  ==========  ==========  ==========
-
-Above about 3 kHz the mean supply gain grows (-11.0 uV/V at 10 kHz at tt). Above the
-amplifier's bandwidth the rejection falls by 40 to 50 dB per decade, because the
-differential gain that the figure is divided by falls too.
-
-CMRR at 50 and 60 Hz
-~~~~~~~~~~~~~~~~~~~~
-
-``make cmrr60`` runs AC at 50, 55 and 60 Hz in ``benches/records/cmrr60.sp``, first with
-the differential drive and then with the common-mode drive, and ``scripts/cmrr60.tcl``
-takes the figure of the cmrr rows at 50 and 60 Hz with the computation of
-``scripts/cmrr.tcl``. The conditions are 30 samples at vcm 0.7 and 1.3 V at every
-corner, with no differential input at rest.
-
-=========  =========  =====================  =====================  ==================
-Corner     Frequency  vcm 0.7 V (uV/V)       vcm 1.3 V (uV/V)       Worse bound
-                      mean, 3 sigma          mean, 3 sigma
-=========  =========  =====================  =====================  ==================
-tt         50 Hz      3.748, 25.51           0.688, 24.45           29.25 uV/V, 90.68 dB
-tt         60 Hz      3.796, 26.15           0.739, 25.17           29.95 uV/V, 90.47 dB
-ss_cold    50 Hz      1.826, 26.66           0.409, 26.34           28.49 uV/V, 90.91 dB
-ss_cold    60 Hz      1.853, 28.08           0.479, 27.79           29.94 uV/V, 90.48 dB
-ff_hot     50 Hz      10.18, 34.08           1.727, 23.71           44.26 uV/V, 87.08 dB
-ff_hot     60 Hz      10.20, 34.24           1.722, 24.03           44.45 uV/V, 87.04 dB
-=========  =========  =====================  =====================  ==================
-
-The worse bound is at vcm 0.7 V at every corner and frequency. The 50 Hz figures equal
-those of the cmrr rows in `Electrical characteristics`_ (29.255, 28.489 and 44.262 uV/V),
-because the samples are the same draws on the same netlist. At 60 Hz the CMRR is 0.04 to
-0.43 dB lower.
-
-Offset drift
-~~~~~~~~~~~~
-
-``make drift`` runs the offset row's own testbench (``benches/offset.sp``) on each of 30
-samples at -40, 27 and 125 C, and ``scripts/drift.tcl`` fits a least-squares line to each
-sample's three offsets. The conditions are the tt process, 3.3 V, typical passives, vcm
-1.0 V and no differential input, so ss_cold and ff_hot give no figure. Each temperature
-has its own working window, the typical current within 15 %: 14.7 to 20.0 uA at -40 C,
-18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C.
-
-=======================  ========  ========  ========  ============
-Figure                   Mean      Sigma     3 sigma   Worse bound
-=======================  ========  ========  ========  ============
-Offset at -40 C (mV)     -0.0283   0.3270    0.9809    -1.009
-Offset at 27 C (mV)      -0.0260   0.3251    0.9753    -1.001
-Offset at 125 C (mV)     -0.0188   0.3126    0.9377    -0.9566
-Drift (uV/C)             0.0584    0.2744    0.8232    0.8815
-=======================  ========  ========  ========  ============
-
-The 27 C offsets are those of the offset row (worse bound -1.001 mV). Each sample's drift
-is small beside its offset, so the offset's spread changes by less than 5 % from -40 to
-125 C.
-
-Offset from 200 samples
-~~~~~~~~~~~~~~~~~~~~~~~
-
-``make offset200`` runs ``signoff sim signoff/pace_bridge.toml offset --corner tt
---samples 200``, and ``scripts/offset200.tcl`` gives the statistics of samples 1 to 30,
-which are the offset row's samples, beside those of all 200. The conditions are those of
-the offset row (tt, 3.3 V, vcm 1.0 V).
-
-=========  ==========  ==========  ============  ================  ==================
-Samples    Mean (mV)   Sigma (mV)  3 sigma (mV)  Bounds (mV)       Worse bound (mV)
-=========  ==========  ==========  ============  ================  ==================
-1 to 30    -0.0260     0.3251      0.9753        -1.001 to 0.949   -1.001
-1 to 200   0.0008      0.3840      1.152         -1.151 to 1.153   1.153
-=========  ==========  ==========  ============  ================  ==================
-
-The 200 samples give a sigma 18 % above that of the first 30, so the 30-sample row
-understates the spread, and 1.153 mV is the better estimate of the offset before trim.
-
-Noise, leakage and transient response
--------------------------------------
-
-These lines answer the questions that you meet when you place pace_bridge behind a
-bridge: how much it wanders at low frequency, what it draws when it is disabled, what it
-takes from the bridge, and how fast it comes back from a step or an overload. Each is the
-record of a make target, which runs its testbench in ``benches/records/`` at tt, ss_cold
-and ff_hot with ``signoff sim ... --corner tt,ss_cold,ff_hot --out
-build/records/NAME`` and prints the table. The testbenches are fed and loaded as in the
-section above, with no mismatch drawn and PWL inputs with 100 ns edges. A testbench that
-runs the amplifier first checks the supply current against the working window of its
-corner.
-
-============================  ==========================  =========  =========  =========  =========  =================  ===============================
-Line                          Conditions                  tt         ss_cold    ff_hot     Unit       Run                Source
-============================  ==========================  =========  =========  =========  =========  =================  ===============================
-Input noise, 0.1 to 10 Hz     rms, from ``.noise``        3.338      2.981      3.817      uV         ``make lfnoise``   extracted whole
-Input noise, 0.1 to 10 Hz     peak-to-peak, 6.6 × rms     22.03      19.67      25.19      uV         ``make lfnoise``   extracted whole
-Shutdown supply current       en low, 10 s after the      7.07       < 1        6591       pA         ``make shutdown``  extracted whole
-                              supply ramp
-Input bias current            inp and inn                 < 0.001    < 0.001    < 0.001    pA         ``make inbias``    extracted whole
-Input capacitance, inp        inn held, 1 kHz             0.0904     0.0897     0.0942     pF         ``make inbias``    extracted whole
-Input capacitance, inn        inp held, 1 kHz             0.1322     0.1311     0.1387     pF         ``make inbias``    extracted whole
-Overload recovery             ±30 mV for 1 ms, then       52.92      63.17      45.60      us         ``make recovery``  extracted whole
-                              +5 mV, worse of the two
-Slew rate, rising             10 % to 90 % slope,         0.1253     0.1063     0.1451     V/us       ``make step``      extracted whole
-                              -10 to +10 mV
-Slew rate, falling            10 % to 90 % slope,         0.1226     0.1036     0.1426     V/us       ``make step``      extracted whole
-                              +10 to -10 mV
-Settling time to 0.1 %        -10 to +10 mV step          40.92      48.01      35.58      us         ``make step``      extracted whole
-============================  ==========================  =========  =========  =========  =========  =================  ===============================
-
-Low-frequency noise
-~~~~~~~~~~~~~~~~~~~
-
-``make lfnoise`` runs a ``.noise`` analysis from 0.1 to 10 Hz at 20 points a decade in
-``benches/records/lfnoise.sp``, with the bridge resistors, the reference resistor and the
-load noiseless as in the noise row, and ``scripts/lfnoise.tcl`` integrates the square of
-the input-referred density over the band. The script takes each interval between two
-points as a power law, which is exact for a flat and for a 1/f density, and fails unless
-its integral agrees with ngspice's own within 2 %. The peak-to-peak figure is 6.6 times
-the rms, the usual crest factor for Gaussian noise (0.1 % of the time outside). The
-figures come from ``.noise``, not from a transient noise run.
-
-=========  ==========  ===============  ================  ===================
-Corner     rms (uV)    Peak-to-peak     Density at 1 Hz   Supply current (uA)
-                       (uV)             (nV/rtHz)
-=========  ==========  ===============  ================  ===================
-tt         3.338       22.03            1543              21.17
-ss_cold    2.981       19.67            1377              15.38
-ff_hot     3.817       25.19            1764              30.15
-=========  ==========  ===============  ================  ===================
-
-Flicker noise sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes
-2.2 mV, which you should compare with the step of your converter.
-
-Shutdown current
-~~~~~~~~~~~~~~~~
-
-``make shutdown`` ramps the supply from zero in 10 us with ``en`` held low and runs the
-transient for 10 s in ``benches/records/shutdown.sp``, and ``scripts/leakage.tcl`` gives
-the mean supply current over the last second. The script calls the figure settled when
-the mean over 4 to 5 s is within 5 % of it, and a bound when the current is still
-falling or lies below ngspice's current tolerance (``abstol``, 1 pA). It fails when a
-current above that tolerance still rises. The testbench runs in ``benches/records/leakage.toml``,
-whose options leave out ``rshunt``, because ``rshunt=1e12`` alone puts about 3 pA on
-every node near ``vdd``.
-
-At ss_cold the current wanders between 0.3 and 0.5 pA, below ``abstol``, where ngspice
-does not resolve it.
-
-=========  ============  =========  ===================  ==========
-Corner     Supply (pA)   State      Current from ref     out (mV)
-                                    (uA)
-=========  ============  =========  ===================  ==========
-tt         7.071         settled    0.28                 262.4
-ss_cold    0.449         bound      0.2512               251.2
-ff_hot     6591          settled    0.2899               289.1
-=========  ============  =========  ===================  ==========
-
-At ss_cold the current is below ``abstol``, so it is given as less than 1 pA. Note that
-``ref`` keeps supplying about 0.28 uA while ``en`` is low, nearly all of which flows
-through the resistor networks into the 1 Mohm load, so ``out`` rests near 0.26 V. If you
-disable pace_bridge to save power, disconnect or disable the source of ``ref`` as well.
-
-The run starts from the supply ramp's zero and never from an operating point, because
-without ``rshunt`` the operating point at full supply with ``en`` low did not converge
-in trial runs. The floating nodes settle slowly, so the run must
-be long: at tt the current was still about 30 pA after 100 ms and stayed near 7 pA from
-about 3 s on.
-
-Input bias current and capacitance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make inbias`` measures the current into ``inp`` and ``inn`` through a 0 V source in
-each lead at the operating point with ``en`` high, in ``benches/records/inbias.sp`` under
-``benches/records/leakage.toml`` (no ``rshunt``, which alone would put 1 pA on each
-input). An AC run then drives one input at a time through its bridge half with the
-other half held at the common mode, and the capacitance of the driven pin is the
-imaginary part of its admittance divided by 2πf at 1 kHz. ``scripts/leakage.tcl`` fails
-if the operating point needed the transient fallback.
-
-=========  ============  ============  ==============  ==============
-Corner     Into inp      Into inn      Capacitance     Capacitance
-           (fA)          (fA)          of inp (pF)     of inn (pF)
-=========  ============  ============  ==============  ==============
-tt         -0.042        -0.042        0.0904          0.1322
-ss_cold    -0.042        -0.042        0.0897          0.1311
-ff_hot     -0.042        -0.042        0.0942          0.1387
-=========  ============  ============  ==============  ==============
-
-The inputs reach only the gates of the input pairs, and the kit's sg13_hv models carry
-no gate current (their IGINV and IGOV parameters are zero). The simulated bias current
-is therefore zero to the solver's resolution, and the same -0.042 fA at every corner is
-rounding. The current that your bridge sees in silicon is set by whatever else you
-connect to the pins, such as pad protection, which is outside pace_bridge. The
-capacitance of ``inn`` is higher than that of ``inp`` on the schematic too (0.087 and
-0.132 pF at tt from ``signoff sim benches/records/leakage.toml inbias --corner tt
---schematic``), so the difference comes from the circuit, not from the drawing. The
-drawn whole adds about 3 fF to ``inp``.
-
-Overload recovery
-~~~~~~~~~~~~~~~~~
-
-.. image:: plots/recovery.png
-   :alt: Output and its error after +30 mV and -30 mV overloads return to +5 mV at tt
-
-``make recovery`` steps the differential input of ``benches/records/recovery.sp`` from
-+5 mV to +30 mV (three times full scale) for 1 ms and back to +5 mV, then 1 ms later to
--30 mV for 1 ms and back, and ``scripts/settling.tcl`` measures each recovery from the
-start of the edge back to +5 mV until ``out`` stays within 0.1 % of its final value
-above ``ref`` (0.5 V, so a band of 0.5 mV). The final value is the mean over the last
-100 us before the next edge, and the script fails if ``out`` still leaves the band there.
-The picture shows the tt recovery.
-
-=========  ================  ================  ===========  ===================
-Corner     From +30 mV (us)  From -30 mV (us)  Worse (us)   Supply current (uA)
-=========  ================  ================  ===========  ===================
-tt         49.76             52.92             52.92        21.16
-ss_cold    58.43             63.17             63.17        15.37
-ff_hot     43.28             45.60             45.60        30.14
-=========  ================  ================  ===========  ===================
-
-During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail 7 to
-8 us after the edge and then settles.
-
-Step response
-~~~~~~~~~~~~~
-
-``make step`` steps the differential input of ``benches/records/step.sp`` from -10 mV to
-+10 mV and back 500 us later, so ``out`` moves between 0.5 and 2.5 V, and
-``scripts/settling.tcl`` gives the slew rate as the slope between 10 % and 90 % of the
-step, the largest slope of any time step, and the settling time from the start of the
-input edge until ``out`` stays within 0.1 % of the 2 V step (2 mV) of its final value.
-
-=========  ==============  ==============  ===========  ==============  ==============  ===========
-Corner     Rising slope    Rising largest  Rising       Falling slope   Falling         Falling
-           10 to 90 %      slope (V/us)    settling     10 to 90 %      largest slope   settling
-           (V/us)                          (us)         (V/us)          (V/us)          (us)
-=========  ==============  ==============  ===========  ==============  ==============  ===========
-tt         0.1253          0.2198          40.92        0.1226          0.2340          43.57
-ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.06
-ff_hot     0.1451          0.2653          35.58        0.1426          0.2769          37.36
-=========  ==============  ==============  ===========  ==============  ==============  ===========
-
-The rising step follows the small-signal bandwidth closely. A single pole at the -3 dB
-bandwidth of the gain row (26.86 kHz at tt) gives a 10 % to 90 % slope of 0.123 V/us and
-settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.92 us measured, so the step is
-set by the bandwidth and not by slewing. The falling step is slightly slower at every
-corner.

@@ -77,7 +77,7 @@ bench that places the amplifier simulates the flat extraction of the drawn whole
 (*extracted whole*): devices with the capacitance that Magic extracts, the wires between
 the leaves included. The stability rows place the three leaf extractions with Tian probes
 between them, because the drawn whole joins senp, senn and fb to their outputs in metal,
-and add the capacitance of the top level's own wires from `make wire-loads` (*extracted
+and add the capacitance of the top level's own wires, which `make wire-loads` measures in every `make test` (*extracted
 leaves*). The extraction leaves out the wells' capacitance and the wire resistance. The
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V,
 125 C, bcs passives). Where a row has two common-mode points or two cases, the worse one
