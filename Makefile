@@ -11,6 +11,17 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: model layout function
 
+# chop_ctrl on the kit's cells, and its SPICE subcircuit for the chopped benches
+.PHONY: logic
+logic: build/logic/chop_ctrl.spice
+
+build/logic/chop_ctrl.v: logic/chop_ctrl.sv logic/chop_ctrl.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c logic/chop_ctrl.tcl
+
+build/logic/chop_ctrl.spice: build/logic/chop_ctrl.v scripts/logic_spice.tcl
+	tclsh scripts/logic_spice.tcl build/logic/chop_ctrl.v build/logic/chop_ctrl.spice
+
 # Verilog-A model
 model: build/model/pace_bridge.osdi
 
@@ -167,7 +178,7 @@ wire-loads: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wire_loads.tcl </dev/null
 	tclsh scripts/wire_loads.tcl build/wire_loads build/wire_loads/wire_loads.spice
 
-test: model tcltest layout wire-loads signoff pending
+test: model logic tcltest layout wire-loads signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
