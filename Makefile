@@ -42,6 +42,12 @@ BLOCK_BENCHES := bias_ref_dc bias_ref_start opamp_in_ac opamp_in_tran opamp_in_t
 blocks:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --out build/blocks/$(CORNER)
 
+# every block testbench of the chopped version at one corner
+CHOP_BLOCK_BENCHES := chopper_ron chop_phase_edges level_up level_down chop_ctrl_tran
+.PHONY: chop-blocks
+chop-blocks: logic
+	$(SIGNOFF) sim benches/blocks/chop_blocks.toml $(CHOP_BLOCK_BENCHES) --corner $(CORNER) --out build/chop_blocks/$(CORNER)
+
 # CMRR and offset at tt with mismatch on one device group at a time
 budget:
 	@set -e; groups=$$(tclsh scripts/budget.tcl groups); for group in $$groups; do \
