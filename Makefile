@@ -43,7 +43,9 @@ blocks:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --out build/blocks/$(CORNER)
 
 # every block testbench of the chopped version at one corner
-CHOP_BLOCK_BENCHES := chopper_ron chop_phase_edges level_up level_down chop_ctrl_tran
+CHOP_BLOCK_BENCHES := chopper_ron chop_phase_edges level_up level_down chop_ctrl_tran opamp_in_chop_dc \
+	opamp_out_chop_dc opamp_in_chop_ac opamp_in_chop_carried opamp_out_chop_carried trim_dac_steps \
+	front_end_chop_gain
 .PHONY: chop-blocks
 chop-blocks: logic
 	$(SIGNOFF) sim benches/blocks/chop_blocks.toml $(CHOP_BLOCK_BENCHES) --corner $(CORNER) --out build/chop_blocks/$(CORNER)
@@ -150,6 +152,12 @@ plots:
 noise-groups:
 	$(SIGNOFF) sim signoff/pace_bridge.toml noise --corner tt,ss_cold,ff_hot --schematic -j $(JOBS) --out build/noise_groups
 
+# difference stages' resistor arrays, written again by their generator, which must leave both files as committed
+.PHONY: diff-array
+diff-array:
+	tclsh circuits/diff_array.tcl
+	git diff --exit-code circuits/diff_stage.spice circuits/diff_stage_chop.spice
+
 # drawn leaves, each then given EXTBlock over its resistors, which Magic leaves out
 LEAVES := bias_ref front_end diff_stage
 layout: $(addprefix layout-,$(LEAVES)) layout-pace_bridge
@@ -184,7 +192,7 @@ wire-loads: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wire_loads.tcl </dev/null
 	tclsh scripts/wire_loads.tcl build/wire_loads build/wire_loads/wire_loads.spice
 
-test: model logic tcltest layout wire-loads signoff pending
+test: model logic diff-array tcltest layout wire-loads signoff pending
 
 tcltest:
 	tclsh tests/all.tcl

@@ -2,7 +2,8 @@
 
 set segments 10
 set length 76.94
-set spice [file join [file dirname [info script]] diff_stage.spice]
+set here [file dirname [info script]]
+set targets [list [file join $here diff_stage.spice] [file join $here diff_stage_chop.spice]]
 set first "* generated segments begin"
 set last "* generated segments end"
 
@@ -41,17 +42,19 @@ lappend lines "" "* reference resistor"
 lappend lines {*}[chain R4 np ref r]
 lappend lines "" $last
 
-# Replace the block between the markers
-set handle [open $spice]
-set text [read $handle]
-close $handle
-set begin [string first $first $text]
-set end [string first $last $text]
-if {$begin < 0 || $end < $begin} {
-    error "diff_array: no array markers in $spice"
+# Replace the block between the markers in each difference stage
+foreach spice $targets {
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    set begin [string first $first $text]
+    set end [string first $last $text]
+    if {$begin < 0 || $end < $begin} {
+        error "diff_array: no array markers in $spice"
+    }
+    set text [string replace $text $begin [expr {$end + [string length $last] - 1}] [join $lines \n]]
+    set handle [open $spice w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "diff_array: wrote [expr {22 * $segments}] segments of ${length} um into $spice"
 }
-set text [string replace $text $begin [expr {$end + [string length $last] - 1}] [join $lines \n]]
-set handle [open $spice w]
-puts -nonewline $handle $text
-close $handle
-puts "diff_array: wrote [expr {22 * $segments}] segments of ${length} um into $spice"
