@@ -146,6 +146,33 @@ step:
 plots:
 	tclsh scripts/plots/plots.tcl build/records/data doc/plots
 
+# records of the chopped version at tt, each printed by its run
+.PHONY: noise-chop trim-chop ripple-chop cmrr-chop drift-chop
+CHOP := signoff/pace_bridge_chop.toml
+
+# input noise in each parked phase, each chopped device's flicker fitted out
+noise-chop: layout-bias_ref logic
+	$(SIGNOFF) sim benches/records/chop.toml noise_chop --corner tt -j $(JOBS) --out build/records/noise_chop
+
+# trim codes and the trimmed offsets of the first three mismatch samples
+trim-chop: logic
+	$(SIGNOFF) sim benches/records/chop_trim.toml trim_search --corner tt --samples 3 -j 2 --out build/records/trim_chop
+
+# ripple of sample 1 with the codes that trim-chop finds for it (trim_f +4, trim_d -2)
+ripple-chop: layout-bias_ref logic
+	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --samples 1 --at tf2=1 --at td1=1 --at td4=1 -j 2 \
+		--out build/records/ripple_chop
+
+# chopped CMRR from the shift of the output's mean between the common-mode ends
+cmrr-chop: layout-bias_ref logic
+	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --at vcm=0.7,1.3 -j 2 --out build/records/cmrr_chop
+	tclsh scripts/chop_records.tcl cmrr build/records/cmrr_chop/spec/function_chop
+
+# chopped offset drift at vcm 1.0 V from -40, 27 and 125 C
+drift-chop: layout-bias_ref logic
+	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --at temp=-40,27,125 -j 3 --out build/records/drift_chop
+	tclsh scripts/chop_records.tcl drift build/records/drift_chop/spec/function_chop
+
 # input noise by device group at each corner, from the schematic, because the
 # extraction renumbers the devices that the groups are matched by
 .PHONY: noise-groups

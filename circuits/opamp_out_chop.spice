@@ -54,8 +54,8 @@ XM6B s6 out1 vss vss sg13_hv_nmos w=11u l=3u ng=1
 XM7 out ib vdd vdd sg13_hv_pmos w=112u l=4u ng=28 ; 7 uA, 4.9 uA at ss_cold covers 1.5x the 3.3 uA peak load
 
 * compensation
-XRZ out1 cz vss rppd w=1u l=60u b=0 ; 16 kohm, about 1/gm of XM6
-XCC cz out cap_cmim w=45u l=45u ; 3 pF for 650 kHz with 10 pF
+XRZ out1 cz vss rppd w=1u l=100u b=0 ; 27 kohm, about 1/gm of the stacked XM6
+XCC cz out cap_cmim w=50u l=50u ; 3.7 pF, for the margin that the stacked XM6 leaves with 10 pF
 
 * wire loads on the chopper nodes
 * These are estimates for a cell not yet drawn; the extraction replaces them.

@@ -271,3 +271,127 @@ the stability bench simulates the three leaf extractions, unless stated otherwis
        name every such run as a schematic run.
      - ``make montecarlo``, ``make budget`` and ``make noise-groups``, each named as a
        schematic run in ``doc/error_budget.rst`` and ``doc/datasheet.rst``.
+
+Chopped version
+---------------
+
+The plan of the chopped version, pace_bridge_chop, was read twice before any of its
+circuits existed, and each reading found five serious cases (C1 to C5, then C6 to C10)
+and a few lesser ones. These cases are numbered apart from the C cases of the plain
+amplifier above. Runs named below are runs of ``signoff run signoff/pace_bridge_chop.toml``
+(*chop config*), of ``make chop-blocks`` (block testbenches in
+``benches/blocks/chop_blocks.toml``) and of the chopped records in
+``benches/records/chop.toml``, all on the schematic of the new cells with bias_ref
+extracted. The first cut runs at tt; the other corners are listed in ``signoff/pending``
+until they are run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Chopping removes flicker but not the white floor (about 56, 50 and 64 nV/rtHz at
+       tt, ss_cold and ff_hot), so the 50 nV/rtHz stretch row stays out of reach.
+     - Serious
+     - The chopped version aims at offset, drift and 0.1 to 10 Hz noise. The stretch row
+       stays open in either mode.
+     - The 1 kHz and 0.1 to 10 Hz noise estimates of ``make noise-chop`` (``.noise`` in
+       both parked phases, the chopped devices' flicker fitted out).
+   * - C2
+     - Untrimmed, each op-amp's raw offset becomes a square wave of several mV at out.
+     - Serious
+     - A 5-bit trim of each op-amp, injected ahead of its drain chopper.
+     - The ripple after trim, ``make ripple-chop`` at tt.
+   * - C3
+     - A dead time of a clock period opens the pair's drains for about 310 ns and lands
+       about 85 fC on the Miller node at every edge.
+     - Serious
+     - Dead and overlap times of a few nanoseconds from gate delays in chop_phase.
+     - ``chop_phase_edges`` in ``make chop-blocks`` (dead time and overlap in both
+       directions), and the carried-charge testbenches.
+   * - C4
+     - A divider with dead states would float the pair's gates when the host stops clk
+       there.
+     - Serious
+     - ph toggles at each rising clk edge, so any static clk level holds exactly one
+       phase.
+     - The logic bench (``logic_bench``), which stops clk high and low and checks that ph
+       holds.
+   * - C5
+     - Chopped rows at a 3.2 MHz clock would take CI to 3,000 to 7,000 s.
+     - Serious
+     - clk at 400 kHz, one short chopped function row at each corner in CI, everything else
+       a record.
+     - The CPU time that ``function_chop`` prints (``cpu_s``) and the CI wall time.
+   * - C6
+     - Two's complement pins on a sign-and-magnitude DAC turn -3 into -13.
+     - Serious
+     - The trim pins are sign and magnitude, as the DAC.
+     - ``trim_dac_steps`` in ``make chop-blocks``, which steps all 32 codes of each DAC, and
+       the sign-and-magnitude cases of ``tests/trim_search.test``.
+   * - C7
+     - CH2 joins nodes at different DC levels and carries charge of one sign at both
+       transitions, a DC error that neither chopping nor the trim removes.
+     - Serious
+     - The second stages resized so that the two nodes sit within a few mV, CH2
+       break-before-make.
+     - ``opamp_in_chop_dc`` and ``opamp_out_chop_dc`` (DC across CH2) and
+       ``opamp_in_chop_carried`` and ``opamp_out_chop_carried`` (carried charge) in ``make
+       chop-blocks``.
+   * - C8
+     - trim_d found from out - ref undoes trim_f's residual in the wrong op-amp.
+     - Serious
+     - trim_d is found from out - ref - 10 (outp - outn) less the ratios' term, full scale
+       2 mV.
+     - The trim search (``make trim-chop``) and ``tests/trim_search.test``.
+   * - C9
+     - The first planted CH2 fault left CH2 crossed in the same phase as CH1, so the loop
+       stayed negative and the fault was not caught.
+     - Serious
+     - p1 and p2 exchanged at CH2 in opamp_in_chop, so the loop is positive in both phases.
+     - The fault ``tests/faults/ch2_phases_swapped.patch``, which must fail
+       ``function_chop_tt``.
+   * - C10
+     - A chopped transient of the plain function's length would take about 65 minutes at
+       each corner.
+     - Serious
+     - ``function_chop`` runs 207 us at fixed common modes, with the clock in two bursts, and
+       the chopped CMRR is a record from the shift of the output's mean.
+     - ``cpu_s`` of ``function_chop`` and the CI wall time.
+   * - C11
+     - opamp_out's inputs sit at 0.77 to 1.32 V, so its CH1 faces the same worst case as the
+       input amplifiers'.
+     - Lesser
+     - CH1 is sized for the input amplifiers' worst case and used in all three.
+     - ``chopper_ron`` in ``make chop-blocks`` (on-resistance at 0.7, 1.0 and 1.32 V).
+   * - C12
+     - fbp sees Rf in parallel with Rg, about 16 kohm, in the charge-injection term.
+     - Lesser
+     - None needed in the design. The residual-offset record sees it, since the trim
+       search places the real gain network.
+     - The trim search.
+   * - C13
+     - With dvdd absent a plain cross-coupled level shifter keeps a random state.
+     - Lesser
+     - level_up is skewed and pulled low through a node that only rises while dvdd is
+       absent.
+     - ``level_up`` in ``make chop-blocks`` (vdd ramp with dvdd at 0, and dvdd falling with
+       out high).
+   * - C14
+     - chop low parks the switches only at the third rising clk edge, and never while clk is
+       stopped.
+     - Lesser
+     - The pin table says so.
+     - The logic bench, which checks the return to phase 1 at the third edge.
+   * - C15
+     - An operating point through the flops can leave them metastable, so the parked-phase
+       rows need a defined phase.
+     - Lesser
+     - The stability testbench parks the phase by a static level where the logic's ph would
+       be, and places no logic.
+     - ``stability_chop`` (rows ``pm_input_chop`` and ``pm_diff_chop``).
