@@ -304,8 +304,7 @@ netlist) and the resistance of the wires. The extractions used are
      - 25.13
      - mV
      - 500 or less (output range)
-     - extracted leaves with a schematic top level, nominal runs of ``make
-       model-records`` in the previous revision
+     - extracted whole, nominal runs of ``make model-records``
    * - Output swing, high
      - As above (``voh`` of the model card)
      - 2.950
@@ -313,8 +312,7 @@ netlist) and the resistance of the wires. The extractions used are
      - 3.557
      - V
      - 2.5 or more (output range)
-     - extracted leaves with a schematic top level, nominal runs of ``make
-       model-records`` in the previous revision
+     - extracted whole, nominal runs of ``make model-records``
    * - Gain linearity
      - Peak error from the best straight line over ±10 mV, 1 mV steps, vcm 1.0 V,
        referred to the input
@@ -323,8 +321,7 @@ netlist) and the resistance of the wires. The extractions used are
      - 1.384
      - uV
      - none
-     - extracted leaves with a schematic top level, gain testbench of ``make
-       model-records`` in the previous revision
+     - extracted whole, nominal runs of ``make model-records`` (gain)
    * - PSRR at 50 Hz
      - vdd driven by an AC source, vcm 1.0 V, no differential input, 20 log10 of the inverse of the worse bound of mean ± 3 sigma of 30 samples
      - 102.3
@@ -449,8 +446,7 @@ netlist) and the resistance of the wires. The extractions used are
 
 The CMRR in dB is lowest at ff_hot, where the worse bound is largest. A 3 sigma from 30
 samples scatters by about 13 %, so you should design with the 200-sample offset
-(`Offset from 200 samples`_). The output swing and linearity rows were not run again on
-the drawn whole. The stretch rows of the specification are described under
+(`Offset from 200 samples`_). The stretch rows of the specification are described under
 `Verification and open items`_.
 
 Behavioural model
@@ -523,24 +519,24 @@ ss_cold    -24.836 to 28.489 / -24.833 to 28.485        -25.936 to 26.754 / -25.
 ff_hot     -23.894 to 44.262 / -23.881 to 44.236        -21.981 to 25.435 / -21.976 to 25.427        44.262 / 44.236    0.99941
 =========  ===========================================  ===========================================  =================  =======
 
-Gain, bandwidth and offset were compared in the previous revision, whose transistor runs
-placed the three leaf extractions with a schematic top level. The model's figures come
-from ``make model-records`` (gain and bandwidth from its nominal runs, the worse of vcm
-0.7 and 1.3 V, and the offset from its 30 tt samples at vcm 1.0 V), and the transistors'
-from ``signoff run signoff/pace_bridge.toml`` of that revision. Each cell gives the
-transistors, then the model.
+The model's gain, bandwidth and offset come from ``make model-records`` (gain and
+bandwidth from its nominal runs, the worse of vcm 0.7 and 1.3 V, and the offset from its
+30 tt samples at vcm 1.0 V), with the parameters taken from the extracted whole. Its log
+does not print the transistors' figures at these common modes, so they are the rows
+``gain``, ``bandwidth`` and ``offset`` of ``signoff run signoff/pace_bridge.toml`` on the
+extracted whole (`Electrical characteristics`_). Each cell gives the transistors, then
+the model.
 
 ===========================  =======  ==================  ==================  ==================
 Figure                       Unit     tt                  ss_cold             ff_hot
 ===========================  =======  ==================  ==================  ==================
-Gain                         V/V      99.8793 / 99.867    99.9184 / 99.894    99.7628 / 99.786
--3 dB bandwidth              kHz      26.859 / 26.94      22.745 / 22.96      31.237 / 31.25
-Offset, worse bound          mV       1.4200 / 1.422
+Gain                         V/V      99.8793 / 99.867    99.918 / 99.894     99.7628 / 99.786
+-3 dB bandwidth              kHz      26.858 / 26.94      22.744 / 22.96      31.24 / 31.25
+Offset, worse bound          mV       -1.0013 / -1.003
 ===========================  =======  ==================  ==================  ==================
 
-The model's bandwidth was within 1 % of the transistors' at every corner. The drawn whole
-gives the same gains as the leaf extractions and bandwidths within 0.001 kHz of theirs
-(`Electrical characteristics`_).
+The model's gain is within 0.03 % of the transistors' and its bandwidth within 1 % at
+every corner, and its offset is within 0.2 %.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -550,12 +546,12 @@ Limits of the model
   the model still drives ``out`` when ``en`` is low.
 * The nonlinearity comes from the DC sweep of the whole amplifier, read at each block,
   and its peak error is within 2 % of the transistors' (0.577 against 0.567 uV at tt in
-  the previous revision's ``make model-records``, `Gain linearity`_).
+  ``make model-records``, `Gain linearity`_).
 * The quadrature terms of the common-mode errors and dividers are measured at 50 Hz and
-  grow linearly with frequency. In the previous revision's records the model's CMRR
-  followed the transistors' to within 0.5 % up to 1 kHz. From about 3 to 30 kHz its
-  magnitude was up to 25 % low, and at 100 kHz it was 8 to 19 % high (`CMRR against
-  frequency`_).
+  grow linearly with frequency. In ``make records`` and ``make model-records`` the model's
+  CMRR follows the transistors' to within 1.1 % up to 1 kHz. From about 3 to 60 kHz its
+  magnitude is 11 to 21 % low, and at 100 kHz it is 3 % low at vcm 0.7 V and 12 % high
+  at vcm 1.3 V (`CMRR against frequency`_).
 * The output swing is a smooth limit between ``vol`` and ``voh``, and the model has no
   slew-rate limit.
 
@@ -563,14 +559,10 @@ Typical performance curves
 --------------------------
 
 The curves come from ``make records`` (``benches/records/records.toml``) and ``make
-model-records`` (the model, with the transistors' DC sweeps beside it). Neither target
-was run again after the top level was drawn. Every curve and table in this section,
-except the noise by device group, therefore comes from the previous revision's runs,
-whose transistor netlist placed the three leaf extractions with a schematic top level
-and its estimated wire loads. The
-configuration of ``make records`` now lists the drawn whole alone, so the next run of
-either target gives figures on the extracted whole. The data files are in
-``build/records/data``.
+model-records`` (``signoff/pace_bridge.toml``, the model with the transistors' DC sweeps
+beside it), both run on the flat extraction of the drawn whole, with their data files in
+``build/records/data``. ``make plots`` draws the pictures from these files; the PSRR and
+recovery pictures come from ``make psrr`` and ``make recovery``, which were not run again.
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
@@ -578,8 +570,7 @@ Frequency response
 .. image:: plots/bode.png
    :alt: Differential gain and phase against frequency at three corners
 
-Differential gain at vcm 1.0 V, nominal, ``make records`` of the previous revision,
-extracted leaves with a schematic top level.
+Differential gain at vcm 1.0 V, nominal, ``make records``, extracted whole.
 
 ========  ==========  ==============
 Corner    Gain (V/V)  -3 dB (kHz)
@@ -595,20 +586,20 @@ CMRR against frequency
 .. image:: plots/cmrr_frequency.png
    :alt: Magnitude of the worse CMRR bound against frequency, transistors and model
 
-Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` of the previous revision
-(extracted leaves with a schematic top level) and ``make model-records`` (model).
+Worse of mean ± 3 sigma at tt, 30 samples, ``make records`` (extracted whole) and ``make
+model-records`` (model).
 
 ==========  ======================  ======================
 Frequency   vcm 0.7 V (uV/V)        vcm 1.3 V (uV/V)
             transistors / model     transistors / model
 ==========  ======================  ======================
-1 Hz        29.71 / 29.70           25.74 / 25.74
-10 Hz       29.76 / 29.75           25.81 / 25.80
-50 Hz       30.92 / 30.92           27.16 / 27.16
-100 Hz      34.26 / 34.26           30.89 / 30.90
-1 kHz       171.9 / 172.4           170.8 / 171.1
-10 kHz      -1687 / 1276            1657 / 1277
-100 kHz     -1.742e+04 / 1.883e+04  -1.794e+04 / 2.138e+04
+1 Hz        27.64 / 27.63           23.21 / 23.21
+10 Hz       27.70 / 27.69           23.30 / 23.29
+50 Hz       29.25 / 29.25           25.14 / 25.14
+100 Hz      33.68 / 33.69           29.98 / 29.98
+1 kHz       191.6 / 193.7           187.4 / 187.8
+10 kHz      -1914 / 1576            -1919 / 1577
+100 kHz     -2.006e+04 / 1.949e+04  -2.030e+04 / 2.283e+04
 ==========  ======================  ======================
 
 Above about 1 kHz the common-mode gain is almost purely imaginary, so the sign of the
@@ -621,19 +612,18 @@ CMRR against common mode
 .. image:: plots/cmrr_vcm.png
    :alt: Mean and 3 sigma band of the 50 Hz CMRR against the input common mode
 
-CMRR at 50 Hz at tt, 30 samples, ``make records`` of the previous revision, extracted
-leaves with a schematic top level.
+CMRR at 50 Hz at tt, 30 samples, ``make records``, extracted whole.
 
 =========  ===========  ============  ==================
 vcm (V)    Mean (uV/V)  Sigma (uV/V)  Worse bound (uV/V)
 =========  ===========  ============  ==================
-0.7        4.394        8.842         30.92
-0.8        3.610        8.593         29.39
-0.9        2.996        8.512         28.53
-1.0        2.603        8.459         27.98
-1.1        2.328        8.427         27.61
-1.2        2.123        8.408         27.35
-1.3        1.969        8.396         27.16
+0.7        3.748        8.502         29.25
+0.8        2.520        8.357         27.59
+0.9        1.807        8.263         26.59
+1.0        1.387        8.202         25.99
+1.1        1.083        8.172         25.60
+1.2        0.8576       8.157         25.33
+1.3        0.6876       8.150         25.14
 =========  ===========  ============  ==================
 
 Common-mode error in time
@@ -643,17 +633,17 @@ Common-mode error in time
    :alt: Output error referred to the input during a 50 Hz common-mode sweep, model
 
 Falling half of a 0.7 to 1.3 V sine at 50 Hz, output change from rest divided by 100,
-``make model-records`` of the previous revision, model (30 tt samples, cards at vcm
-1.0 V).
+``make model-records``, model (30 tt samples, cards at vcm 1.0 V from the extracted
+whole).
 
 =========  ===========  =============
 vcm (V)    Mean (uV)    3 sigma (uV)
 =========  ===========  =============
-0.70       -0.880       7.36
-0.85       -0.379       4.32
-1.00       0.026        2.42
-1.15       0.346        4.14
-1.30       0.572        7.18
+0.70       -0.571       6.89
+0.85       -0.327       4.40
+1.00       -0.097       2.71
+1.15       0.073        4.01
+1.30       0.232        6.84
 =========  ===========  =============
 
 The output is read against its value at rest with the common mode at 1.0 V, so the
@@ -665,9 +655,8 @@ Gain linearity
 .. image:: plots/linearity.png
    :alt: Error from the best straight line against differential input, model and transistors
 
-Error from the best straight line at vcm 1.0 V, ``make model-records`` of the previous
-revision, model in 0.05 mV steps and transistors (extracted leaves with a schematic top
-level) in 1 mV steps.
+Error from the best straight line at vcm 1.0 V, ``make model-records``, model in 0.05 mV
+steps and transistors (extracted whole) in 1 mV steps.
 
 ========  ==============  ==================  ==============  ==================
 Corner    Model gain      Model peak (uV)     Transistor      Transistor
@@ -687,8 +676,8 @@ Input noise
 .. image:: plots/noise.png
    :alt: Input noise density against frequency at three corners
 
-Input noise density, nominal, bridge resistance noiseless, ``make records`` of the
-previous revision, extracted leaves with a schematic top level.
+Input noise density, nominal, bridge resistance noiseless, ``make records``, extracted
+whole.
 
 ==========  ==========  ==========  ==========
 Frequency   tt          ss_cold     ff_hot
@@ -699,7 +688,7 @@ Frequency   tt          ss_cold     ff_hot
 100         134.2       119.6       153.5
 1000        66.93       60.00       76.49
 10000       58.20       52.42       66.43
-100000      69.09       66.64       75.36
+100000      69.10       66.66       75.36
 ==========  ==========  ==========  ==========
 
 The 1 kHz figures meet the 80 nV/rtHz limit and miss the 50 nV/rtHz stretch target at
@@ -734,17 +723,21 @@ Start-up
    :alt: Output and supply current after a 10 us supply ramp at three corners
 
 Output and supply current from the start of a 10 us supply ramp with ``en`` following
-it, ``make records`` of the previous revision, extracted leaves with a schematic top
-level. On the drawn whole the start-up row gives 17.90, 24.53 and 22.06 us
-(`Electrical characteristics`_).
+it, ``make records``, extracted whole.
 
 ========  ================  ==========  ==================
 Corner    Start-up (us)     out (V)     Supply current (uA)
 ========  ================  ==========  ==================
-tt        25.26             1.5         21.17
-ss_cold   31.59             1.5         15.38
-ff_hot    21.40             1.5         30.15
+tt        17.90             1.5         21.17
+ss_cold   23.78             1.5         15.38
+ff_hot    22.06             1.5         30.15
 ========  ================  ==========  ==================
+
+The start-up row gives 17.90, 24.53 and 22.06 us on the same netlist (`Electrical
+characteristics`_). At ss_cold the output overshoots to 1.54 V and comes back into its
+20 mV band at about 23.5 us, where the time points are 1 us apart. A run of the row's deck
+at ss_cold on the same extraction gives 24.53 us again: its point at 23.53 us lies 0.4 mV
+outside the band, so the next point, one step later than the record's, counts.
 
 Power-supply rejection against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
