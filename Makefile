@@ -170,7 +170,7 @@ cmrr-chop: layout-bias_ref logic
 
 # chopped offset drift at vcm 1.0 V from -40, 27 and 125 C
 drift-chop: layout-bias_ref logic
-	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --at temp=-40,27,125 -j 3 --out build/records/drift_chop
+	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --at vcm=1.0 --at temp=-40,27,125 -j 3 --out build/records/drift_chop
 	tclsh scripts/chop_records.tcl drift build/records/drift_chop/spec/function_chop
 
 # input noise by device group at each corner, from the schematic, because the

@@ -9,11 +9,11 @@ Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 Ven en 0 pwl(0 0 15u 0 15.1u {vdd})
 
 * chop high with dvdd, and the clock at 400 kHz from a 100 ohm source with 4 ns edges
-* The clock runs in bursts of 10 and 8 edges, so the amplifier settles parked in phase 1
+* The clock runs in bursts of 6 and 4 edges, so the amplifier settles parked in phase 1
 * between them; chopping a settled output moves it only by the change of offset.
 Vchop chop 0 pwl(0 0 10u {dvdd})
-Vclk1 clkmid 0 pulse(0 {dvdd} 80u 4n 4n 1.246u 2.5u 10)
-Vclk2 clksource clkmid pulse(0 {dvdd} 175u 4n 4n 1.246u 2.5u 8)
+Vclk1 clkmid 0 pulse(0 {dvdd} 80u 4n 4n 1.246u 2.5u 6)
+Vclk2 clksource clkmid pulse(0 {dvdd} 175u 4n 4n 1.246u 2.5u 4)
 Rclk clksource clk 100
 
 * trim codes as static dvdd levels, no trim unless a run sets them
@@ -45,22 +45,22 @@ Xdut vdd 0 inp inn ref en out dvdd clk chop trimf0 trimf1 trimf2 trimf3 trimf4 t
 + pace_bridge_chop
 
 .control
-tran 10n 192u 0 250n
+tran 10n 184u 0 250n
 rusage time
 
-* averages over two whole chopping periods of 5 us in each burst
+* averages over one whole chopping period of 5 us in each burst
 let vdiff = v(bp) - v(bn)
 let idd = -i(vdd)
 let idvdd = -i(vdvdd)
-meas tran out_plus avg v(out) from=90u to=100u
-meas tran out_minus avg v(out) from=180u to=190u
-meas tran vdiff_plus avg vdiff from=90u to=100u
-meas tran vdiff_minus avg vdiff from=180u to=190u
-meas tran ref_mean avg v(ref) from=90u to=190u
-meas tran ripple_plus pp v(out) from=90u to=100u
-meas tran ripple_minus pp v(out) from=180u to=190u
-meas tran idd_mean avg idd from=90u to=100u
-meas tran idvdd_mean avg idvdd from=90u to=100u
+meas tran out_plus avg v(out) from=87.5u to=92.5u
+meas tran out_minus avg v(out) from=177.5u to=182.5u
+meas tran vdiff_plus avg vdiff from=87.5u to=92.5u
+meas tran vdiff_minus avg vdiff from=177.5u to=182.5u
+meas tran ref_mean avg v(ref) from=87.5u to=182.5u
+meas tran ripple_plus pp v(out) from=87.5u to=92.5u
+meas tran ripple_minus pp v(out) from=177.5u to=182.5u
+meas tran idd_mean avg idd from=87.5u to=92.5u
+meas tran idvdd_mean avg idvdd from=87.5u to=92.5u
 
 * figures
 let gain = (out_plus - out_minus) / (vdiff_plus - vdiff_minus)

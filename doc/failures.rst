@@ -301,3 +301,106 @@ ngspice loop counters
    Counters created with ``let`` after the first analysis live in that analysis's plot and
    vanish from the next one, which broke the loops of the stability testbench. They are
    now created before the first analysis.
+
+Chopped version
+---------------
+
+These entries are from the first cut of pace_bridge_chop at tt, on the schematic of the new
+cells with bias_ref extracted.
+
+Drain chopper across a high-impedance node
+   With CH2 between the pair's drains and (da, n1), each transition moved a pair drain of
+   about 80 fF (the 200u/5u pair's junction and overlap, the switches, the trim legs and
+   the wire estimate) between n1 and da. That acts as a conductance of about 90 nS across
+   the first stage's output, whose swing follows the output through a second stage of gain
+   1.5. front_end_chop's chopped gain was 9.72 against 9.96 parked, and the whole gain
+   96.5 V/V against the row's 99 to 101 (``front_end_chop_gain`` and a first
+   ``function_chop``). A second stage of twice the current halved the error at 4.5 uA,
+   and PMOS cascodes switched at their drains left 0.53 %. Each input amplifier now has
+   two PMOS cascodes between the pair and the mirror, XCH2 drives their sources, which
+   their 1/gm holds still, and a replica bias sets their gates so that the sources sit
+   near 1 V at every corner, where the NMOS switches conduct. The chopped gain of the front
+   end is now 9.988 (0.12 % low), at 0.13 uA more for each amplifier.
+
+Cascode gates from the tail node
+   A cascode gate taken from the tail node lifted the cascode sources with the common
+   mode until XCH2's NMOS switches stopped conducting, and it allowed a latched state with
+   the pair off. The replica bias tracks da instead. With the cascode wells on the tail
+   node the operating point did not converge under ``noopiter`` and fell back to a
+   transient operating point, which showed as an offset of hundreds of mV, so each
+   cascode has a well of its own.
+
+Parked margin of the difference stage
+   The stacked second stage of opamp_out_chop, sized so that out1 sits on d1, has less
+   gm than the plain 10u/2u, and ``pm_diff_chop`` read 54.0 deg at out = 2.5 V. The
+   nulling resistor now matches the stacked device's 1/gm (27 kohm) and the Miller
+   capacitor is 3.7 pF instead of 3 pF. The margin is 61.9 deg at tt.
+
+Second stage of the chopped input amplifier
+   Matching n1 to da for the carried-charge budget put XM6 in moderate inversion, and its
+   gm fell from 33 to 22.6 uS. The nulling zero moved to the crossing and the common-mode
+   loop kept 11 deg at tt. XRZ is now 110 kohm.
+
+Transients with the kit's flip-flops beside the sg13_hv switches
+   Transients that run the kit's flip-flops (sg13_lv devices) beside sg13_hv devices
+   stopped with "timestep too small" at a clock edge, or while en was ramping, while each
+   half alone ran to the end. A deck with the three flip-flops and one sg13_hv switch
+   (gate at 3.3 V, source at 1.3 V, drain on a capacitor) failed at the same instant of the
+   reset ramp whatever the solver (Sparse or KLU), the relative tolerance, gmin or the
+   number of Newton iterations, and ran to the end with the switch's source at 0.5 V, its
+   gate at 2.5 V or a 10 ns reset edge. Looser truncation or current tolerances moved the
+   failure elsewhere in the whole amplifier, and the sg13_hv models' RF variant
+   (``rfmode=1``) ran but slowed the transient more than ten times. ``function_chop`` now
+   ramps the supplies with en held low and raised in 100 ns, runs the clock with 4 ns edges
+   in two short bursts (10 and 8 edges), and its configuration adds 10 fF from every node
+   to ground (``cshunt``) as the undrawn cells' wiring. It then runs at tt at both common
+   modes in about 100 s of CPU each. The cause inside the models was not found, and other
+   corners or netlists may still stop, which ``signoff/pending`` lists where it happens.
+
+CPU time of the chopped transient
+   With the clock running through the whole transient, each rising clk edge cost about 250
+   time points (the flip-flops, the level shifter, chop_phase and the switches' glitches)
+   and 240 us took about 435 s of CPU. The clock now runs only in two bursts around the
+   averaging windows, and the amplifier settles parked in phase 1 between them, since
+   chopping a settled output moves it only by the change of offset.
+
+ngspice's rusage in batch mode
+   ``rusage totaltime`` printed nothing with the project's start-up file, so the CPU time
+   was missing from the log. The deck calls ``rusage time``, which prints the total
+   analysis time.
+
+Dead time of chop_phase
+   With equal P and N widths in the delay inverters, the dead time between p1 and p2 was
+   8.4 ns against an overlap of 3.6 ns, because the p path waited on the slow PMOS edge.
+   The PMOS of each delay inverter is now three times the NMOS (0.9u against 0.3u) at
+   3 um length, which gives 3.6 to 4.0 ns of dead time and 3.1 to 3.7 ns of overlap over the
+   corners.
+
+level_up with dvdd absent
+   The first detector stored charge on a node above dvdd and dumped it into the latch when
+   dvdd fell. At ff_hot that node followed dvdd down while the clearing device was still on,
+   so what was left depended on how fast dvdd fell, and the reset reached only 0.37 V. The
+   detector is now a PMOS from dvdd with its body at vdd, which keeps about 0.8 V on its
+   drain whatever the fall rate, and an NMOS that this node turns on pulls the latch to
+   out low.
+
+Trim DAC current
+   The 0.3 um PMOS of the trim DAC carry about 1.5 times the current their W/L predicts
+   against the 4u/4u reference, so the unit length was set by simulation (9 um for the
+   input amplifiers, 7.5 um for opamp_out) to full scales of 0.93 and 2.0 mV.
+
+Flicker of the input amplifiers' mirror cascodes
+   XMC3 and XMC4 of opamp_in_chop sit between CH2 and CH3, so neither chopper modulates
+   their flicker. The four of them give about 2.05 uV p-p from 0.1 to 10 Hz at the input,
+   and the chopped estimate is 2.36 uV p-p against the plan's 1.5 uV. Not fixed in the
+   first cut: about five times their gate area, or CH3 moved above them, would bring each
+   to about 0.45 uV p-p.
+
+Logic reset and the kit's flip-flop models
+   Yosys's ``check -assert`` found ph undriven after ``dfflibmap`` until the typical
+   Liberty was read with ``read_liberty -lib`` first. In the gate-level bench, rst_n released
+   in the same time step as a rising clk edge made the kit's flip-flop models disagree with
+   the RTL by scheduling order, so the bench now releases it in the middle of a clock phase,
+   and rst_n starts unknown so that its fall resets the flops. Debian's Icarus 12 left the
+   kit models' delayed timing nets undriven and every flop unknown, so the logic bench
+   requires Icarus 13.
