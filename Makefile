@@ -158,9 +158,10 @@ noise-chop: layout-bias_ref logic
 trim-chop: logic
 	$(SIGNOFF) sim benches/records/chop_trim.toml trim_search --corner tt --samples 3 -j 2 --out build/records/trim_chop
 
-# ripple of sample 1 with the codes that trim-chop finds for it (trim_f +4, trim_d -2)
+# ripple of samples 1 and 2 with the codes that trim-chop finds for sample 1 (trim_f +4, trim_d -2),
+# since signoff runs two samples or more
 ripple-chop: layout-bias_ref logic
-	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --samples 1 --at tf2=1 --at td1=1 --at td4=1 -j 2 \
+	$(SIGNOFF) sim $(CHOP) function_chop --corner tt --samples 2 --at vcm=1.0 --at tf2=1 --at td1=1 --at td4=1 -j 2 \
 		--out build/records/ripple_chop
 
 # chopped CMRR from the shift of the output's mean between the common-mode ends

@@ -360,7 +360,7 @@ until they are run.
      - A chopped transient of the plain function's length would take about 65 minutes at
        each corner.
      - Serious
-     - ``function_chop`` runs 207 us at fixed common modes, with the clock in two bursts, and
+     - ``function_chop`` runs 184 us at fixed common modes, with the clock in two bursts, and
        the chopped CMRR is a record from the shift of the output's mean.
      - ``cpu_s`` of ``function_chop`` and the CI wall time.
    * - C11

@@ -352,9 +352,9 @@ Transients with the kit's flip-flops beside the sg13_hv switches
    failure elsewhere in the whole amplifier, and the sg13_hv models' RF variant
    (``rfmode=1``) ran but slowed the transient more than ten times. ``function_chop`` now
    ramps the supplies with en held low and raised in 100 ns, runs the clock with 4 ns edges
-   in two short bursts (10 and 8 edges), and its configuration adds 10 fF from every node
+   in two short bursts (6 and 4 edges), and its configuration adds 10 fF from every node
    to ground (``cshunt``) as the undrawn cells' wiring. It then runs at tt at both common
-   modes in about 100 s of CPU each. The cause inside the models was not found, and other
+   modes in about 72 s of CPU each. The cause inside the models was not found, and other
    corners or netlists may still stop, which ``signoff/pending`` lists where it happens.
 
 CPU time of the chopped transient

@@ -143,10 +143,101 @@ target on the extracted whole.
 pace_bridge has no logic (`en` is an analog pin), so no logic testbench, OpenROAD flow or
 logic fault applies.
 
+## Chopped version
+
+`pace_bridge_chop` is the same three-op-amp amplifier with each of its three op-amps
+chopper-stabilised and offset-trimmed. Choose it for a bridge that is measured at DC, where
+offset, drift and the noise from 0.1 to 10 Hz set the resolution. It needs a 400 kHz clock
+and a second supply of 1.2 V for its logic. `pace_bridge` stays the choice when you have
+neither. The chopped version is a first cut at tt: its new cells are SPICE schematics with
+estimated wire loads, `bias_ref` is the drawn and extracted leaf, and it is not drawn yet.
+
+```
+ dvdd (1.2 V)                                   vdd (3.3 V)
+ clk ──► chop_ctrl ── ph ──► level_up ──► chop_phase ── p1 p2 (CH1, CH2) ──► opamp_in_chop A, B
+ chop ─► (kit cells)                                 └─ m1 m2 (CH3) ───────► opamp_out_chop
+ en ──► level_down ── en_lv (reset) ─┘
+ trim_f[4:0], trim_d[4:0] ──► level_up x10 ──► trim DACs in the three op-amps
+ en ──► bias_ref ──► ib_a ib_b ib_d, as in pace_bridge
+```
+
+Each op-amp is the plain one with three NMOS choppers: CH1 at the pair's gates, CH2 between
+the pair's drains and the sources of two PMOS drain cascodes, and CH3 at the mirror. The
+three are crossed in the same phase, so the signal is crossed twice and the loop stays
+negative, while the pair's and the mirror's offsets leave as a square wave at 200 kHz. A
+5-bit sign-and-magnitude DAC in each op-amp injects its trim ahead of CH2. `chop_ctrl`
+(`logic/chop_ctrl.sv`) synchronises `chop` with two flops and toggles ph at every rising
+clk edge while it is high, so a stopped clock holds one phase. Yosys maps it to the kit's
+cells, and `scripts/logic_spice.tcl` writes the SPICE subcircuit that every chopped
+testbench simulates.
+
+### Pins
+
+| Pin | Direction | Domain | Notes |
+|---|---|---|---|
+| vdd vss inp inn ref en out | as pace_bridge | vdd | same ranges, first in the port order |
+| dvdd | supply | 1.08 to 1.32 V | the logic and the level shifters' inputs |
+| clk | input | dvdd | 400 kHz (fchop 200 kHz), any duty cycle; stopped at either level it holds one phase |
+| chop | input | dvdd | high chops; low returns to phase 1 at the third rising clk edge, and never while clk is stopped |
+| trim_f[4:0] | input | dvdd | sign (bit 4) and magnitude; moves offset(A) - offset(B) by about 122 uV a step at the input; 00000 and 10000 are no trim |
+| trim_d[4:0] | input | dvdd | sign and magnitude; moves opamp_out's offset by about 135 uV a step at its input (14.6 uV at the amplifier's input) |
+
+With every dvdd pin low, or with dvdd absent, the amplifier is a plain, untrimmed one parked
+in phase 1. The SPICE port order is `vdd vss inp inn ref en out dvdd clk chop trim_f0 ...
+trim_f4 trim_d0 ... trim_d4` (`circuits/pace_bridge_chop.spice`).
+
+### Results at tt
+
+All figures are at tt (3.3 V, dvdd 1.2 V, 27 C) on the schematic of the new cells with
+`bias_ref` extracted, nominal unless a sample is named. The rows come from
+`signoff run signoff/pace_bridge_chop.toml`; the records from the make targets named.
+`function_chop` runs 184 us with the clock in two short bursts, and the amplifier settles
+parked in phase 1 between them. The gain comes from the output averaged over one whole
+chopping period at +10 and -10 mV.
+
+| Figure | Value | Limit or target | Source |
+|---|---|---|---|
+| Gain, chopped (`function_chop_tt`) | 99.60 V/V at vcm 0.7 V, 99.58 at 1.3 V | 99 to 101 | row, met |
+| Phase margin, input amplifiers, parked (`pm_input_chop`) | 68.9 deg (61.8 at ff_hot) | 55 or more | row, met at every corner |
+| Phase margin, difference stage, parked (`pm_diff_chop`) | 61.9 deg (59.6 at ff_hot) | 55 or more | row, met at every corner |
+| Logic bench failures, reset unknowns | 0, 0 | 0 | rows `logic_bench`, `logic_reset` |
+| CPU time of one chopped transient | 72 to 73 s (`cpu_s`, `rusage time`) | 150 s or less | `function_chop` at tt |
+| Supply current, vdd, chopping | 22.21 to 22.23 uA | 22.5 uA or less | `function_chop` (`idd_ua`) |
+| Supply current, dvdd, chopping | 0.115 uA | 0.5 uA or less | `function_chop` (`idvdd_ua`) |
+| Output ripple, nominal, untrimmed | 1.98 to 2.25 mV p-p | 5 mV or less | `function_chop` (`ripple_mv`) |
+| Ripple after trim, sample 1 | not measured: the runs of samples 1 and 2 stop with "timestep too small"; the nominal amplifier with sample 1's codes, about 0.5 mV of added offset, shows 19.5 mV p-p | 5 mV or less | `make ripple-chop` |
+| Chopped CMRR, nominal | 12.4 uV/V (98.1 dB), the shift of the input-referred mean from vcm 0.7 to 1.3 V | 74 dB or more | `make cmrr-chop` |
+| Offset drift, chopped, nominal | 0.14 uV/C from 27 to 125 C (offset 4.5 and 17.9 uV); the -40 C run stops with "timestep too small" | 0.1 uV/C or less, missed | `make drift-chop` |
+| Trim codes and residual offset, samples 1 to 3 | TRIM_CHOP | 25 uV or less (3 sigma) | `make trim-chop` |
+| Input noise at 1 kHz, estimate | 55.6 nV/rtHz | 80 or less | `make noise-chop` |
+| Input noise 0.1 to 10 Hz, estimate | 2.36 uV p-p | 1.5 uV or less, missed | `make noise-chop` |
+| DC across CH2 | -0.015 mV (opamp_in_chop), -0.84 mV (opamp_out_chop) | about 20 mV or less | `make chop-blocks` (`opamp_*_chop_dc`) |
+| Charge carried by CH2, at the amplifier's input | -13.6 uV (each opamp_in_chop), -2.24 uV (opamp_out_chop) | 5 uV or less each, missed for opamp_in_chop | `make chop-blocks` (`opamp_*_chop_carried`) |
+| Trim DAC steps, all 32 codes | 61.95 uV (full scale 0.93 mV) and 134.6 uV (2.02 mV) at the op-amp's input, no step of the wrong sign or off by half a step | | `make chop-blocks` (`trim_dac_steps`) |
+| Input switch resistance | 623 ohm (685 at ff_hot) | 1 kohm or less at ff_hot | `make chop-blocks` (`chopper_ron`) |
+| Dead time and overlap | 3.62 ns and 3.25 ns (3.6 to 4.0 and 3.1 to 3.7 over the corners) | 2 to 5 ns | `make chop-blocks` (`chop_phase_edges`) |
+
+The noise lines are estimates from `.noise` in each parked phase, because ngspice has no
+periodic noise analysis and its devices are silent in transient: each chopped device's
+flicker (the pairs and mirrors) is fitted as white plus 1/f and only its white part is
+kept, while the switches' thermal noise stays in. The 0.1 to 10 Hz figure misses its
+target because the mirror cascodes sit between CH2 and CH3, where no chopper modulates
+their flicker. The carried charge of the input amplifiers is set by CH1's injection and
+the phase edges rather than by the DC across CH2 (`doc/failures.rst`). The noise stretch
+row of 50 nV/rtHz stays out of reach in either mode. At ss_cold and ff_hot the chopped
+function row is open: `signoff/pending` gives its figures.
+
+| Command | What it does |
+|---|---|
+| `make logic` | maps `logic/chop_ctrl.sv` to the kit's cells and writes `build/logic/chop_ctrl.spice` |
+| `make chop-blocks CORNER=tt` | the chopped version's block testbenches in `benches/blocks/chop_blocks.toml` |
+| `make noise-chop`, `make trim-chop`, `make ripple-chop`, `make cmrr-chop`, `make drift-chop` | the chopped records at tt, each printed by its run |
+
 ## Using the repository
 
 The project needs these tools, all on the IHP SG13G2 PDK under `$PDK_ROOT`: ngspice 45,
-OpenVAF, Magic, netgen, xschem (for the symbol's test), the KLayout Python module in `$PYTHON_EXE`, tclsh 8.6, GNU make and
+OpenVAF, Magic, netgen, xschem (for the symbol's test), Icarus Verilog 13 and Yosys with
+read_slang (for the chopped version's logic), the KLayout Python module in `$PYTHON_EXE`, tclsh 8.6, GNU make and
 `signoff`, the project's sign-off command. `make plots` also needs gnuplot with its
 pngcairo terminal (Debian package gnuplot-nox). Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
@@ -172,7 +263,7 @@ the pending list.
 | `make lfnoise`, `make shutdown`, `make inbias`, `make recovery`, `make step` | the datasheet's lines for an integrator (0.1 to 10 Hz noise, shutdown current, input bias current and capacitance, overload recovery, step response) at every corner, each printed as a table |
 | `make plots` | draws `doc/plots/*.png` from the records |
 | `make noise-groups` | the input noise by device group at every corner, on the schematic |
-| `make test` | builds the model, runs the tcltest cases, draws the layout, then runs `signoff run` on each configuration in `signoff/` and `make blocks` at tt side by side and prints `signoff/pending` |
+| `make test` | builds the model and the logic's SPICE subcircuit, checks that `circuits/diff_array.tcl` leaves both difference stages as committed, runs the tcltest cases, draws the layout and measures its wire loads, then runs `signoff run` on each configuration in `signoff/` and `make blocks` at tt side by side and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
@@ -181,9 +272,10 @@ CI runs `.ci/run`, which installs the Debian packages it uses and calls `make te
 | `circuits/` | one SPICE subcircuit file for each block, the top level, and the script that writes the difference stage's resistor segments |
 | `layout/` | one Magic script for each drawn block (the three leaves and the top level), the wire-load extraction, and the EXTBlock and picture helpers |
 | `model/` | the Verilog-A model |
+| `logic/` | the chopped version's `chop_ctrl` RTL, its self-checking bench, its reset test and its Yosys script |
 | `xschem/` | the hand-written xschem symbol of `pace_bridge` |
 | `benches/` | the ngspice testbenches named by the limits, the model's block testbench, block testbenches in `benches/blocks/` and the datasheet records in `benches/records/` |
 | `scripts/` | Tcl measurements that turn each testbench's records into figures, the model's parameter extraction, and the plot scripts in `scripts/plots/` |
 | `tests/` | tcltest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the whole amplifier's rows, the drawn whole and each drawn leaf), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole amplifier's rows, the drawn whole, each drawn leaf and the chopped version), the locked limits and the pending list |
 | `doc/` | datasheet, error budget, corners, design review, design failures, and the plots in `doc/plots/` |
