@@ -208,7 +208,7 @@ chopping period at +10 and -10 mV.
 | Ripple after trim, sample 1 | not measured: the runs of samples 1 and 2 stop with "timestep too small"; the nominal amplifier with sample 1's codes, about 0.5 mV of added offset, shows 19.5 mV p-p | 5 mV or less | `make ripple-chop` |
 | Chopped CMRR, nominal | 12.4 uV/V (98.1 dB), the shift of the input-referred mean from vcm 0.7 to 1.3 V | 74 dB or more | `make cmrr-chop` |
 | Offset drift, chopped, nominal | 0.14 uV/C from 27 to 125 C (offset 4.5 and 17.9 uV); the -40 C run stops with "timestep too small" | 0.1 uV/C or less, missed | `make drift-chop` |
-| Trim codes and residual offset, samples 1 to 3 | TRIM_CHOP | 25 uV or less (3 sigma) | `make trim-chop` |
+| Trim codes and residual offset, samples 1 to 3, parked in phase 1 | trim_f +4, +2, -1 and trim_d -2, 0, +2; raw offset -496, -265 and +130 uV, trimmed -33.7, -17.4 and +37.3 uV at the input (bias_ref from its schematic) | 25 uV or less at 3 sigma, chopped | `make trim-chop` |
 | Input noise at 1 kHz, estimate | 55.6 nV/rtHz | 80 or less | `make noise-chop` |
 | Input noise 0.1 to 10 Hz, estimate | 2.36 uV p-p | 1.5 uV or less, missed | `make noise-chop` |
 | DC across CH2 | -0.015 mV (opamp_in_chop), -0.84 mV (opamp_out_chop) | about 20 mV or less | `make chop-blocks` (`opamp_*_chop_dc`) |
