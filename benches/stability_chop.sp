@@ -1,4 +1,5 @@
 * pace_bridge_chop stability testbench in each parked phase
+.include circuits/pace_bridge_chop.spice
 .param vcm=1.0
 
 * supply with a step for the booster record, and enable
@@ -28,17 +29,8 @@ Xdiff vdd 0 outp outn ref out fb ib_d p1 p2 m1 m2 0 0 0 0 0 diff_stage_chop
 Eph ph 0 vdd 0 0
 Xphase vdd 0 ph p1 p2 m1 m2 chop_phase
 
-* estimated loads of the undrawn top level's wires, as in pace_bridge_chop
-XCWA ib_a 0 cparasitic c=31f
-XCWB ib_b 0 cparasitic c=14f
-XCWD ib_d 0 cparasitic c=15f
-XCWP outp 0 cparasitic c=17f
-XCWN outn 0 cparasitic c=17f
-XCWO out 0 cparasitic c=12f
-XCWP1 p1 0 cparasitic c=60f
-XCWP2 p2 0 cparasitic c=60f
-XCWM1 m1 0 cparasitic c=60f
-XCWM2 m2 0 cparasitic c=60f
+* estimated loads of the top level's wires, as in pace_bridge_chop
+Xwires ib_a ib_b ib_d outp outn out p1 p2 m1 m2 0 chop_wires
 
 * Tian probes: source from driver to load side, current into the load side
 Vpra outp oa dc 0 ac 0

@@ -35,9 +35,16 @@ Xd2 vdd vss dvdd trim_d2 d2 d2_b level_up
 Xd3 vdd vss dvdd trim_d3 d3 d3_b level_up
 Xd4 vdd vss dvdd trim_d4 d4 d4_b level_up
 
-* Estimated loads of the undrawn top level's wires: the plain top's measured
-* loads on the nets it shares, and about 60 fF on each phase line, which runs
-* to all three op-amps.
+* estimated loads of the top level's wires
+Xwires ib_a ib_b ib_d outp outn out p1 p2 m1 m2 vss chop_wires
+
+.ends pace_bridge_chop
+
+
+* Estimated loads of the undrawn top level's wires: the plain top's measured loads
+* on the nets it shares, and about 60 fF on each phase line, which runs to all three
+* op-amps. The testbenches that place the leaves apart use the same subcircuit.
+.subckt chop_wires ib_a ib_b ib_d outp outn out p1 p2 m1 m2 vss
 XCWA ib_a vss cparasitic c=31f
 XCWB ib_b vss cparasitic c=14f
 XCWD ib_d vss cparasitic c=15f
@@ -48,5 +55,4 @@ XCWP1 p1 vss cparasitic c=60f
 XCWP2 p2 vss cparasitic c=60f
 XCWM1 m1 vss cparasitic c=60f
 XCWM2 m2 vss cparasitic c=60f
-
-.ends pace_bridge_chop
+.ends chop_wires
