@@ -7,15 +7,6 @@ foreach script {records.tcl transient.tcl} {
 namespace eval drift {
     variable samples 30
     variable temperatures {-40 27 125}
-
-    # Supply-current windows of the tt process at 3.3 V, the typical current within
-    # 15 % as in window.tcl. The corner windows do not apply, because the current
-    # follows the temperature (17.35 uA at -40 C and 26.62 uA at 125 C).
-    variable windows {
-        -40 {14.7e-6 20.0e-6}
-        27  {18.0e-6 24.3e-6}
-        125 {22.6e-6 30.6e-6}
-    }
 }
 
 # Least-squares slope of values against temperatures
@@ -44,8 +35,7 @@ proc drift::slope {temperatures values} {
 
 # Offset of one run in mV, failing when its settled supply current leaves the window
 proc drift::offset {dir temperature} {
-    variable windows
-    if {![dict exists $windows $temperature]} {
+    if {[catch {window::at tt $temperature} window]} {
         error "drift: no supply-current window at $temperature C"
     }
     set params [wrdata::params [file join $dir offset.par]]
@@ -56,7 +46,7 @@ proc drift::offset {dir temperature} {
     }
     set data [wrdata::load [file join $dir offset.dat]]
     set idd [wrdata::tail_mean [wrdata::vector $data time] [wrdata::vector $data idd] [dict get $params settled]]
-    lassign [dict get $windows $temperature] low high
+    lassign $window low high
     if {$idd < $low || $idd > $high} {
         error [format "drift: supply current %.4g uA in %s is outside the %s C window, so the bias is dead" \
             [expr {$idd * 1e6}] $dir $temperature]

@@ -76,6 +76,32 @@ test wrdata-8c {no corner named fails} -body {
     list $status $message
 } -result {1 {window: SIGNOFF_CORNER is not set}}
 
+test wrdata-8d {a corner run at another temperature takes that crossing's window} -body {
+    set saved $::env(SIGNOFF_CORNER)
+    set result {}
+    foreach {corner temperature idd} {tt 125 26.6e-6 tt 27 26.6e-6 ss_cold 125 23.8e-6 ss_cold -40 23.8e-6} {
+        set ::env(SIGNOFF_CORNER) $corner
+        set ::env(SIGNOFF_TEMP) $temperature
+        lappend result [wrdata::bias_alive [list idd $idd]]
+    }
+    set ::env(SIGNOFF_CORNER) $saved
+    unset ::env(SIGNOFF_TEMP)
+    set result
+} -result {1 0 1 0}
+
+test wrdata-8e {a temperature with no window of its own fails} -body {
+    list [catch {window::at ff_hot 27} message] $message \
+        [catch {window::at tt hot} message] $message
+} -result {1 {window: no supply-current window for corner 'ff_hot' at 27 C} 1 {window: temperature 'hot' is not a number}}
+
+test wrdata-8f {without SIGNOFF_TEMP the corner's own temperature holds} -body {
+    set saved $::env(SIGNOFF_CORNER)
+    set ::env(SIGNOFF_CORNER) ss_cold
+    set result [window::current]
+    set ::env(SIGNOFF_CORNER) $saved
+    set result
+} -result {13.1e-6 17.7e-6}
+
 test wrdata-9 {interpolation and tail mean} -body {
     set time {0 1 2 3 4}
     set value {0 10 20 30 40}
