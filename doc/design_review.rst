@@ -6,8 +6,8 @@ specification and the plan and working concrete cases by hand. A second reading 
 plan later added one more case (S1), and a review of the first schematic and its CI
 records added the cases C1 to C6. A review of the plan to draw every leaf added the cases
 D1 to D5, and a review of the plan to draw the top level added T1 to T5 and three lesser
-cases (T6 to T8). Every case below was shown to fail the design as it stood, and the
-design was changed. The last column names the test or run that now covers each case.
+cases (T6 to T8). A review of the temperature crossings added N1. Every case below was
+shown to fail the design as it stood, and the design was changed. The last column names the test or run that now covers each case.
 Runs named there are runs of ``signoff run signoff/pace_bridge.toml``, in which every
 bench that places ``pace_bridge`` simulates the flat extraction of the drawn whole and
 the stability bench simulates the three leaf extractions, unless stated otherwise.
@@ -107,20 +107,20 @@ the stability bench simulates the three leaf extractions, unless stated otherwis
        difference amplifier (25.8) added to the input pairs (60.1).
      - Serious
      - Difference amplifier with a 400 um2 pair and a 5u/20u mirror (9 nV/rtHz). The target
-       of 72 nV/rtHz was not reached without costing CMRR and gain at ff_hot, so 76.5 remains
-       (``doc/failures.rst``).
+       of 72 nV/rtHz was not reached without costing CMRR and gain at ff_hot, so 76.5
+       remained until N1 (``doc/failures.rst``).
      - Row ``noise`` at every corner, with each device group's share printed.
    * - C2
      - The amplifier drew 25.9 uA at tt against the budget of about 20 uA.
      - Minor
-     - 0.25 uA references, lighter booster and bias branches, a 2.25 uA second stage in
-       each input amplifier. 21.2 uA at tt.
+     - 0.25 uA references, lighter booster and bias branches, a smaller second stage in
+       each input amplifier.
      - Row ``power``, and the current table of ``doc/error_budget.rst``.
    * - C3
      - ``pm_input`` had 58.4 degrees at ff_hot, little margin for the changes of C2.
      - Minor
      - Nulling resistor of 50 kohm and a 9.6 pF Miller capacitor.
-     - Rows ``pm_input`` and ``pm_diff`` at every point (62 degrees or more).
+     - Rows ``pm_input`` and ``pm_diff`` at every point (59 degrees or more).
    * - C4
      - One CMRR sample reached its operating point only through ngspice's transient
        fallback, which can return a state that is still settling.
@@ -271,6 +271,12 @@ the stability bench simulates the three leaf extractions, unless stated otherwis
        name every such run as a schematic run.
      - ``make montecarlo``, ``make budget`` and ``make noise-groups``, each named as a
        schematic run in ``doc/error_budget.rst`` and ``doc/datasheet.rst``.
+   * - N1
+     - At 125 C with typical or slow devices the input noise reached 85.5 nV/rtHz, hidden
+       by the larger bias current of ff_hot.
+     - Serious
+     - Input pairs at 1.8 uA a side, wider mirror stacks.
+     - Rows ``noise_hot_tt`` and ``noise_hot_ss``.
 
 Chopped version
 ---------------

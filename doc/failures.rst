@@ -52,17 +52,46 @@ Load cascode at the fast corners
    point.
 
 Noise target at ff_hot
-   The target of 72 nV/rtHz at every corner was not reached, and 76.5 nV/rtHz remains at
-   ff_hot against the limit of 80. Three changes were tried. Input pairs of 2000 um2 per
+   The target of 72 nV/rtHz at every corner was not reached, and 76.5 nV/rtHz remained at
+   ff_hot against the limit of 80 until the input pairs' current was raised (next entry). Three changes were tried. Input pairs of 2000 um2 per
    device cut their share from 60 to 54 nV/rtHz, but ngspice then found no operating
    point at ss_cold with a common mode of 1.3 V. A mirror stack of four 10u/10u devices
    (W/L 0.25) brought the total to 74.0 nV/rtHz, but the stack's top device left
    saturation, so the open-loop gain at ff_hot fell from 3900 to 1500 at the worst point
    and the 3 sigma CMRR at ff_hot rose from 58 to 97 uV/V. A higher cascode bias for that
    stack restored the gain but raised the mirror's own noise again. The three-device
-   stack stays, because CMRR and gain are binding rows and the noise row keeps 4 % of
+   stack stayed, because CMRR and gain are binding rows and the noise row kept 4 % of
    margin. The difference amplifier's share fell from 26 to 9 nV/rtHz with a 400 um2
    pair and a two-device 5u/20u mirror.
+
+Noise at 125 C with typical and slow devices
+   On the extracted whole the input noise at 1 kHz was 81.23, 81.00 and 80.71 nV/rtHz at
+   125 C with tt devices (3.0, 3.3 and 3.6 V) and 85.46 to 84.91 nV/rtHz with ss devices
+   and wcs passives, against 80. The input pairs and mirrors ran in weak inversion at
+   1.25 uA a side, so their thermal noise grows with absolute temperature and falls only
+   as the square root of the current. bias_ref's current goes as T/R, so at 125 C it is
+   largest at ff_hot, the only locked corner at 125 C, which hid the other hot cases. The
+   rows ``noise_hot_tt`` and ``noise_hot_ss`` now hold these crossings.
+
+   XM5 went from 42 to 59.5 um (3.72 uA, 1.8 uA a side). A tail of 63 um alone gave
+   76.0 nV/rtHz with ss devices at 125 C (schematic), but the input amplifiers' phase
+   margin at ff_hot and 3.0 V fell to 54.8 degrees. XM7 at 45 um restored 61.7 degrees
+   for 1.1 uA more at tt. The smaller pair went with XM7 at 40.5 um (2.53 uA), which keeps
+   59 degrees there for 0.56 uA. Doubling the cascode bias branch (XMP1) to saturate the
+   mirror stack gave more noise, not less, because the stack's top device then carried
+   more flicker and the booster took current from the pair.
+
+   The larger current pushed the triode mirror stack's gate ``da`` up to 0.93 V at ff_hot,
+   so at a common mode of 0.7 V the pair kept only 0.25 V across it, and the 3 sigma CMRR
+   at ff_hot rose from 44 to 160 uV/V (extracted whole), outside the 86 dB stretch limit.
+   The stack went from 10 to 15 um wide (450 um2), which brings ``da`` back to 0.82 V and
+   the CMRR to 41.9 uV/V. The extracted whole now gives 73.71 nV/rtHz (tt, 125 C, 3.0 V)
+   and 77.37 nV/rtHz (ss, 125 C, 3.0 V) at worst, and 60.78, 54.47 and 69.66 nV/rtHz at
+   tt, ss_cold and ff_hot (``signoff run signoff/pace_bridge.toml``).
+
+   The supply current at tt rose from 21.2 to about 23.9 uA, above the plan's design
+   target of 22 uA. That target is given up for the noise row, since the power row keeps
+   78.8 uW at tt against 130 uW.
 
 Difference stage
 ----------------

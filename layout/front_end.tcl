@@ -8,12 +8,12 @@
 # the outer edge.
 set amplifier {
     XMC3   sg13_hv_nmos  {w 10 l 4 nf 2}          4.00   10.00
-    XM3A   sg13_hv_nmos  {w 10 l 10 nf 1}        16.20   10.00
-    XM4A   sg13_hv_nmos  {w 10 l 10 nf 1}        30.02   10.00
-    XM4B   sg13_hv_nmos  {w 10 l 10 nf 1}        43.84   10.00
-    XM3B   sg13_hv_nmos  {w 10 l 10 nf 1}        57.66   10.00
-    XM3C   sg13_hv_nmos  {w 10 l 10 nf 1}        71.48   10.00
-    XM4C   sg13_hv_nmos  {w 10 l 10 nf 1}        85.30   10.00
+    XM3A   sg13_hv_nmos  {w 15 l 10 nf 1}        16.20   10.00
+    XM4A   sg13_hv_nmos  {w 15 l 10 nf 1}        30.02   10.00
+    XM4B   sg13_hv_nmos  {w 15 l 10 nf 1}        43.84   10.00
+    XM3B   sg13_hv_nmos  {w 15 l 10 nf 1}        57.66   10.00
+    XM3C   sg13_hv_nmos  {w 15 l 10 nf 1}        71.48   10.00
+    XM4C   sg13_hv_nmos  {w 15 l 10 nf 1}        85.30   10.00
     XMC4   sg13_hv_nmos  {w 10 l 4 nf 2}         99.12   10.00
     XM6    sg13_hv_nmos  {w 10 l 2 nf 1}        111.32   10.00
 
@@ -23,12 +23,12 @@ set amplifier {
     XM1B   sg13_hv_pmos  {w 10 l 5 nf 10}        62.36   49.69
 
     XMS    sg13_hv_pmos  {w 10 l 1 nf 2}          4.00   74.00
-    XM5    sg13_hv_pmos  {w 6 l 4 nf 7}          11.82   74.00
+    XM5    sg13_hv_pmos  {w 8.5 l 4 nf 7}        11.82   74.00
     XM5C   sg13_hv_pmos  {w 10 l 1 nf 2}         47.04   74.00
     XMP0   sg13_hv_pmos  {w 4 l 4 nf 1}          54.36   74.00
     XMP1   sg13_hv_pmos  {w 2 l 4 nf 1}          63.30   74.00
     XMB    sg13_hv_pmos  {w 1 l 4 nf 1}          72.24   74.00
-    XM7    sg13_hv_pmos  {w 4 l 4 nf 9}          81.18   74.00
+    XM7    sg13_hv_pmos  {w 4.5 l 4 nf 9}        81.18   74.00
 
     XCCA   cap_cmim      {w 80 l 40}              4.00   98.00
     XCCB   cap_cmim      {w 80 l 40}              4.00  140.20
@@ -205,22 +205,22 @@ set row2_gate [yof XM2B G0]
 # da: pair drains, cascode drains and mirror gates
 bar [strips XMC3 D] [expr {[yof XMC3 D0] + 2.5}]
 bar [strips XMC4 D] [expr {[yof XMC4 D0] + 2.5}]
-comb 25.0 [list 12.0 [expr {[yof XMC3 D0] + 2.5}] m3] [pin XM3A G] [pin XM4A G] [pin XM4B G] \
+comb 28.0 [list 12.0 [expr {[yof XMC3 D0] + 2.5}] m3] [pin XM3A G] [pin XM4A G] [pin XM4B G] \
     [pin XM3B G] [pin XM3C G] [pin XM4C G] [list 20.0 $row1_drain m3] [list 90.0 $row2_drain m3]
 
 # n1: pair drains, cascode drains, output gate and nulling resistor
-comb 26.0 [list 107.5 [expr {[yof XMC4 D0] + 2.5}] m3] [pin XM6 G] \
-    [list 80.0 $row1_drain m3] [list 30.0 $row2_drain m3] [list [xof XRZ R2] 26.0 m3]
+comb 29.0 [list 107.5 [expr {[yof XMC4 D0] + 2.5}] m3] [pin XM6 G] \
+    [list 80.0 $row1_drain m3] [list 30.0 $row2_drain m3] [list [xof XRZ R2] 29.0 m3]
 stack {*}[pin XRZ R2] 2 4
-wire metal4 0.3 {*}[pin XRZ R2] [xof XRZ R2] 26.0
-square via3 [xof XRZ R2] 26.0 0.3
+wire metal4 0.3 {*}[pin XRZ R2] [xof XRZ R2] 29.0
+square via3 [xof XRZ R2] 29.0 0.3
 
 # vbn: cascode gates, lifted to the bias row on a riser at the edge
 gate XMC3
 gate XMC4
-comb 27.0 [list 10.5 [yof XMC3 G0] m3] [list 103.0 [yof XMC4 G0] m3] [list 121.0 27.0 m3]
-wire metal4 0.3 121.0 27.0 121.0 92.0
-square via3 121.0 27.0 0.3
+comb 31.0 [list 10.5 [yof XMC3 G0] m3] [list 103.0 [yof XMC4 G0] m3] [list 121.0 31.0 m3]
+wire metal4 0.3 121.0 31.0 121.0 92.0
+square via3 121.0 31.0 0.3
 square via3 121.0 92.0 0.3
 
 # inn and inp: pair gates, with inn out to the edge for the network

@@ -307,8 +307,8 @@ foreach net {ib_a ib_b ib_d} {
 }
 tag xfront_fbp metal3 {*}[at Xfront 140.0 65.0]
 tag xfront_fbn metal3 {*}[at Xfront 185.0 65.0]
-tag xfront_xa_x metal3 {*}[at Xfront 30.0 77.15]
-tag xfront_xb_x metal3 {*}[at Xfront 295.0 77.15]
+tag xfront_xa_x metal3 {*}[at Xfront 30.0 78.4]
+tag xfront_xb_x metal3 {*}[at Xfront 295.0 78.4]
 tag xdiff_np metal4 {*}[at Xdiff 51.0 100.0]
 tag xdiff_nn metal4 {*}[at Xdiff 52.0 100.0]
 

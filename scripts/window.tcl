@@ -4,9 +4,9 @@ namespace eval window {
     # Each window is the typical sample's current within 15 %. Losing one input
     # amplifier takes a quarter of the total, so a dead block falls outside.
     variable limits {
-        tt      {18.0e-6 24.3e-6}
-        ss_cold {13.1e-6 17.7e-6}
-        ff_hot  {25.6e-6 34.7e-6}
+        tt      {21.1e-6 28.6e-6}
+        ss_cold {15.3e-6 20.7e-6}
+        ff_hot  {30.1e-6 40.7e-6}
     }
 
     # Temperature of each corner, and the windows of the rows that run a
@@ -15,9 +15,9 @@ namespace eval window {
     # apply there.
     variable temperatures {tt 27 ss_cold -40 ff_hot 125}
     variable crossings {
-        {tt -40}     {14.7e-6 20.0e-6}
-        {tt 125}     {22.6e-6 30.6e-6}
-        {ss_cold 125} {20.2e-6 27.4e-6}
+        {tt -40}      {17.3e-6 23.4e-6}
+        {tt 125}      {26.6e-6 36.0e-6}
+        {ss_cold 125} {23.8e-6 32.2e-6}
     }
 }
 

@@ -19,10 +19,10 @@ test cmrr-4 {magnitude includes the quadrature part} -body {
 } -result 300
 
 test cmrr-5 {the whole script prints cm_uvv} -body {
-    set dir [make_run [list cmrr.par "idd 20e-6\n" \
+    set dir [make_run [list cmrr.par "idd 25e-6\n" \
         cmrr.dat [table "frequency adm adm acm acm" {{50 100 0 -0.015 0}}]]]
     run_script cmrr.tcl $dir
-} -result [list 0 "idd_ua = 20\nadm_50hz = 100\ncm_uvv = -150"]
+} -result [list 0 "idd_ua = 25\nadm_50hz = 100\ncm_uvv = -150"]
 
 test cmrr-6 {a dead bias prints no figure} -body {
     set dir [make_run [list cmrr.par "idd 1e-9\n"]]
@@ -31,7 +31,7 @@ test cmrr-6 {a dead bias prints no figure} -body {
 cmrr: supply current outside its working window*}
 
 test cmrr-7 {a missing record fails} -body {
-    set dir [make_run [list cmrr.par "idd 20e-6\n"]]
+    set dir [make_run [list cmrr.par "idd 25e-6\n"]]
     lindex [run_script cmrr.tcl $dir] 0
 } -result 1
 

@@ -28,7 +28,7 @@ proc cmrr60_sample {idd acm50 acm60} {
 # Run tree with the given samples, each {acm50 acm60}, at every corner and common mode
 proc cmrr60_runs {levels} {
     set files {}
-    foreach corner {tt ss_cold ff_hot} idd {21e-6 15e-6 30e-6} {
+    foreach corner {tt ss_cold ff_hot} idd {25e-6 18e-6 35e-6} {
         foreach {vcm samples} $levels {
             set index 0
             foreach sample $samples {
@@ -43,7 +43,7 @@ proc cmrr60_runs {levels} {
 }
 
 test cmrr60-1 {50 and 60 Hz are picked from the three-point sweep, signed} -body {
-    set dir [cmrr60_tree [cmrr60_sample 21e-6 -1e-4 3e-4]]
+    set dir [cmrr60_tree [cmrr60_sample 25e-6 -1e-4 3e-4]]
     lmap point [cmrr60::points $dir] {lmap field $point {format %.6g $field}}
 } -result {{50 -1} {60 3}}
 
@@ -92,7 +92,7 @@ test cmrr60-7 {a dead bias fails} -setup {
     set cmrr60::samples 2
 } -body {
     set files {}
-    foreach point {tt_vcm_0.7_sample_1 tt_vcm_0.7_sample_2} idd {21e-6 40e-6} {
+    foreach point {tt_vcm_0.7_sample_1 tt_vcm_0.7_sample_2} idd {25e-6 40e-6} {
         foreach {name text} [cmrr60_sample $idd 1e-3 1e-3] {
             lappend files spec/cmrr60/$point/$name $text
         }

@@ -25,7 +25,7 @@ proc drift_run {idd offset_mv} {
 }
 
 # Typical supply current at each temperature
-set drift_idd {-40 17.35e-6 27 21.17e-6 85 24.5e-6 125 26.62e-6}
+set drift_idd {-40 20.33e-6 27 24.84e-6 85 28.5e-6 125 31.27e-6}
 
 # Run tree of samples whose offset is offset_mv + slope (uV/C) * T
 proc drift_runs {lines {temperatures {-40 27 125}}} {
@@ -65,19 +65,19 @@ test drift-5 {unequal counts have no slope} -body {
 } -returnCodes error -match glob -result {*two points or more of equal count}
 
 test drift-6 {offset of one run as the offset row takes it} -body {
-    set dir [drift_tree [drift_run 17.35e-6 -0.25]]
+    set dir [drift_tree [drift_run 20.33e-6 -0.25]]
     format %.6g [drift::offset $dir -40]
 } -result -0.25
 
 test drift-7 {the window follows the temperature} -body {
-    set dir [drift_tree [drift_run 17.35e-6 -0.25]]
+    set dir [drift_tree [drift_run 20.33e-6 -0.25]]
     drift::offset $dir 27
-} -returnCodes error -match glob -result {*17.35 uA*outside the 27 C window, so the bias is dead}
+} -returnCodes error -match glob -result {*20.33 uA*outside the 27 C window, so the bias is dead}
 
 test drift-8 {a hot run with a cold current fails} -body {
-    set dir [drift_tree [drift_run 21.17e-6 0.1]]
+    set dir [drift_tree [drift_run 20.33e-6 0.1]]
     drift::offset $dir 125
-} -returnCodes error -match glob -result {*21.17 uA*outside the 125 C window*}
+} -returnCodes error -match glob -result {*20.33 uA*outside the 125 C window*}
 
 test drift-9 {a parameter file without the gain fails} -body {
     set dir [drift_tree [list offset.par "settled 1e-4\n" offset.dat [table "time idd out ref" {{0 0 0 0} {1e-4 2e-5 1.5 1.5}}]]]
@@ -86,7 +86,7 @@ test drift-9 {a parameter file without the gain fails} -body {
 
 test drift-10 {a record without ref fails} -body {
     set dir [drift_tree [list offset.par "settled 1e-4\ngain 100\n" \
-        offset.dat [table "time idd out" {{0 0 0} {1e-4 2.1e-5 1.5} {2e-4 2.1e-5 1.5}}]]]
+        offset.dat [table "time idd out" {{0 0 0} {1e-4 2.5e-5 1.5} {2e-4 2.5e-5 1.5}}]]]
     drift::offset $dir 27
 } -returnCodes error -match glob -result {*no vector 'ref'*}
 

@@ -42,7 +42,7 @@ test gain-6 {the whole script prints gain and bandwidth} -body {
     foreach f $frequency value $response {
         lappend rows [list $f {*}$value]
     }
-    set dir [make_run [list gain.par "idd 20e-6\n" \
+    set dir [make_run [list gain.par "idd 25e-6\n" \
         gain_dc.dat [table "v-sweep vdiff out" {{-0.005 -0.01 0.5} {0.005 0.01 2.5}}] \
         gain_ac.dat [table "frequency adm adm" $rows]]]
     set output [lindex [run_script gain.tcl $dir] 1]

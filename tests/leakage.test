@@ -103,14 +103,14 @@ proc leakage_inbias_runs {cases {log "Note: Dynamic gmin stepping completed\n"}}
 }
 
 set leakage_inputs {
-    tt {-4e-17 2e-15 0.087e-12 0.128e-12 21e-6}
-    ss_cold {1e-16 -3e-16 0.086e-12 0.127e-12 15e-6}
-    ff_hot {5e-15 6e-15 0.091e-12 0.135e-12 30e-6}
+    tt {-4e-17 2e-15 0.087e-12 0.128e-12 25e-6}
+    ss_cold {1e-16 -3e-16 0.086e-12 0.127e-12 18e-6}
+    ff_hot {5e-15 6e-15 0.091e-12 0.135e-12 35e-6}
 }
 
 test leakage-9 {input currents in fA and capacitances in pF of each pin, not swapped} -body {
     leakage::inbias [leakage_inbias_runs $leakage_inputs]
-} -match regexp -output {tt +-0\.04 +2 +0\.087 +0\.128 +21\n +ss_cold +0\.1 +-0\.3 +0\.086 +0\.127 +15\n +ff_hot +5 +6 +0\.091 +0\.135 +30\n}
+} -match regexp -output {tt +-0\.04 +2 +0\.087 +0\.128 +25\n +ss_cold +0\.1 +-0\.3 +0\.086 +0\.127 +18\n +ff_hot +5 +6 +0\.091 +0\.135 +35\n}
 
 test leakage-10 {an operating point that needed the transient fallback fails} -body {
     leakage::inbias [leakage_inbias_runs $leakage_inputs "Warning: source stepping failed\nNote: Transient op started\n"]
@@ -142,7 +142,7 @@ test leakage-13 {an AC record of real admittances fails} -body {
 test leakage-14 {a parameter file without the inn current fails} -body {
     set runs [leakage_inbias_runs $leakage_inputs]
     set channel [open [file join $runs spec/inbias/tt/inbias.par] w]
-    puts $channel "idd 21e-6\nibias_inp 1e-15"
+    puts $channel "idd 25e-6\nibias_inp 1e-15"
     close $channel
     leakage::inbias $runs
 } -returnCodes error -match glob -output * -result {lines: *tt/inbias.par has no ibias_inn}

@@ -23,7 +23,7 @@ proc lfnoise_runs {corners corner_density floor {totals {}}} {
         }
         set total [expr {[dict exists $totals $corner] ? [dict get $totals $corner] :
             sqrt($density * $density * log(100.0) + $floor * $floor * 9.9)}]
-        set idd [dict get {tt 21e-6 ss_cold 15e-6 ff_hot 30e-6} $corner]
+        set idd [dict get {tt 25e-6 ss_cold 18e-6 ff_hot 35e-6} $corner]
         set dir spec/lfnoise/$corner
         lappend files $dir/lfnoise.par "idd $idd\nngspice_total $total\n" \
             $dir/lfnoise.dat [table "frequency inoise_spectrum onoise_spectrum" $rows]
@@ -74,7 +74,7 @@ test lfnoise-8 {a nan in the record fails} -body {
 test lfnoise-9 {table at every corner, peak-to-peak 6.6 times rms} -body {
     set runs [lfnoise_runs {tt ss_cold ff_hot} {tt 1.5e-6 ss_cold 1.4e-6 ff_hot 1.8e-6} 0.0]
     lfnoise::main $runs
-} -match regexp -output {tt +3\.219 +21\.25 +1500 +21\n +ss_cold +3\.004 +19\.83 +1400 +15\n +ff_hot +3\.863 +25\.49 +1800 +30\n}
+} -match regexp -output {tt +3\.219 +21\.25 +1500 +25\n +ss_cold +3\.004 +19\.83 +1400 +18\n +ff_hot +3\.863 +25\.49 +1800 +35\n}
 
 test lfnoise-10 {a dead corner prints no figure and fails after the table} -body {
     set runs [lfnoise_runs {tt ss_cold ff_hot} {tt 1.5e-6 ss_cold 1.4e-6 ff_hot 1.8e-6} 0.0]
@@ -99,7 +99,7 @@ test lfnoise-12 {a missing corner run fails} -body {
 test lfnoise-13 {a parameter file without ngspice's total fails} -body {
     set runs [lfnoise_runs {tt ss_cold ff_hot} {tt 1.5e-6 ss_cold 1.4e-6 ff_hot 1.8e-6} 0.0]
     set channel [open [file join $runs spec/lfnoise/tt/lfnoise.par] w]
-    puts $channel "idd 21e-6"
+    puts $channel "idd 25e-6"
     close $channel
     lfnoise::main $runs
 } -returnCodes error -match glob -output * -result {lines: *tt/lfnoise.par has no ngspice_total}

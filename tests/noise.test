@@ -15,17 +15,17 @@ test noise-1 {device totals leave out their partial sources} -body {
 } -result {n.xdut.xfront.xnet.xrg1.nr1 4e-06 n.xdut.xfront.xa.xm1.nsg13_hv_pmos 3e-06}
 
 test noise-2 {groups are referred to the input} -body {
-    set dir [make_run [list noise.par "idd 20e-6\n" noise.txt [join {
+    set dir [make_run [list noise.par "idd 25e-6\n" noise.txt [join {
         "inoise_spectrum = 5e-08"
         "onoise_spectrum = 5e-06"
         "onoise_n.xdut.xfront.xa.xm1.nsg13_hv_pmos = 3e-06"
         "onoise_n.xdut.xfront.xnet.xrg1.nr1 = 4e-06"
     } \n]]]
     lindex [run_script noise.tcl $dir] 1
-} -result "idd_ua = 20\ngain_net_nv = 40\ninput_pair_nv = 30\nen_nv = 50"
+} -result "idd_ua = 25\ngain_net_nv = 40\ninput_pair_nv = 30\nen_nv = 50"
 
 test noise-3 {totals that do not add up fail} -body {
-    set dir [make_run [list noise.par "idd 20e-6\n" noise.txt [join {
+    set dir [make_run [list noise.par "idd 25e-6\n" noise.txt [join {
         "inoise_spectrum = 5e-08"
         "onoise_spectrum = 5e-06"
         "onoise_n.xdut.xfront.xa.xm1.nsg13_hv_pmos = 3e-06"

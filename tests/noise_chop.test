@@ -89,7 +89,7 @@ test noise_chop-6 {an unchopped resistor keeps its flicker} -body {
 
 test noise_chop-7 {phase lines parked the other way round fail} -body {
     set dir [noise_chop_run [noise_chop_case 1e-12 2e-10] [noise_chop_case 1e-12 2e-10] \
-        "idd_p1 21e-6\ndrive_p1 -3.3\nidd_p2 21e-6\ndrive_p2 3.3\n"]
+        "idd_p1 22e-6\ndrive_p1 -3.3\nidd_p2 22e-6\ndrive_p2 3.3\n"]
     run_script noise_chop.tcl $dir
 } -match glob -result {1 *p1 - p2 is -3.3 V in phase p1, so the phase is not parked as named*}
 
@@ -165,6 +165,6 @@ test noise_chop-16 {the integrated plot in place of the spectrum fails} -body {
 
 test noise_chop-17 {a dead bias fails} -body {
     set dir [noise_chop_run [noise_chop_case 1e-12 2e-10] [noise_chop_case 1e-12 2e-10] \
-        "idd_p1 21e-6\ndrive_p1 3.3\nidd_p2 1e-9\ndrive_p2 -3.3\n"]
+        "idd_p1 22e-6\ndrive_p1 3.3\nidd_p2 1e-9\ndrive_p2 -3.3\n"]
     run_script noise_chop.tcl $dir
 } -match glob -result {1 *supply current 0.001 uA in p2 is outside its window*}

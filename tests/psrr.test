@@ -27,7 +27,7 @@ proc psrr_sample {idd avdd10 avdd50 avdd1k} {
 # Run tree with the given samples at every corner, each {avdd10 avdd50 avdd1k}
 proc psrr_runs {samples} {
     set files {}
-    foreach corner {tt ss_cold ff_hot} idd {21e-6 15e-6 30e-6} {
+    foreach corner {tt ss_cold ff_hot} idd {25e-6 18e-6 35e-6} {
         set index 0
         foreach sample $samples {
             incr index
@@ -52,7 +52,7 @@ test psrr-3 {a garbled supply gain has no dB figure} -body {
 } -returnCodes error -match glob -result {*'nan' uV/V has no rejection*}
 
 test psrr-4 {the 50 Hz run is merged into the sweep in order, sign from the real part} -body {
-    set dir [psrr_tree [psrr_sample 21e-6 1e-4 -2e-4 5e-4]]
+    set dir [psrr_tree [psrr_sample 25e-6 1e-4 -2e-4 5e-4]]
     lmap point [psrr::points $dir] {lmap field $point {format %.6g $field}}
 } -result {{10 1} {50 -2} {1000 5}}
 
@@ -66,7 +66,7 @@ test psrr-5 {a quadrature supply gain keeps its magnitude} -body {
 test psrr-6 {bands over samples, worse bound high for rising values and low for falling ones} -body {
     set dirs {}
     foreach value {1e-4 2e-4 3e-4} {
-        lappend dirs [psrr_tree [psrr_sample 21e-6 $value [expr {-$value}] 0.0]]
+        lappend dirs [psrr_tree [psrr_sample 25e-6 $value [expr {-$value}] 0.0]]
     }
     lmap row [records::bands $dirs psrr::points] {lmap field $row {format %.4g $field}}
 } -result {{10 2 1 -1 5 5} {50 -2 1 -5 1 -5} {1000 0 0 0 0 0}}
@@ -79,7 +79,7 @@ test psrr-7 {a record without the supply gain fails} -body {
 } -returnCodes error -match glob -result {*no vector 'avdd'*}
 
 test psrr-8 {a missing 50 Hz record fails} -body {
-    set dir [psrr_tree [lrange [psrr_sample 21e-6 1e-4 1e-4 1e-4] 0 3]]
+    set dir [psrr_tree [lrange [psrr_sample 25e-6 1e-4 1e-4 1e-4] 0 3]]
     psrr::points $dir
 } -returnCodes error -match glob -result {*cannot read*psrr_50hz.dat}
 
@@ -117,7 +117,7 @@ test psrr-12 {a dead bias in one sample fails} -setup {
     set psrr::samples 2
 } -body {
     set files {}
-    foreach point {tt_sample_1 tt_sample_2 ss_cold_sample_1 ss_cold_sample_2} idd {21e-6 21e-6 15e-6 1e-9} {
+    foreach point {tt_sample_1 tt_sample_2 ss_cold_sample_1 ss_cold_sample_2} idd {25e-6 25e-6 18e-6 1e-9} {
         foreach {name text} [psrr_sample $idd 1e-4 1e-4 1e-4] {
             lappend files spec/psrr/$point/$name $text
         }

@@ -30,7 +30,7 @@ proc records_pole {frequencies} {
 # One CMRR sample: adm 100 everywhere, acm given at 10 Hz, 50 Hz and 100 Hz
 proc records_cmrr {acm10 acm50 acm100} {
     list \
-        cmrr_sweep.par "idd 20e-6\n" \
+        cmrr_sweep.par "idd 25e-6\n" \
         cmrr_sweep.dat [table "frequency adm adm acm acm" [list [list 10 100 0 $acm10 0] [list 100 100 0 $acm100 0]]] \
         cmrr_50hz.dat [table "frequency adm adm acm acm" [list [list 50 100 0 $acm50 0]]]
 }
@@ -160,7 +160,7 @@ proc records_noise {densities} {
             lappend rows [list $f $density [expr {100.0 * $density}]]
         }
         set dir corners/spec/noise_spectrum/$corner
-        lappend files $dir/noise_spectrum.par "idd [dict get {tt 21e-6 ss_cold 15e-6 ff_hot 30e-6} $corner]\n" \
+        lappend files $dir/noise_spectrum.par "idd [dict get {tt 25e-6 ss_cold 18e-6 ff_hot 35e-6} $corner]\n" \
             $dir/noise_spectrum.dat [table "frequency inoise_spectrum onoise_spectrum" $rows]
     }
     return $files
@@ -180,7 +180,7 @@ test records-21 {a missing corner run fails} -body {
 
 test records-22 {the gain record gives the pole as the bandwidth} -body {
     set files {}
-    foreach corner {tt ss_cold ff_hot} idd {21e-6 15e-6 30e-6} {
+    foreach corner {tt ss_cold ff_hot} idd {25e-6 18e-6 35e-6} {
         set dir corners/spec/bode/$corner
         lappend files $dir/bode.par "idd $idd\n" $dir/bode.dat [records_pole {1 10 100 500 1000 2000 10000}]
     }
@@ -235,7 +235,7 @@ proc records_startup {idd t_idd t_out} {
 
 test records-26 {start-up time, settled out and current at each corner} -body {
     set files {}
-    foreach corner {tt ss_cold ff_hot} idd {21e-6 15e-6 30e-6} t_out {40.5e-6 20.5e-6 30.5e-6} {
+    foreach corner {tt ss_cold ff_hot} idd {25e-6 18e-6 35e-6} t_out {40.5e-6 20.5e-6 30.5e-6} {
         set dir corners/spec/startup_ramp/$corner
         lappend files $dir/startup_ramp.par "idd $idd\n" $dir/startup_ramp.dat [records_startup $idd 15.5e-6 $t_out]
     }
@@ -243,11 +243,11 @@ test records-26 {start-up time, settled out and current at each corner} -body {
     set summary [records::collect_startup $runs $runs]
     list [lmap row $summary {lmap field $row {records::field $field %.4g}}] \
         [lindex [records_lines [file join $runs startup_tt.dat]] 11]
-} -match glob -output * -result {{{tt 41 1.5 21} {ss_cold 21 1.5 15} {ff_hot 31 1.5 30}} {10 3.3 0.2 0.001}}
+} -match glob -output * -result {{{tt 41 1.5 25} {ss_cold 21 1.5 18} {ff_hot 31 1.5 35}} {10 3.3 0.2 0.001}}
 
 test records-27 {a start-up record that never settles fails} -body {
     set dir corners/spec/startup_ramp/tt
-    set runs [records_tree [list $dir/startup_ramp.par "idd 21e-6\n" $dir/startup_ramp.dat [records_startup 21e-6 15.5e-6 290e-6]]]
+    set runs [records_tree [list $dir/startup_ramp.par "idd 25e-6\n" $dir/startup_ramp.dat [records_startup 25e-6 15.5e-6 290e-6]]]
     records::collect_startup $runs $runs
 } -match glob -output * -returnCodes error -result {*still moves*}
 

@@ -159,7 +159,7 @@ test settling-12 {garbled records fail} -body {
 } -result {{settling: record of unequal or too short length} {settling: record holds '4 x', which is not a number pair} {settling: time falls at 4 s}}
 
 # Run folder of the recovery bench at each corner; taus are {positive negative} in s
-proc settling_recovery_runs {corners taus {idd {tt 21e-6 ss_cold 15e-6 ff_hot 30e-6}}} {
+proc settling_recovery_runs {corners taus {idd {tt 25e-6 ss_cold 18e-6 ff_hot 35e-6}}} {
     set grid [settling_grid 1150e-6 0.2e-6]
     set params "settled_from 20e-6\nover_pos 50e-6\nreturn_pos 200e-6\nover_neg 600e-6\nreturn_neg 750e-6\nstop 1150e-6\n"
     set files {}
@@ -182,7 +182,7 @@ test settling-13 {recovery of both overloads at every corner, the worse picked} 
     set data [file join $runs data]
     settling::recovery $runs $data
     lrange [split [string trim [lindex [split [settling_read [file join $data recovery_negative_ss_cold.dat]] \n] 0]]] 0 end
-} -match regexp -output {tt +77\.83 +41\.45 +77\.83 +0\.5 +21\n +ss_cold +38\.92 +82\.89 +82\.89 +0\.5 +15\n +ff_hot +31\.13 +33\.16 +33\.16 +0\.5 +30\n} \
+} -match regexp -output {tt +77\.83 +41\.45 +77\.83 +0\.5 +25\n +ss_cold +38\.92 +82\.89 +82\.89 +0\.5 +18\n +ff_hot +31\.13 +33\.16 +33\.16 +0\.5 +35\n} \
     -result {time_us out_v error_mv}
 
 test settling-14 {recovery plot data run from 100 us before the edge to 300 us after it} -body {
@@ -196,7 +196,7 @@ test settling-14 {recovery plot data run from 100 us before the edge to 300 us a
 
 test settling-15 {a dead bias gives no recovery figure at that corner} -body {
     set runs [settling_recovery_runs {tt ss_cold ff_hot} {tt {10e-6 5e-6} ss_cold {5e-6 10e-6} ff_hot {4e-6 4e-6}} \
-        {tt 21e-6 ss_cold 15e-6 ff_hot 1e-6}]
+        {tt 25e-6 ss_cold 18e-6 ff_hot 1e-6}]
     settling::recovery $runs [file join $runs data]
 } -returnCodes error -match glob -output "*ff_hot: no figure, supply current 1 uA is outside the ff_hot window*" \
     -result {recovery: no figure at ff_hot, because the bias is dead there}
@@ -223,7 +223,7 @@ proc settling_step_runs {taus} {
     foreach {corner pair} $taus {
         lassign $pair rising falling
         set out [settling_output $grid 0.5 [list [list 100e-6 2.5 $rising] [list 400e-6 0.5 $falling]]]
-        set idd [dict get {tt 21e-6 ss_cold 15e-6 ff_hot 30e-6} $corner]
+        set idd [dict get {tt 25e-6 ss_cold 18e-6 ff_hot 35e-6} $corner]
         set rows {}
         foreach t $grid value $out {
             lappend rows [list $t $idd 0.0 $value]
@@ -235,7 +235,7 @@ proc settling_step_runs {taus} {
 
 test settling-18 {step response both ways at every corner, the slower settling picked} -body {
     settling::step [settling_step_runs {tt {10e-6 5e-6} ss_cold {5e-6 10e-6} ff_hot {8e-6 8e-6}}]
-} -match regexp -output {tt +0\.07282 +0\.1\d+ +69\.08 +0\.1456 +0\.3\d+ +34\.54 +69\.08 +21\n +ss_cold +0\.1456 +0\.3\d+ +34\.54 +0\.07282 +0\.1\d+ +69\.08 +69\.08 +15\n +ff_hot +0\.09102 +0\.2\d+ +55\.26 +0\.09102 +0\.2\d+ +55\.26 +55\.26 +30\n}
+} -match regexp -output {tt +0\.07282 +0\.1\d+ +69\.08 +0\.1456 +0\.3\d+ +34\.54 +69\.08 +25\n +ss_cold +0\.1456 +0\.3\d+ +34\.54 +0\.07282 +0\.1\d+ +69\.08 +69\.08 +18\n +ff_hot +0\.09102 +0\.2\d+ +55\.26 +0\.09102 +0\.2\d+ +55\.26 +55\.26 +35\n}
 
 test settling-19 {a step record with a garbled field fails} -body {
     set runs [settling_step_runs {tt {10e-6 5e-6} ss_cold {5e-6 10e-6} ff_hot {8e-6 8e-6}}]

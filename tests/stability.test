@@ -6,7 +6,7 @@ source [file join $cases loops.tcl]
 
 # Run folder with every loop file
 proc stability_run {cm dm diff} {
-    set files [list stability.par "idd 20e-6\nstep 50e-6\n"]
+    set files [list stability.par "idd 25e-6\nstep 50e-6\n"]
     foreach point {rest low high} {
         lappend files loop_${point}_cm.dat [loop_file cm {*}$cm]
         lappend files loop_${point}_dm.dat [loop_file dm {*}$dm]
@@ -115,7 +115,7 @@ test stability-11 {the phase branch follows the reference where the loop gain tu
 
 # Run folder of a chopped bench: the loops of phase 1, then of phase 2
 proc stability_phased_run {loops1 loops2 {phases 2}} {
-    set files [list stability.par "idd 20e-6\nstep 50e-6\nphases $phases\n"]
+    set files [list stability.par "idd 25e-6\nstep 50e-6\nphases $phases\n"]
     foreach phase {p1 p2} loops [list $loops1 $loops2] {
         lassign $loops cm dm diff
         foreach point {rest low high} {

@@ -3,7 +3,7 @@
 source [file join $root scripts startup.tcl]
 
 # Record with the current entering its window at t_idd and out settling at t_out
-proc startup_record {t_idd t_out {final_idd 20e-6}} {
+proc startup_record {t_idd t_out {final_idd 25e-6}} {
     set time {}
     set idd {}
     set out {}

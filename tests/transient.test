@@ -25,16 +25,16 @@ proc transient_run {bench header rows params} {
 }
 
 test transient-4 {offset refers the output to the input} -body {
-    set dir [transient_run offset "time idd out ref" {{0 0 0 0} {1e-4 20e-6 1.6 1.5} {2e-4 20e-6 1.6 1.5}} \
+    set dir [transient_run offset "time idd out ref" {{0 0 0 0} {1e-4 25e-6 1.6 1.5} {2e-4 25e-6 1.6 1.5}} \
         "settled 1e-4\ngain 100\n"]
     lindex [run_script transient.tcl offset $dir] 1
-} -result "idd_ua = 20\nvos_mv = 1"
+} -result "idd_ua = 25\nvos_mv = 1"
 
 test transient-5 {power is the mean over the settled tail} -body {
-    set dir [transient_run power "time idd power" {{0 0 0} {1e-4 20e-6 60e-6} {2e-4 20e-6 80e-6}} \
+    set dir [transient_run power "time idd power" {{0 0 0} {1e-4 25e-6 60e-6} {2e-4 25e-6 80e-6}} \
         "settled 1e-4\n"]
     lindex [run_script transient.tcl power $dir] 1
-} -result "idd_ua = 20\npower_uw = 70"
+} -result "idd_ua = 25\npower_uw = 70"
 
 test transient-6 {a dead bias prints no power figure} -body {
     set dir [transient_run power "time idd power" {{0 0 0} {1e-4 1e-9 3e-9} {2e-4 1e-9 3e-9}} \

@@ -43,15 +43,15 @@ test wrdata-7 {a garbled parameter line fails} -body {
 } -returnCodes error -match glob -result {params: * garbled line 'high'}
 
 test wrdata-8 {the bias guard takes the corner's window from both sides} -body {
-    list [wrdata::bias_alive {idd 21e-6}] \
-        [wrdata::bias_alive {idd 17e-6}] \
-        [wrdata::bias_alive {idd 25e-6}]
+    list [wrdata::bias_alive {idd 25e-6}] \
+        [wrdata::bias_alive {idd 20e-6}] \
+        [wrdata::bias_alive {idd 30e-6}]
 } -result {1 0 0}
 
 test wrdata-8a {losing one input amplifier at any corner falls outside its window} -body {
     set saved $::env(SIGNOFF_CORNER)
     set result {}
-    foreach {corner total amplifier} {tt 21.2e-6 5.4e-6 ss_cold 15.4e-6 3.9e-6 ff_hot 30.1e-6 7.6e-6} {
+    foreach {corner total amplifier} {tt 24.8e-6 7.3e-6 ss_cold 18.0e-6 5.2e-6 ff_hot 35.4e-6 10.3e-6} {
         set ::env(SIGNOFF_CORNER) $corner
         lappend result [wrdata::bias_alive [list idd $total]] \
             [wrdata::bias_alive [list idd [expr {$total - $amplifier}]]]
@@ -63,7 +63,7 @@ test wrdata-8a {losing one input amplifier at any corner falls outside its windo
 test wrdata-8b {a corner without a window fails} -body {
     set saved $::env(SIGNOFF_CORNER)
     set ::env(SIGNOFF_CORNER) nocorner
-    set status [catch {wrdata::bias_alive {idd 21e-6}} message]
+    set status [catch {wrdata::bias_alive {idd 25e-6}} message]
     set ::env(SIGNOFF_CORNER) $saved
     list $status $message
 } -result {1 {window: no supply-current window for corner 'nocorner'}}
@@ -71,7 +71,7 @@ test wrdata-8b {a corner without a window fails} -body {
 test wrdata-8c {no corner named fails} -body {
     set saved $::env(SIGNOFF_CORNER)
     unset ::env(SIGNOFF_CORNER)
-    set status [catch {wrdata::bias_alive {idd 21e-6}} message]
+    set status [catch {wrdata::bias_alive {idd 25e-6}} message]
     set ::env(SIGNOFF_CORNER) $saved
     list $status $message
 } -result {1 {window: SIGNOFF_CORNER is not set}}
@@ -79,7 +79,7 @@ test wrdata-8c {no corner named fails} -body {
 test wrdata-8d {a corner run at another temperature takes that crossing's window} -body {
     set saved $::env(SIGNOFF_CORNER)
     set result {}
-    foreach {corner temperature idd} {tt 125 26.6e-6 tt 27 26.6e-6 ss_cold 125 23.8e-6 ss_cold -40 23.8e-6} {
+    foreach {corner temperature idd} {tt 125 31.3e-6 tt 27 31.3e-6 ss_cold 125 28.0e-6 ss_cold -40 28.0e-6} {
         set ::env(SIGNOFF_CORNER) $corner
         set ::env(SIGNOFF_TEMP) $temperature
         lappend result [wrdata::bias_alive [list idd $idd]]
@@ -100,7 +100,7 @@ test wrdata-8f {without SIGNOFF_TEMP the corner's own temperature holds} -body {
     set result [window::current]
     set ::env(SIGNOFF_CORNER) $saved
     set result
-} -result {13.1e-6 17.7e-6}
+} -result {15.3e-6 20.7e-6}
 
 test wrdata-9 {interpolation and tail mean} -body {
     set time {0 1 2 3 4}

@@ -92,6 +92,6 @@ proc noise_chop_raw {vectors} {
 }
 
 # Run folder of the two phases
-proc noise_chop_run {p1 p2 {params "phases 2\nidd_p1 21e-6\ndrive_p1 3.3\nidd_p2 21e-6\ndrive_p2 -3.3\n"}} {
+proc noise_chop_run {p1 p2 {params "phases 2\nidd_p1 22e-6\ndrive_p1 3.3\nidd_p2 22e-6\ndrive_p2 -3.3\n"}} {
     make_run [list noise_chop.par $params noise_p1.raw [noise_chop_raw $p1] noise_p2.raw [noise_chop_raw $p2]]
 }
