@@ -164,7 +164,20 @@ proc budget::library {config} {
     set schematic ""
     set name ""
     set files [dict create]
+    set open ""
     foreach line [split $config \n] {
+        # gather a schematic list that runs over several lines
+        if {$open ne ""} {
+            append open " " $line
+            if {[string first "\]" $line] < 0} {
+                continue
+            }
+            set line $open
+            set open ""
+        } elseif {$table eq "cell" && [regexp {^\s*schematic\s*=\s*\[[^\]]*$} $line]} {
+            set open $line
+            continue
+        }
         if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> table]} {
             set name ""
             continue
@@ -183,6 +196,9 @@ proc budget::library {config} {
                 dict set files $name [regexp -all -inline {[^\s",\[\]]+} $value]
             }
         }
+    }
+    if {$open ne ""} {
+        error "budget: a \[\[cell\]\] schematic list is never closed"
     }
     if {[llength $cells] == 0 || [string first "{cell}" $schematic] < 0} {
         error "budget: the configuration has no \[library\] cells and schematic pattern"

@@ -246,6 +246,14 @@ test budget-17 {a [[cell]] schematic before its name fails} -body {
     budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nschematic = \"x.spice\"\n"
 } -returnCodes error -match glob -result {*gives a schematic before its name*}
 
+test budget-17a {a [[cell]] schematic list over several lines keeps every file} -body {
+    lindex [budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nname = \"a\"\nschematic = \[\"c/a.spice\", \"c/b.spice\",\n    \"c/d.spice\"\]\nlayout = \"a.gds\"\n"] 2
+} -result {a {c/a.spice c/b.spice c/d.spice}}
+
+test budget-17b {a [[cell]] schematic list that never closes fails} -body {
+    budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nname = \"a\"\nschematic = \[\"c/a.spice\",\n    \"c/d.spice\"\n"
+} -returnCodes error -match glob -result {*schematic list is never closed*}
+
 test budget-14 {a configuration without the locked limits fails} -body {
     budget::configuration "\[library\]\ncells = \[\"a\"\]\n" x title
 } -returnCodes error -match glob -result {*does not include signoff/pace_bridge.limits.toml*}
