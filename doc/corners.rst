@@ -26,15 +26,16 @@ Running the crossings
 ---------------------
 
 Every figure in this document comes from the schematic (transistors with junction areas,
-no extracted layout), unless it names ``signoff run``. The runs were made while the
-schematics still carried estimated loads for their long wires. The schematics now carry
-none, because the extraction of the drawn whole holds the capacitance of every wire, so a
-schematic run today leaves out the capacitance of the wires. The block figures come from
-one command for all six corners::
+no extracted layout), unless it names ``signoff run``. The schematics carry no loads
+for their long wires, because the extraction of the drawn whole holds the capacitance of
+every wire, so a schematic run leaves out the capacitance of the wires. The stability
+testbench of the whole amplifier adds only the loads of the top level's wires between
+the leaves, which ``make wire-loads`` measures into ``build/wire_loads/wire_loads.spice``. The block figures come from one
+command for all six corners::
 
     signoff sim benches/blocks/blocks.toml bias_ref_dc bias_ref_start opamp_in_ac \
         opamp_in_tran diff_stage_dc diff_stage_loop \
-        --corner tt,ss_cold,ff_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 3 \
+        --corner tt,ss_cold,ff_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2 \
         --out build/corner_runs/blocks
 
 After the second stage of the input amplifier was changed (XM6 at 10u/2u, 9.6 pF) and
@@ -69,8 +70,8 @@ Start-up device current, running (nA)  0.028    0.000    5.97     1.56        0.
 Line, 3.0 to 3.6 V (%/V)               4.34     5.24     3.49     3.49        5.13         3.68
 ib_d from 1.5 V to vdd (%)             2.46     1.85     3.28     1.23        1.74         3.49
 ib_a with en low (pA)                  0.009    0.003    4.44     4.29        0.003        4.44
-Start-up after the supply ramp (us)    10.35    10.58    10.16    10.11       10.36        10.34
-Start-up after en rises (us)           3.21     3.51     3.04     2.99        2.91         3.62
+Start-up after the supply ramp (us)    10.29    10.50    10.10    10.02       10.31        10.25
+Start-up after en rises (us)           3.17     3.46     3.00     2.96        2.88         3.57
 =====================================  =======  =======  =======  ==========  ===========  ==========
 
 The rows come from ``bias_ref_dc`` and ``bias_ref_start`` in the block run above, and the
@@ -91,20 +92,20 @@ of 1.3 V, where the pair's source is highest.
 =====================================  =======  =======  =======  ==========  ===========  ==========
 Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss_cold_bcs  ff_hot_wcs
 =====================================  =======  =======  =======  ==========  ===========  ==========
-Supply current (uA)                    5.37     5.36     5.38     5.38        5.36         5.38
-Open-loop gain at vcm 0.7 V            5150     8600     2210     2210        7050         2700
-Open-loop gain at vcm 1.0 V            6500     10900    2700     2690        8960         3290
-Open-loop gain at vcm 1.3 V            7520     12800    3020     3020        10500        3690
-Unity-gain frequency (MHz)             0.253    0.329    0.188    0.188       0.338        0.172
-Follower phase margin (deg)            88.1     98.6     79.0     79.0        86.5         86.5
-Follower error at 50 Hz (dB)           72.9     75.1     68.1     68.1        75.5         68.7
-Tail device m5_vsd (V)                 0.279    0.235    0.351    0.351       0.235        0.351
-XM5C margin at vcm 1.3 V (V)           0.96     0.59     1.36     0.76        0.59         1.36
-Least saturation margin (V)            0.138    0.117    0.118    0.118       0.117        0.118
+Supply current (uA)                    6.72     6.69     6.74     6.74        6.69         6.74
+Open-loop gain at vcm 0.7 V            4610     7680     2040     2040        6300         2490
+Open-loop gain at vcm 1.0 V            5620     9480     2420     2420        7770         2960
+Open-loop gain at vcm 1.3 V            6350     10800    2670     2660        8880         3260
+Unity-gain frequency (MHz)             0.348    0.480    0.254    0.254       0.455        0.238
+Follower phase margin (deg)            89.3     102.3    77.0     77.0        87.7         86.9
+Follower error at 50 Hz (dB)           74.0     76.8     68.2     68.2        76.6         69.4
+Tail device m5_vsd (V)                 0.279    0.234    0.351    0.350       0.234        0.351
+XM5C margin at vcm 1.3 V (V)           0.94     0.57     1.33     0.73        0.57         1.33
+Least saturation margin (V)            0.138    0.117    0.140    0.140       0.117        0.140
 Device with the least margin           XM5      XM5      XMC4     XMC4        XM5          XMC4
-Input noise at 1 kHz (nV/rtHz)         45.0     36.5     58.3     58.3        36.5         58.3
-Supply current, ib off (nA)            0.001    0.11     1.11     0.80        0.11         1.11
-x after a 0.1 V common-mode step (mV)  3.0      3.2      2.8      2.8         3.3          2.8
+Input noise at 1 kHz (nV/rtHz)         40.4     33.2     51.7     51.7        33.2         51.7
+Supply current, ib off (nA)            0.001    0.12     1.23     0.91        0.12         1.23
+x after a 0.1 V common-mode step (mV)  3.3      3.3      3.1      3.1         3.5          3.1
 x ringing after a 10 % tail step (%)   0.0      0.0      0.0      0.0         0.0          0.0
 =====================================  =======  =======  =======  ==========  ===========  ==========
 
@@ -122,12 +123,12 @@ Figure                                 tt       ss_cold  ff_hot   ff_hot_low  ss
 Supply current (uA)                    9.26     9.24     9.28     9.27        9.24         9.28
 Gain error (%)                         -0.005   -0.003   -0.010   -0.010      -0.004       -0.008
 Open-loop gain (dB)                    106.3    109.4    100.7    100.7       107.8        102.7
-Bandwidth (kHz)                        106      127      84       84          157          68
+Bandwidth (kHz)                        107      127      85       85          157          68
 CMRR at 50 Hz, no mismatch (dB)        93.8     96.9     88.6     88.6        96.3         89.2
 Offset at the stage input (uV)         -21.8    -16.1    -38.7    -38.8       -17.0        -36.5
 Least saturation margin (V)            0.107    0.093    0.124    0.124       0.093        0.131
-Start-up with supply and bias (us)     17.9     17.1     19.7     19.7        17.6         22.1
-Loop phase margin (deg)                70.1     67.2     72.9     72.9        66.4         73.6
+Start-up with supply and bias (us)     17.9     17.1     19.6     19.7        17.7         22.0
+Loop phase margin (deg)                70.0     67.1     72.9     72.8        66.3         73.5
 Loop crossover (kHz)                   64.1     70.4     55.4     55.4        85.4         45.7
 Tail headroom vdd - x (V)              0.249    0.210    0.311    0.311       0.210        0.311
 x ringing after a bias kick (%)        0.01     0.05     0.00     0.00        0.36         -0.01
@@ -143,20 +144,20 @@ Whole amplifier at ss_cold
 
 The gain and stability testbenches of the whole amplifier were run at ss_cold at their
 worst output-current points by ``signoff sim signoff/pace_bridge.toml gain stability
---corner ss_cold --schematic -j 3 --out build/corner_runs/amp_ss_cold``. The point ``low``
+--corner ss_cold --schematic -j 2 --out build/corner_runs/amp_ss_cold``. The point ``low``
 is a common mode of 1.3 V with -10 mV of input, and ``high`` is 0.7 V with +10 mV. The
 table gives the run after the change of XM6.
 
 ==================================  =====================  =======  =======  =======
 Figure                              Limit                  rest     low      high
 ==================================  =====================  =======  =======  =======
-Gain (V/V)                          99 to 101                       99.931   99.909
-Bandwidth (kHz)                     10 or more                      22.6     23.1
-Input amplifiers, common-mode PM    55 deg or more         77.3     67.1     79.5
-Input amplifiers, differential PM   55 deg or more         92.7     93.8     91.8
-Difference stage PM                 55 deg or more         70.9     72.2     68.3
-Open-loop gain of A                                        13810    12280    11570
-Open-loop gain of B                                        13820    12350    11220
+Gain (V/V)                          99 to 101                       99.929   99.908
+Bandwidth (kHz)                     10 or more                      29.6     30.0
+Input amplifiers, common-mode PM    55 deg or more         76.1     67.8     78.2
+Input amplifiers, differential PM   55 deg or more         93.6     94.2     93.0
+Difference stage PM                 55 deg or more         71.4     73.0     68.8
+Open-loop gain of A                                        12020    10910    10520
+Open-loop gain of B                                        12030    11040    9930
 ==================================  =====================  =======  =======  =======
 
 The gain testbench sweeps the input at each common-mode end, and its figures stand under
@@ -171,19 +172,21 @@ Open-loop gain of the input amplifier at the fast corners
    worst point. In the first crossing runs the load cascode XMC4 kept only 54 to 58 mV
    above its saturation voltage at ff_hot, ff_hot_low and ff_hot_wcs, and the gain with
    the testbench's 50 kohm load was 2390 to 3420. XM6 was then changed from 20u/1u to
-   10u/2u, which lifts ``n1`` and leaves XMC4 118 mV. The block testbench now gives 2210 to
-   3690 at the fast corners with its 50 kohm load, which is heavier than the amplifier's
-   own (the gain network and R1, about 67 kohm at rest). In the whole amplifier the stability
-   testbench gives 3710 at the worst point of ff_hot on the schematic (``signoff sim
-   signoff/pace_bridge.toml stability --corner ff_hot --schematic``) and 3727 on the leaf
-   extractions with the top level's wire loads (``signoff run signoff/pace_bridge.toml``),
-   so the budget is still missed by 7 % there. The gain row holds at ff_hot with 99.76 V/V
-   on the extracted whole. Because the fast corners are where this margin is smallest,
-   ``signoff/pace_bridge.toml`` holds two rows of its own at ff_hot with the supply at
-   3.0 V, the fast-and-hot crossing at the lowest supply. In ``signoff run
-   signoff/pace_bridge.toml`` ``gain_ff_low`` gives 99.76 V/V on the extracted whole and
-   ``pm_input_ff_low`` 61.03 degrees on the leaf extractions with the top level's wire
-   loads. The other crossings exist only in ``benches/blocks/blocks.toml``.
+   10u/2u, which lifts ``n1``. XMC4 now keeps 139 to 142 mV at the fast corners over the
+   common-mode range. The block testbench gives 2040 to 3260 at the fast corners with its
+   50 kohm load, which is heavier than the amplifier's own (the gain network and R1, about
+   67 kohm at rest). In the whole amplifier the stability testbench gives 3368 at the worst
+   point of ff_hot on the schematic (``signoff sim signoff/pace_bridge.toml stability
+   --corner ff_hot --schematic -j 2 --out build/corner_runs/amp_ff_hot``) and 3368 on the
+   leaf extractions with the top level's wire loads (``signoff run
+   signoff/pace_bridge.toml``), so the budget is missed by 16 % there. The gain row holds
+   at ff_hot with 99.73 V/V on the extracted whole. Because the fast corners are where
+   this margin is smallest, ``signoff/pace_bridge.toml`` holds two rows of its own at
+   ff_hot with the supply at 3.0 V, the fast-and-hot crossing at the lowest supply. In
+   ``signoff run signoff/pace_bridge.toml`` ``gain_ff_low`` gives 99.73 V/V on the
+   extracted whole and ``pm_input_ff_low`` 59.07 degrees on the leaf extractions with the
+   top level's wire loads, where the open-loop gain at the worst point is 3343. The other
+   crossings exist only in ``benches/blocks/blocks.toml``.
 
 Follower ringing in opamp_in_tran
    In the first runs the follower did not settle after the 0.1 V common-mode step at

@@ -110,7 +110,7 @@ Tian probes between them, because the drawn whole joins ``senp``, ``senn`` and `
 their outputs in metal, and adds the capacitance of the top level's own wires. ``make
 wire-loads`` measures these from flat extractions of the whole and of each leaf in every
 ``make test``, and writes them to ``build/wire_loads/wire_loads.spice``, which the
-testbench includes (30.84 fF on ``ib_a``, 13.46 fF on ``ib_b``, 14.22 fF on ``ib_d``,
+testbench includes (30.67 fF on ``ib_a``, 13.56 fF on ``ib_b``, 14.22 fF on ``ib_d``,
 16.27 fF on ``outp``, 16.75 fF on ``outn`` and 11.14 fF on ``out`` for this layout).
 *Extracted leaf*
 means one drawn leaf alone, and *model* means the Verilog-A model. Every extraction
@@ -132,86 +132,96 @@ netlist) and the resistance of the wires. The extractions used are
      - Source
    * - Gain, DC sweep
      - Slope of a ±10 mV differential DC sweep, vcm 0.7 and 1.3 V
-     - 99.7628
-     - 99.8793
-     - 99.9403
+     - 99.7341
+     - 99.8623
+     - 99.9294
      - V/V
      - 99 to 101
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (gain)
    * - Gain, DC sweep at the lowest supply
      - ff_hot with vdd at 3.0 V, vcm 0.7 and 1.3 V
-     - 99.7595
+     - 99.7308
      -
-     - 99.7921
+     - 99.7644
      - V/V
      - 99 to 101
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (gain_ff_low)
    * - Gain, transient
      - Supply ramp, en, ±10 mV through the bridge with 50 Hz common mode, settled outputs
-     - 99.7844
-     - 99.8988
-     - 99.9321
+     - 99.7568
+     - 99.8817
+     - 99.9218
      - V/V
      - 99 to 101
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (function, function_tt),
        and ``signoff run signoff/pace_bridge_top.toml`` (function_top)
    * - -3 dB bandwidth
      - Differential gain, vcm 0.7 and 1.3 V
-     - 22.744
-     - 26.858
-     - 31.671
+     - 29.883
+     - 35.611
+     - 42.182
      - kHz
      - 10 or more
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (bandwidth)
    * - CMRR at 50 Hz, signed
      - Common-mode gain over differential gain, referred to the input, mean ± 3 sigma,
        worse bound, vcm 0.7 and 1.3 V
-     - 28.489
-     - 29.255
-     - 44.262
+     - 26.634
+     - 28.275
+     - 41.948
      - uV/V
      - -199.53 to 199.53
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (cmrr_tt, cmrr_ss_cold,
        cmrr_ff_hot)
    * - CMRR at 50 Hz in dB
      - 20 log10 of the inverse of the worse bound above
-     - 87.08
-     - 90.68
-     - 90.91
+     - 87.55
+     - 90.97
+     - 91.49
      - dB
      - 74 or more
      - extracted whole, from the row above
    * - Input offset before trim
-     - tt, vcm 1.0 V, mean ± 3 sigma of 30 samples, worse bound (the other is 0.949)
+     - tt, vcm 1.0 V, mean ± 3 sigma of 30 samples, worse bound (the other is 0.876)
      -
-     - -1.0013
+     - -0.8905
      -
      - mV
      - -9 to 9
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (offset)
    * - Input offset before trim, 200 samples
-     - As above with 200 samples, worse bound (the other is -1.151), the better estimate
+     - As above with 200 samples, worse bound (the other is -1.086), the better estimate
        of the spread
      -
-     - 1.153
+     - 1.091
      -
      - mV
      - none
      - extracted whole, ``make offset200``
    * - Input noise at 1 kHz
      - .noise, bridge resistance noiseless
-     - 60.000
-     - 66.933
-     - 76.488
+     - 54.468
+     - 60.783
+     - 69.661
      - nV/rtHz
      - 80 or less
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (noise)
+   * - Input noise at 1 kHz at 125 C
+     - As above, tt devices and passives at 3.0, 3.3 and 3.6 V, and ss devices with wcs
+       passives at 3.0 and 3.6 V, Typ with tt devices at 3.3 V
+     - 73.306
+     - 73.531
+     - 77.369
+     - nV/rtHz
+     - 80 or less
+     - extracted whole, ``signoff run signoff/pace_bridge.toml`` (noise_hot_tt,
+       noise_hot_ss)
    * - Phase margin, input amplifiers
      - Lower of the common-mode and differential loops, at rest and at the worst
        output-current points
-     - 61.53
-     - 65.99
-     - 66.26
+     - 59.61
+     - 64.75
+     - 66.22
      - deg
      - 55 or more
      - extracted leaves, with the top level's wire loads, ``signoff run
@@ -219,7 +229,7 @@ netlist) and the resistance of the wires. The extractions used are
    * - Phase margin, input amplifiers at the lowest supply
      - ff_hot with vdd at 3.0 V
      -
-     - 61.03
+     - 59.07
      -
      - deg
      - 55 or more
@@ -227,9 +237,9 @@ netlist) and the resistance of the wires. The extractions used are
        signoff/pace_bridge.toml`` (pm_input_ff_low)
    * - Phase margin, difference stage
      - 10 pF and 1 Mohm, at rest and at out = 0.5 V and 2.5 V
-     - 65.87
-     - 66.88
-     - 66.88
+     - 66.51
+     - 67.46
+     - 67.46
      - deg
      - 55 or more
      - extracted leaves, with the top level's wire loads, ``signoff run
@@ -238,9 +248,9 @@ netlist) and the resistance of the wires. The extractions used are
      - Drawn leaf fed through the bridge halves, biased from bias_ref, each output
        loaded by the difference stage's input resistance, probes in phase and in antiphase,
        at rest and at ±10 mV at vcm 0.7 and 1.3 V
-     - 68.19
-     - 74.63
-     - 78.13
+     - 65.67
+     - 72.44
+     - 76.50
      - deg
      - 55 or more
      - extracted leaf, ``signoff run signoff/front_end.toml`` (pm_front)
@@ -256,17 +266,17 @@ netlist) and the resistance of the wires. The extractions used are
    * - Start-up after the supply ramp
      - 10 us ramp with en following it, from the start of the ramp until the supply
        current is in its window and out has settled
-     - 17.90
-     - 17.90
-     - 24.53
+     - 14.80
+     - 14.80
+     - 20.03
      - us
      - 100 or less
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (startup)
    * - Start-up after en rises
      - en rising 100 us after the supply, from the edge, same criterion
-     - 9.173
-     - 14.01
-     - 18.23
+     - 9.14
+     - 9.14
+     - 13.97
      - us
      - 100 or less
      - extracted whole, ``signoff run signoff/pace_bridge.toml`` (startup)
@@ -282,16 +292,16 @@ netlist) and the resistance of the wires. The extractions used are
      - extracted leaf, ``signoff run signoff/bias_ref.toml`` (start_bias)
    * - Supply current
      - vcm 1.0 V, no differential input, operating point
-     - 15.38
-     - 21.17
-     - 30.15
+     - 17.33
+     - 23.87
+     - 34.02
      - uA
      - none
      - extracted whole, ``make lfnoise``
    * - Power
      - tt, 3.3 V, transient after start-up
      -
-     - 69.866
+     - 78.759
      -
      - uW
      - 130 or less
@@ -299,9 +309,9 @@ netlist) and the resistance of the wires. The extractions used are
    * - Output swing, low
      - Whole amplifier into 10 pF and 1 Mohm, DC sweep of ±40 mV of differential input,
        vcm 0.7, 1.0 and 1.3 V, Typ at vcm 1.0 V (``vol`` of the model card)
-     - 4.235
-     - 9.048
-     - 25.13
+     - 4.179
+     - 8.854
+     - 25.12
      - mV
      - 500 or less (output range)
      - extracted whole, nominal runs of ``make model-records``
@@ -316,65 +326,65 @@ netlist) and the resistance of the wires. The extractions used are
    * - Gain linearity
      - Peak error from the best straight line over ±10 mV, 1 mV steps, vcm 1.0 V,
        referred to the input
-     - 0.482
-     - 0.567
-     - 1.384
+     - 0.483
+     - 0.589
+     - 1.282
      - uV
      - none
      - extracted whole, nominal runs of ``make model-records`` (gain)
    * - PSRR at 50 Hz
      - vdd driven by an AC source, vcm 1.0 V, no differential input, 20 log10 of the inverse of the worse bound of mean ± 3 sigma of 30 samples
-     - 102.3
-     - 103.0
-     - 103.0
+     - 104.5
+     - 105.2
+     - 105.2
      - dB
      - none
      - extracted whole, ``make psrr``
    * - PSRR at 1 kHz
      - As above at 1 kHz
-     - 102.1
-     - 102.8
-     - 102.8
+     - 104.2
+     - 104.9
+     - 104.9
      - dB
      - none
      - extracted whole, ``make psrr``
    * - CMRR at 60 Hz in dB
      - As the 50 Hz row, 30 samples at vcm 0.7 and 1.3 V
-     - 87.04
-     - 90.47
-     - 90.48
+     - 87.53
+     - 90.86
+     - 91.24
      - dB
      - none
      - extracted whole, ``make cmrr60``
    * - Offset drift
      - tt process, 3.3 V, vcm 1.0 V, least-squares slope of each sample's offset at -40, 27 and 125 C, worse bound of mean ± 3 sigma of 30 samples
      -
-     - 0.8815
+     - 1.198
      -
      - uV/C
      - none
      - extracted whole, ``make drift``
    * - Input noise, 0.1 to 10 Hz, rms
      - ``.noise`` integrated over the band, bridge resistance noiseless
-     - 2.981
-     - 3.338
-     - 3.817
+     - 2.928
+     - 3.289
+     - 3.796
      - uV
      - none
      - extracted whole, ``make lfnoise``
    * - Input noise, 0.1 to 10 Hz, peak-to-peak
      - 6.6 times the rms
-     - 19.67
-     - 22.03
-     - 25.19
+     - 19.33
+     - 21.71
+     - 25.06
      - uV
      - none
      - extracted whole, ``make lfnoise``
    * - Shutdown supply current
      - en low, mean over the last second of 10 s after the supply ramp; ss_cold lies below ngspice's 1 pA current tolerance
      - < 1
-     - 7.07
-     - 6591
+     - 7.17
+     - 6852
      - pA
      - none
      - extracted whole, ``make shutdown``
@@ -388,49 +398,49 @@ netlist) and the resistance of the wires. The extractions used are
      - extracted whole, ``make inbias``
    * - Input capacitance, inp
      - inn held at the common mode, 1 kHz
-     - 0.0897
-     - 0.0904
-     - 0.0942
+     - 0.0869
+     - 0.0876
+     - 0.0912
      - pF
      - none
      - extracted whole, ``make inbias``
    * - Input capacitance, inn
      - inp held at the common mode, 1 kHz
-     - 0.1311
-     - 0.1322
-     - 0.1387
+     - 0.1257
+     - 0.1267
+     - 0.1329
      - pF
      - none
      - extracted whole, ``make inbias``
    * - Overload recovery
      - ±30 mV for 1 ms, then +5 mV, until out stays within 0.1 % of its final value above ref, worse of the two
-     - 45.60
-     - 52.92
-     - 63.17
+     - 34.22
+     - 39.94
+     - 47.56
      - us
      - none
      - extracted whole, ``make recovery``
    * - Slew rate, rising
      - 10 % to 90 % slope of a -10 to +10 mV step
-     - 0.1063
-     - 0.1253
-     - 0.1451
+     - 0.1403
+     - 0.1660
+     - 0.1942
      - V/us
      - none
      - extracted whole, ``make step``
    * - Slew rate, falling
      - 10 % to 90 % slope of a +10 to -10 mV step
-     - 0.1036
-     - 0.1226
-     - 0.1426
+     - 0.1361
+     - 0.1625
+     - 0.1910
      - V/us
      - none
      - extracted whole, ``make step``
    * - Settling time to 0.1 %
      - ±10 mV steps, out within 2 mV of its final value, worse of the rising and falling steps
-     - 37.36
-     - 43.57
-     - 52.06
+     - 27.93
+     - 32.72
+     - 39.16
      - us
      - none
      - extracted whole, ``make step``
@@ -514,9 +524,9 @@ transistors first, in uV/V.
 =========  ===========================================  ===========================================  =================  =======
 Corner     vcm 0.7 V, transistors / model               vcm 1.3 V, transistors / model               Worse bound        Ratio
 =========  ===========================================  ===========================================  =================  =======
-tt         -21.758 to 29.255 / -21.753 to 29.247        -23.762 to 25.137 / -23.759 to 25.134        29.255 / 29.247    0.99976
-ss_cold    -24.836 to 28.489 / -24.833 to 28.485        -25.936 to 26.754 / -25.934 to 26.751        28.489 / 28.485    0.99985
-ff_hot     -23.894 to 44.262 / -23.881 to 44.236        -21.981 to 25.435 / -21.976 to 25.427        44.262 / 44.236    0.99941
+tt         -20.930 to 28.275 / -20.926 to 28.268        -22.918 to 24.173 / -22.916 to 24.170        28.275 / 28.268    0.99974
+ss_cold    -23.040 to 26.634 / -23.036 to 26.630        -24.217 to 24.846 / -24.215 to 24.844        26.634 / 26.630    0.99984
+ff_hot     -21.823 to 41.948 / -21.812 to 41.923        -21.554 to 25.040 / -21.549 to 25.032        41.948 / 41.923    0.99941
 =========  ===========================================  ===========================================  =================  =======
 
 The model's gain, bandwidth and offset come from ``make model-records`` (gain and
@@ -530,12 +540,12 @@ the model.
 ===========================  =======  ==================  ==================  ==================
 Figure                       Unit     tt                  ss_cold             ff_hot
 ===========================  =======  ==================  ==================  ==================
-Gain                         V/V      99.8793 / 99.867    99.918 / 99.894     99.7628 / 99.786
--3 dB bandwidth              kHz      26.858 / 26.94      22.744 / 22.96      31.24 / 31.25
-Offset, worse bound          mV       -1.0013 / -1.003
+Gain                         V/V      99.8623 / 99.851    99.9079 / 99.885    99.7341 / 99.757
+-3 dB bandwidth              kHz      35.611 / 35.27      29.883 / 29.93      41.755 / 40.96
+Offset, worse bound          mV       -0.8905 / -0.892
 ===========================  =======  ==================  ==================  ==================
 
-The model's gain is within 0.03 % of the transistors' and its bandwidth within 1 % at
+The model's gain is within 0.03 % of the transistors' and its bandwidth within 2 % at
 every corner, and its offset is within 0.2 %.
 
 Limits of the model
@@ -545,13 +555,13 @@ Limits of the model
 * ``en`` sets only the supply current. The signal path is modelled with ``en`` high, so
   the model still drives ``out`` when ``en`` is low.
 * The nonlinearity comes from the DC sweep of the whole amplifier, read at each block,
-  and its peak error is within 2 % of the transistors' (0.577 against 0.567 uV at tt in
+  and its peak error is within 2 % of the transistors' (0.592 against 0.589 uV at tt in
   ``make model-records``, `Gain linearity`_).
 * The quadrature terms of the common-mode errors and dividers are measured at 50 Hz and
   grow linearly with frequency. In ``make records`` and ``make model-records`` the model's
-  CMRR follows the transistors' to within 1.1 % up to 1 kHz. From about 3 to 60 kHz its
-  magnitude is 11 to 21 % low, and at 100 kHz it is 3 % low at vcm 0.7 V and 12 % high
-  at vcm 1.3 V (`CMRR against frequency`_).
+  CMRR follows the transistors' to within 0.2 % up to 1 kHz. From about 3 to 60 kHz its
+  magnitude lies between 22 % low and 3 % high, and at 100 kHz it is 11 %
+  low at vcm 0.7 V and 16 % low at vcm 1.3 V (`CMRR against frequency`_).
 * The output swing is a smooth limit between ``vol`` and ``voh``, and the model has no
   slew-rate limit.
 
@@ -561,8 +571,8 @@ Typical performance curves
 The curves come from ``make records`` (``benches/records/records.toml``) and ``make
 model-records`` (``signoff/pace_bridge.toml``, the model with the transistors' DC sweeps
 beside it), both run on the flat extraction of the drawn whole, with their data files in
-``build/records/data``. ``make plots`` draws the pictures from these files; the PSRR and
-recovery pictures come from ``make psrr`` and ``make recovery``, which were not run again.
+``build/records/data``. ``make plots`` draws the pictures from these files, and ``make
+psrr`` and ``make recovery`` draw the PSRR and recovery pictures.
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
@@ -575,9 +585,9 @@ Differential gain at vcm 1.0 V, nominal, ``make records``, extracted whole.
 ========  ==========  ==============
 Corner    Gain (V/V)  -3 dB (kHz)
 ========  ==========  ==============
-tt        99.90       27.11
-ss_cold   99.94       22.99
-ff_hot    99.79       31.48
+tt        99.88       35.85
+ss_cold   99.93       30.15
+ff_hot    99.76       41.99
 ========  ==========  ==============
 
 CMRR against frequency
@@ -593,13 +603,13 @@ model-records`` (model).
 Frequency   vcm 0.7 V (uV/V)        vcm 1.3 V (uV/V)
             transistors / model     transistors / model
 ==========  ======================  ======================
-1 Hz        27.64 / 27.63           23.21 / 23.21
-10 Hz       27.70 / 27.69           23.30 / 23.29
-50 Hz       29.25 / 29.25           25.14 / 25.14
-100 Hz      33.68 / 33.69           29.98 / 29.98
-1 kHz       191.6 / 193.7           187.4 / 187.8
-10 kHz      -1914 / 1576            -1919 / 1577
-100 kHz     -2.006e+04 / 1.949e+04  -2.030e+04 / 2.283e+04
+1 Hz        27.45 / 27.44           23.17 / 23.16
+10 Hz       27.48 / 27.47           23.21 / 23.21
+50 Hz       28.27 / 28.27           24.17 / 24.17
+100 Hz      30.64 / 30.64           26.82 / 26.82
+1 kHz       138.2 / 138.4           133.5 / 133.7
+10 kHz      -1339 / 1117            -1356 / 1118
+100 kHz     -1.349e+04 / 1.197e+04  -1.454e+04 / 1.220e+04
 ==========  ======================  ======================
 
 Above about 1 kHz the common-mode gain is almost purely imaginary, so the sign of the
@@ -617,13 +627,13 @@ CMRR at 50 Hz at tt, 30 samples, ``make records``, extracted whole.
 =========  ===========  ============  ==================
 vcm (V)    Mean (uV/V)  Sigma (uV/V)  Worse bound (uV/V)
 =========  ===========  ============  ==================
-0.7        3.748        8.502         29.25
-0.8        2.520        8.357         27.59
-0.9        1.807        8.263         26.59
-1.0        1.387        8.202         25.99
-1.1        1.083        8.172         25.60
-1.2        0.8576       8.157         25.33
-1.3        0.6876       8.150         25.14
+0.7        3.672        8.201         28.27
+0.8        2.493        8.051         26.65
+0.9        1.883        7.935         25.69
+1.0        1.370        7.897         25.06
+1.1        1.049        7.870         24.66
+1.2        0.8091       7.856         24.38
+1.3        0.6275       7.849         24.17
 =========  ===========  ============  ==================
 
 Common-mode error in time
@@ -639,11 +649,11 @@ whole).
 =========  ===========  =============
 vcm (V)    Mean (uV)    3 sigma (uV)
 =========  ===========  =============
-0.70       -0.571       6.89
-0.85       -0.327       4.40
-1.00       -0.097       2.71
-1.15       0.073        4.01
-1.30       0.232        6.84
+0.70       -0.573       6.86
+0.85       -0.319       3.95
+1.00       -0.087       1.91
+1.15       0.085        3.71
+1.30       0.235        6.82
 =========  ===========  =============
 
 The output is read against its value at rest with the common mode at 1.0 V, so the
@@ -662,9 +672,9 @@ steps and transistors (extracted whole) in 1 mV steps.
 Corner    Model gain      Model peak (uV)     Transistor      Transistor
           (V/V)                               gain (V/V)      peak (uV)
 ========  ==============  ==================  ==============  ==================
-tt        99.881          0.577               99.900          0.567
-ss_cold   99.906          0.489               99.934          0.482
-ff_hot    99.788          1.403               99.787          1.384
+tt        99.865          0.592               99.883          0.589
+ss_cold   99.896          0.489               99.923          0.483
+ff_hot    99.762          1.304               99.759          1.282
 ========  ==============  ==================  ==============  ==================
 
 The model has the transistors' shape and size, because each amplifier's nonlinearity is
@@ -683,12 +693,12 @@ whole.
 Frequency   tt          ss_cold     ff_hot
 (Hz)        (nV/rtHz)   (nV/rtHz)   (nV/rtHz)
 ==========  ==========  ==========  ==========
-1           1543        1377        1764
-10          433.6       386.3       495.9
-100         134.2       119.6       153.5
-1000        66.93       60.00       76.49
-10000       58.20       52.42       66.43
-100000      69.10       66.66       75.36
+1           1519        1352        1754
+10          422.2       375.1       487.7
+100         127.6       113.4       147.3
+1000        60.78       54.47       69.66
+10000       51.94       46.80       59.26
+100000      58.34       55.28       64.60
 ==========  ==========  ==========  ==========
 
 The 1 kHz figures meet the 80 nV/rtHz limit and miss the 50 nV/rtHz stretch target at
@@ -698,23 +708,25 @@ Input noise at 1 kHz by device group, referred to the input, from ``make noise-g
 (``signoff sim signoff/pace_bridge.toml noise --schematic``). It is a schematic run,
 because the extraction renumbers the devices that the groups are matched by. The
 schematic carries no load for the wires between the leaves, and at 1 kHz tens of
-femtofarads change nothing. The groups add in power to the total.
+femtofarads change nothing. The groups add in power to the total. The last two columns
+come from the same run's points of the rows ``noise_hot_tt`` and ``noise_hot_ss``.
 
-=========================  =========  =========  =========
-Group (nV/rtHz)            tt         ss_cold    ff_hot
-=========================  =========  =========  =========
-Input pairs                52.95      47.78      60.68
-Input mirrors              35.36      30.99      40.55
-Gain network               17.27      15.89      19.06
-Difference resistors       8.52       7.83       9.41
-Difference amplifier       7.75       6.83       8.99
-Input second stages        0.52       0.55       0.53
-Input amplifiers, other    0.38       0.30       0.63
-Bias reference             0.22       0.23       0.24
-Input tails                0.11       0.08       0.18
-Total                      66.98      60.04      76.55
-Supply current (uA)        21.17      15.38      30.15
-=========================  =========  =========  =========
+=========================  =========  =========  =========  ============  ============
+Group (nV/rtHz)            tt         ss_cold    ff_hot     tt devices,   ss devices,
+                                                            125 C, 3.0 V  125 C, 3.0 V
+=========================  =========  =========  =========  ============  ============
+Input pairs                47.90      43.18      54.97      58.02         60.77
+Input mirrors              31.21      27.31      36.14      38.51         40.63
+Gain network               17.27      15.89      19.06      20.09         21.07
+Difference resistors       8.52       7.83       9.41       9.91          10.40
+Difference amplifier       7.75       6.83       8.99       9.51          9.98
+Input second stages        0.40       0.41       0.41       0.52          0.65
+Input amplifiers, other    0.43       0.29       0.76       0.77          0.79
+Bias reference             0.14       0.14       0.21       0.23          0.28
+Input tails                0.11       0.08       0.18       0.18          0.18
+Total                      60.83      54.51      69.72      73.78         77.43
+Supply current (uA)        23.86      17.32      34.01      29.73         26.86
+=========================  =========  =========  =========  ============  ============
 
 Start-up
 ~~~~~~~~
@@ -728,16 +740,13 @@ it, ``make records``, extracted whole.
 ========  ================  ==========  ==================
 Corner    Start-up (us)     out (V)     Supply current (uA)
 ========  ================  ==========  ==================
-tt        17.90             1.5         21.17
-ss_cold   23.78             1.5         15.38
-ff_hot    22.06             1.5         30.15
+tt        14.80             1.5         23.87
+ss_cold   20.03             1.5         17.33
+ff_hot    17.21             1.5         34.02
 ========  ================  ==========  ==================
 
-The start-up row gives 17.90, 24.53 and 22.06 us on the same netlist (`Electrical
-characteristics`_). At ss_cold the output overshoots to 1.54 V and comes back into its
-20 mV band at about 23.5 us, where the time points are 1 us apart. A run of the row's deck
-at ss_cold on the same extraction gives 24.53 us again: its point at 23.53 us lies 0.4 mV
-outside the band, so the next point, one step later than the record's, counts.
+The start-up row gives the same 14.80, 20.03 and 17.21 us on the same netlist
+(`Electrical characteristics`_).
 
 Power-supply rejection against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -754,16 +763,16 @@ reaches the top of the plot wherever mean ± 3 sigma holds zero, which is up to 
 Frequency   tt (dB)     ss_cold     ff_hot
                         (dB)        (dB)
 ==========  ==========  ==========  ==========
-1 Hz        103.0       102.3       102.9
-10 Hz       103.0       102.3       102.9
-100 Hz      103.0       102.3       102.9
-1 kHz       102.8       102.1       102.7
-10 kHz      94.6        91.5        96.6
-100 kHz     52.3        47.3        56.4
-1 MHz       4.0         -0.2        6.8
+1 Hz        105.2       104.9       104.5
+10 Hz       105.2       104.9       104.5
+100 Hz      105.2       104.9       104.5
+1 kHz       104.9       104.4       104.2
+10 kHz      97.1        93.8        99.1
+100 kHz     55.1        50.0        59.5
+1 MHz       6.9         2.8         9.5
 ==========  ==========  ==========  ==========
 
-Above about 3 kHz the mean supply gain grows (-11.0 uV/V at 10 kHz at tt). Above the
+Above about 3 kHz the mean supply gain grows (-9.1 uV/V at 10 kHz at tt). Above the
 amplifier's bandwidth the rejection falls by 40 to 50 dB per decade, because the
 differential gain that the figure is divided by falls too.
 
@@ -789,9 +798,9 @@ figures are in uA.
 =========  ========  ==========  ==========  ==========  =======  =====
 Corner     bias_ref  opamp_in A  opamp_in B  diff_stage  Total    ref
 =========  ========  ==========  ==========  ==========  =======  =====
-tt         1.19      5.36        5.36        9.25        21.17    0.23
-ss_cold    0.85      3.90        3.90        6.73        15.38    0.21
-ff_hot     1.71      7.63        7.63        13.16       30.15    0.25
+tt         1.19      6.71        6.71        9.25        23.86    0.23
+ss_cold    0.85      4.87        4.87        6.73        17.32    0.21
+ff_hot     1.71      9.57        9.57        13.16       34.01    0.25
 =========  ========  ==========  ==========  ==========  =======  =====
 
 The current follows the reference, so it is highest at ff_hot and lowest at ss_cold.
@@ -892,15 +901,15 @@ level shift's current and the capacitance at ``cs``.
 Corner     vcm    Idd (uA)        XM5 Vsd (V)      v(x)/v(cm) (uV/V)  Rtail (Gohm)
            (V)    both tails      both tails       regulated / plain  regulated / plain
 =========  =====  ==============  ===============  =================  ====================
-tt         0.7    5.3646          0.2791           2.16 / 696         12252 / 38.0
-tt         1.3    5.3623          0.2791           2.33 / 789         11343 / 33.5
-ss_cold    0.7    3.8994          0.2168           2.06 / 667         13724 / 42.4
-ss_cold    1.3    3.8975          0.2168           2.30 / 806         12303 / 35.1
-ff_hot     0.7    7.6366          0.3801           2.58 / 754         9786 / 33.4
-ff_hot     1.3    7.6333          0.3801           2.76 / 832         9130 / 30.3
+tt         0.7    6.7119          0.2791           2.23 / 719         8344 / 25.9
+tt         1.3    6.7092          0.2791           2.43 / 829         7654 / 22.5
+ss_cold    0.7    4.8718          0.2168           2.15 / 690         9311 / 29.0
+ss_cold    1.3    4.8696          0.2168           2.43 / 854         8227 / 23.4
+ff_hot     0.7    9.5688          0.3801           2.63 / 781         6749 / 22.7
+ff_hot     1.3    9.5650          0.3801           2.85 / 873         6246 / 20.4
 =========  =====  ==============  ===============  =================  ====================
 
-The booster raises the tail impedance about 300 times. The amplifier's own error at
+The booster raises the tail impedance 297 to 351 times. The amplifier's own error at
 50 Hz in its closed loop, (v(inp) - v(inn)) / v(cm) signed by its real part, does not
 change with it.
 
@@ -908,25 +917,26 @@ change with it.
 Corner     vcm    Typical       Mean       3 sigma       Plain minus regulated, mean
            (V)    (uV/V)        (uV/V)     (uV/V)        (uV/V)
 =========  =====  ============  =========  ============  ===============================
-tt         0.7    -144.4        -144.9     4.19          -0.00066
-tt         1.3    -122.2        -123.0     9.68          -0.0001
-ss_cold    0.7    -146.1        -147.2     13.2          -0.00017
-ss_cold    1.3    -141.7        -142.8     14.7          0.000007
-ff_hot     0.7    -283.1        -281.7     21.5          -0.0024
-ff_hot     1.3    -112.2        -112.7     4.99          -0.0007
+tt         0.7    -115.8        -116.0     1.86          -0.00083
+tt         1.3    -91.3         -91.2      7.48          -0.00014
+ss_cold    0.7    -110.6        -110.5     9.63          -0.00019
+ss_cold    1.3    -105.5        -105.4     11.5          0.000010
+ff_hot     0.7    -247.6        -248.4     22.3          -0.0028
+ff_hot     1.3    -86.3         -86.2      3.27          -0.00099
 =========  =====  ============  =========  ============  ===============================
 
 The error is set by the amplifier's finite loop gain, which is the same with either
-tail. Even the plain tail gives 2 gm Rtail near 2.6e6 (128 dB), so the tail is not what
-limits the amplifier. The error is also common to both input amplifiers, and the first
+tail. Even the plain tail's 20 Gohm or more keeps the tail's share of that error far
+below the loop gain's, so the tail is not what limits the amplifier. The error is also common to both input amplifiers, and the first
 stage passes the common mode with a gain of exactly 1, so it cancels there and only the
 difference between A and B reaches the output. The CMRR of pace_bridge is set mainly by
 the resistor matching of the difference stage. In ``doc/error_budget.rst`` the resistor
-ratios give 29.51 uV/V of the 31.1 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
+ratios give 29.51 uV/V of the 30.8 uV/V root sum of squares at vcm 0.7 V (3 sigma at tt,
 ``make budget``, a schematic run without the loads of the wires between the leaves,
 which change nothing at 50 Hz). The booster makes the tail current nearly independent of
 the common mode, but in these runs it leaves the amplifier's own 50 Hz error unchanged
-to within 0.0025 uV/V.
+to within 0.003 uV/V in the typical runs and the sample means, and to within
+0.006 uV/V in any single sample.
 
 Supply rejection, mains rejection and offset drift in detail
 ------------------------------------------------------------
@@ -954,15 +964,15 @@ and 30 samples at each corner.
 =========  =========  ===========  ==============  ==================  =========
 Corner     Frequency  Mean (uV/V)  3 sigma (uV/V)  Worse bound (uV/V)  PSRR (dB)
 =========  =========  ===========  ==============  ==================  =========
-tt         50 Hz      0.463        6.653           7.117               103.0
-tt         1 kHz      0.385        6.884           7.269               102.8
-ss_cold    50 Hz      0.602        7.031           7.633               102.3
-ss_cold    1 kHz      0.475        7.402           7.877               102.1
-ff_hot     50 Hz      0.248        6.924           7.172               102.9
-ff_hot     1 kHz      0.157        7.132           7.289               102.7
+tt         50 Hz      0.263        5.217           5.480               105.2
+tt         1 kHz      0.167        5.502           5.669               104.9
+ss_cold    50 Hz      0.409        5.304           5.714               104.9
+ss_cold    1 kHz      0.309        5.749           6.057               104.4
+ff_hot     50 Hz      0.031        5.930           5.961               104.5
+ff_hot     1 kHz      -0.008       6.153           -6.161              104.2
 =========  =========  ===========  ==============  ==================  =========
 
-The mean stays within 0.61 uV/V of zero up to 1 kHz at every corner, so the supply gain
+The mean stays within 0.41 uV/V of zero up to 1 kHz at every corner, so the supply gain
 there is set by mismatch and its sign changes from sample to sample.
 
 CMRR at 50 and 60 Hz
@@ -978,18 +988,18 @@ corner, with no differential input at rest.
 Corner     Frequency  vcm 0.7 V (uV/V)       vcm 1.3 V (uV/V)       Worse bound
                       mean, 3 sigma          mean, 3 sigma
 =========  =========  =====================  =====================  ==================
-tt         50 Hz      3.748, 25.51           0.688, 24.45           29.25 uV/V, 90.68 dB
-tt         60 Hz      3.796, 26.15           0.739, 25.17           29.95 uV/V, 90.47 dB
-ss_cold    50 Hz      1.826, 26.66           0.409, 26.34           28.49 uV/V, 90.91 dB
-ss_cold    60 Hz      1.853, 28.08           0.479, 27.79           29.94 uV/V, 90.48 dB
-ff_hot     50 Hz      10.18, 34.08           1.727, 23.71           44.26 uV/V, 87.08 dB
-ff_hot     60 Hz      10.20, 34.24           1.722, 24.03           44.45 uV/V, 87.04 dB
+tt         50 Hz      3.672, 24.60           0.628, 23.55           28.27 uV/V, 90.97 dB
+tt         60 Hz      3.697, 24.94           0.664, 23.92           28.63 uV/V, 90.86 dB
+ss_cold    50 Hz      1.797, 24.84           0.315, 24.53           26.63 uV/V, 91.49 dB
+ss_cold    60 Hz      1.807, 25.61           0.370, 25.31           27.42 uV/V, 91.24 dB
+ff_hot     50 Hz      10.06, 31.89           1.743, 23.30           41.95 uV/V, 87.55 dB
+ff_hot     60 Hz      10.09, 31.93           1.736, 23.46           42.02 uV/V, 87.53 dB
 =========  =========  =====================  =====================  ==================
 
 The worse bound is at vcm 0.7 V at every corner and frequency. The 50 Hz figures equal
-those of the cmrr rows in `Electrical characteristics`_ (29.255, 28.489 and 44.262 uV/V),
-because the samples are the same draws on the same netlist. At 60 Hz the CMRR is 0.04 to
-0.43 dB lower.
+those of the cmrr rows in `Electrical characteristics`_ (28.275, 26.634 and 41.948 uV/V),
+because the samples are the same draws on the same netlist. At 60 Hz the CMRR is 0.02 to
+0.25 dB lower.
 
 Offset drift
 ~~~~~~~~~~~~
@@ -998,20 +1008,20 @@ Offset drift
 samples at -40, 27 and 125 C, and ``scripts/drift.tcl`` fits a least-squares line to each
 sample's three offsets. The conditions are the tt process, 3.3 V, typical passives, vcm
 1.0 V and no differential input, so ss_cold and ff_hot give no figure. Each temperature
-has its own working window, the typical current within 15 %: 14.7 to 20.0 uA at -40 C,
-18.0 to 24.3 uA at 27 C and 22.6 to 30.6 uA at 125 C.
+has its own working window, the typical current within 15 %: 17.3 to 23.4 uA at -40 C,
+21.1 to 28.6 uA at 27 C and 26.6 to 36.0 uA at 125 C.
 
 =======================  ========  ========  ========  ============
 Figure                   Mean      Sigma     3 sigma   Worse bound
 =======================  ========  ========  ========  ============
-Offset at -40 C (mV)     -0.0283   0.3270    0.9809    -1.009
-Offset at 27 C (mV)      -0.0260   0.3251    0.9753    -1.001
-Offset at 125 C (mV)     -0.0188   0.3126    0.9377    -0.9566
-Drift (uV/C)             0.0584    0.2744    0.8232    0.8815
+Offset at -40 C (mV)     -0.0132   0.2992    0.8975    -0.9107
+Offset at 27 C (mV)      -0.0073   0.2944    0.8832    -0.8905
+Offset at 125 C (mV)     0.0030    0.2833    0.8499    0.8529
+Drift (uV/C)             0.0990    0.3665    1.099     1.198
 =======================  ========  ========  ========  ============
 
-The 27 C offsets are those of the offset row (worse bound -1.001 mV). Each sample's drift
-is small beside its offset, so the offset's spread changes by less than 5 % from -40 to
+The 27 C offsets are those of the offset row (worse bound -0.891 mV). Each sample's drift
+is small beside its offset, so the offset's spread changes by less than 6 % from -40 to
 125 C.
 
 Offset from 200 samples
@@ -1025,12 +1035,12 @@ the offset row (tt, 3.3 V, vcm 1.0 V).
 =========  ==========  ==========  ============  ================  ==================
 Samples    Mean (mV)   Sigma (mV)  3 sigma (mV)  Bounds (mV)       Worse bound (mV)
 =========  ==========  ==========  ============  ================  ==================
-1 to 30    -0.0260     0.3251      0.9753        -1.001 to 0.949   -1.001
-1 to 200   0.0008      0.3840      1.152         -1.151 to 1.153   1.153
+1 to 30    -0.0073     0.2944      0.8832        -0.891 to 0.876   -0.891
+1 to 200   0.0025      0.3630      1.089         -1.086 to 1.091   1.091
 =========  ==========  ==========  ============  ================  ==================
 
-The 200 samples give a sigma 18 % above that of the first 30, so the 30-sample row
-understates the spread, and 1.153 mV is the better estimate of the offset before trim.
+The 200 samples give a sigma 23 % above that of the first 30, so the 30-sample row
+understates the spread, and 1.091 mV is the better estimate of the offset before trim.
 
 Noise, leakage and transient response in detail
 -----------------------------------------------
@@ -1061,9 +1071,9 @@ figures come from ``.noise``, not from a transient noise run.
 Corner     rms (uV)    Peak-to-peak     Density at 1 Hz   Supply current (uA)
                        (uV)             (nV/rtHz)
 =========  ==========  ===============  ================  ===================
-tt         3.338       22.03            1543              21.17
-ss_cold    2.981       19.67            1377              15.38
-ff_hot     3.817       25.19            1764              30.15
+tt         3.289       21.71            1519              23.87
+ss_cold    2.928       19.33            1352              17.33
+ff_hot     3.796       25.06            1754              34.02
 =========  ==========  ===============  ================  ===================
 
 Flicker noise sets the band. Referred to the output, 22 uV peak-to-peak at tt becomes
@@ -1088,9 +1098,9 @@ does not resolve it.
 Corner     Supply (pA)   State      Current from ref     out (mV)
                                     (uA)
 =========  ============  =========  ===================  ==========
-tt         7.071         settled    0.28                 262.4
-ss_cold    0.449         bound      0.2512               251.2
-ff_hot     6591          settled    0.2899               289.1
+tt         7.17          falling    0.2791               263.0
+ss_cold    0.441         bound      0.2512               251.2
+ff_hot     6852          settled    0.2895               289.3
 =========  ============  =========  ===================  ==========
 
 At ss_cold the current is below ``abstol``, so it is given as less than 1 pA. Note that
@@ -1100,9 +1110,9 @@ disable pace_bridge to save power, disconnect or disable the source of ``ref`` a
 
 The run starts from the supply ramp's zero and never from an operating point, because
 without ``rshunt`` the operating point at full supply with ``en`` low did not converge
-in trial runs. The floating nodes settle slowly, so the run must
-be long: at tt the current was still about 30 pA after 100 ms and stayed near 7 pA from
-about 3 s on.
+in trial runs. The floating nodes settle slowly, so the run must be long. At tt the mean
+over the last second (7.17 pA) still lies more than 5 % below the mean over 4 to 5 s, so
+the tt figure is an upper bound.
 
 Input bias current and capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1119,9 +1129,9 @@ if the operating point needed the transient fallback.
 Corner     Into inp      Into inn      Capacitance     Capacitance
            (fA)          (fA)          of inp (pF)     of inn (pF)
 =========  ============  ============  ==============  ==============
-tt         -0.042        -0.042        0.0904          0.1322
-ss_cold    -0.042        -0.042        0.0897          0.1311
-ff_hot     -0.042        -0.042        0.0942          0.1387
+tt         -0.042        -0.042        0.0876          0.1267
+ss_cold    -0.042        -0.042        0.0869          0.1257
+ff_hot     -0.042        -0.042        0.0912          0.1329
 =========  ============  ============  ==============  ==============
 
 The inputs reach only the gates of the input pairs, and the kit's sg13_hv models carry
@@ -1129,10 +1139,10 @@ no gate current (their IGINV and IGOV parameters are zero). The simulated bias c
 is therefore zero to the solver's resolution, and the same -0.042 fA at every corner is
 rounding. The current that your bridge sees in silicon is set by whatever else you
 connect to the pins, such as pad protection, which is outside pace_bridge. The
-capacitance of ``inn`` is higher than that of ``inp`` on the schematic too (0.087 and
-0.132 pF at tt from ``signoff sim benches/records/leakage.toml inbias --corner tt
---schematic``), so the difference comes from the circuit, not from the drawing. The
-drawn whole adds about 3 fF to ``inp``.
+capacitance of ``inn`` is higher than that of ``inp`` on the schematic too (0.084 and
+0.126 pF at tt from ``signoff sim benches/records/leakage.toml inbias --corner
+tt,ss_cold,ff_hot --schematic``), so the difference comes from the circuit, not from the
+drawing. The drawn whole adds about 4 fF to ``inp``.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
@@ -1148,13 +1158,13 @@ The picture shows the tt recovery.
 =========  ================  ================  ===========  ===================
 Corner     From +30 mV (us)  From -30 mV (us)  Worse (us)   Supply current (uA)
 =========  ================  ================  ===========  ===================
-tt         49.76             52.92             52.92        21.16
-ss_cold    58.43             63.17             63.17        15.37
-ff_hot     43.28             45.60             45.60        30.14
+tt         37.65             39.94             39.94        23.86
+ss_cold    44.46             47.56             47.56        17.32
+ff_hot     32.50             34.22             34.22        34.01
 =========  ================  ================  ===========  ===================
 
-During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail 7 to
-8 us after the edge and then settles.
+During the overload ``out`` sits at 3.25 V or at 9 mV at tt. It leaves the rail 6 to
+7 us after the edge and then settles.
 
 Step response
 ~~~~~~~~~~~~~
@@ -1170,14 +1180,14 @@ Corner     Rising slope    Rising largest  Rising       Falling slope   Falling 
            10 to 90 %      slope (V/us)    settling     10 to 90 %      largest slope   settling
            (V/us)                          (us)         (V/us)          (V/us)          (us)
 =========  ==============  ==============  ===========  ==============  ==============  ===========
-tt         0.1253          0.2198          40.92        0.1226          0.2340          43.57
-ss_cold    0.1063          0.1777          48.01        0.1036          0.1931          52.06
-ff_hot     0.1451          0.2653          35.58        0.1426          0.2769          37.36
+tt         0.1660          0.2597          30.98        0.1625          0.2774          32.72
+ss_cold    0.1403          0.2047          36.52        0.1361          0.2245          39.16
+ff_hot     0.1942          0.3196          26.76        0.1910          0.3343          27.93
 =========  ==============  ==============  ===========  ==============  ==============  ===========
 
 The rising step follows the small-signal bandwidth closely. A single pole at the -3 dB
-bandwidth of the gain row (26.86 kHz at tt) gives a 10 % to 90 % slope of 0.123 V/us and
-settles to 0.1 % in 40.9 us, against 0.1253 V/us and 40.92 us measured, so the step is
+bandwidth of the gain row (35.61 kHz at tt) gives a 10 % to 90 % slope of 0.163 V/us and
+settles to 0.1 % in 30.9 us, against 0.1660 V/us and 30.98 us measured, so the step is
 set by the bandwidth and not by slewing. The falling step is slightly slower at every
 corner.
 
@@ -1203,7 +1213,7 @@ every failing item is on the pending list.
    * - Run
      - Verdict
    * - ``signoff run signoff/pace_bridge.toml``
-     - ``SIGNOFF PASS``. 20 of 20 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
+     - ``SIGNOFF PASS``. 22 of 22 spec items, 6 of 6 goals and 3 of 3 planted faults pass.
    * - ``signoff run signoff/pace_bridge_top.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction, the LEF check and ``function_top`` pass.
    * - ``signoff run signoff/bias_ref.toml``
@@ -1213,10 +1223,6 @@ every failing item is on the pending list.
    * - ``signoff run signoff/diff_stage.toml``
      - ``SIGNOFF PASS``. DRC, LVS, extraction and ``pm_diff`` pass.
 
-Each of the five configurations also ends in ``SIGNOFF PASS`` with ``--release``, which
-allows no open item but stretch rows. Those runs were made on this revision's layout and
-benches, before the last changes to documents, the record targets and one test's inputs.
-
 Each leaf's own row, on its extraction and on its schematic
 (``signoff sim signoff/NAME.toml BENCH --schematic``):
 
@@ -1224,7 +1230,7 @@ Each leaf's own row, on its extraction and on its schematic
 Leaf           Row         Unit  tt                ss_cold           ff_hot
 =============  ==========  ====  ================  ================  ================
 bias_ref       start_bias  us    10.66 / 10.31     10.90 / 10.53     10.48 / 10.09
-front_end      pm_front    deg   74.63 / 76.13     78.13 / 79.72     68.19 / 69.53
+front_end      pm_front    deg   72.44 / 73.76     76.50 / 77.99     65.67 / 66.76
 diff_stage     pm_diff     deg   67.35 / 68.73     67.34 / 68.67     66.38 / 67.83
 =============  ==========  ====  ================  ================  ================
 
@@ -1234,42 +1240,6 @@ Each cell gives the extracted figure, then the schematic one.
 ``bias_ref``, so the second stages see the reference's current at each corner. The probes
 of ``front_loop`` inject at both amplifiers at once, in phase and in antiphase, as the
 whole amplifier's stability testbench does.
-
-The table below sets the whole amplifier's rows on the extracted whole beside the same
-testbenches in the previous revision, which placed the three leaf extractions with a
-schematic top level and its estimated wire loads. Each cell gives the extracted whole,
-then the extracted leaves. The stability rows, marked *(leaves)*, run on the leaf
-extractions in both, now with the top level's wire loads from ``make wire-loads``. CMRR
-is the worse bound of mean ± 3 sigma over both common-mode ends, the gain and bandwidth
-the worse common-mode end, and the start-up the slower of its two cases.
-
-====================================  =======  ==================  ==================  ==================
-Row                                   Unit     tt                  ss_cold             ff_hot
-====================================  =======  ==================  ==================  ==================
-Gain, transient                       V/V      99.899 / 99.899     99.932 / 99.932     99.784 / 99.784
-Gain, DC sweep                        V/V      99.879 / 99.879     99.918 / 99.918     99.763 / 99.763
--3 dB bandwidth                       kHz      26.86 / 26.86       22.74 / 22.75       31.24 / 31.24
-CMRR at 50 Hz                         uV/V     29.25 / 30.92       28.49 / 30.09       44.26 / 44.15
-Offset, worse bound                   mV       -1.001 / 1.420
-Input noise at 1 kHz                  nV/rtHz  66.93 / 66.93       60.00 / 60.00       76.49 / 76.49
-Phase margin, input amps (leaves)     deg      65.99 / 65.90       66.26 / 66.17       61.53 / 61.45
-Phase margin, diff. stage (leaves)    deg      66.88 / 66.88       66.77 / 66.77       65.87 / 65.87
-Start-up                              us       17.90 / 25.26       24.53 / 31.59       22.06 / 21.40
-Power at 3.3 V                        uW       69.87 / 69.87
-Model CMRR at 50 Hz                   uV/V     29.25 / 30.91       28.48 / 30.09       44.24 / 44.13
-Ratio model/transistors               -        0.99976 / 0.99976   0.99985 / 0.99985   0.99941 / 0.99943
-Gain at 3.0 V                         V/V                                              99.760 / 99.760
-Phase margin at 3.0 V (leaves)        deg                                              61.03 / 60.95
-====================================  =======  ==================  ==================  ==================
-
-The figures on the whole come from ``signoff run signoff/pace_bridge.toml`` (``make
-signoff``), and those on the leaves from the same command in the last CI run before the
-top level was drawn. With the measured top-level wire loads, which are smaller than the
-estimates they replace, the input amplifiers' margin is 0.08 to 0.09 degrees higher and
-the difference stage's is unchanged. The gain, noise and power are unchanged. The start-up
-after the supply ramp is 7.4 and 7.1 us shorter at tt and ss_cold and 0.7 us longer at
-ff_hot. The 30-sample offset changes sign and falls from 1.420 to 1.001 mV, while the 200
-samples of ``make offset200`` give 1.153 mV on the whole against 1.285 mV on the leaves.
 
 The planted faults show that the rows catch real defects. Each is built by ``make
 layout`` in the fault run of ``signoff run signoff/pace_bridge.toml``, so the rows
@@ -1286,21 +1256,21 @@ simulate the extraction of the drawn whole with the slip in it.
        (``tests/faults/no_startup.patch``)
      - ``startup`` (pace_bridge), ``start_bias`` (bias_ref)
      - No start-up figure at tt and ss_cold in both (2 of 3 runs gave no value), and
-       186.9 us after en at ff_hot in pace_bridge
+       178.1 us after en at ff_hot in pace_bridge
    * - One R4 unit of ``diff_stage`` strapped end to end, in the drawing only
        (``tests/faults/r4_unit_bypassed.patch``)
      - ``cmrr_tt``
-     - -1031.448 uV/V at vcm 1.3 V, 3 sigma of 30 samples
+     - -1031.556 uV/V at vcm 1.3 V, 3 sigma of 30 samples
    * - Difference stage's bias pin on ``ib_b`` instead of ``ib_d``, in the top level's
        schematic and its drawing (``tests/faults/diff_bias_on_b.patch``)
      - ``model_cmrr_tt``
-     - 289.2475 uV/V at vcm 1.3 V, 3 sigma of 30 samples
+     - 205.3674 uV/V at vcm 1.3 V, 3 sigma of 30 samples
 
 The stretch rows are printed but do not gate the sign-off. ``cmrr_86db`` (50.119 uV/V,
-86 dB) is met at every corner (29.25 at tt, 28.49 at ss_cold and 44.26 uV/V at ff_hot).
-``noise_50nv`` (50 nV/rtHz) is missed at every corner (66.93, 60.00 and 76.49 nV/rtHz).
-``signoff/pending`` lists the open items with their reasons, and holds only the noise
-stretch row.
+86 dB) is met at every corner (28.28 at tt, 26.63 at ss_cold and 41.95 uV/V at ff_hot).
+``noise_50nv`` (50 nV/rtHz) is missed at every corner (60.78, 54.47 and 69.66 nV/rtHz).
+``signoff/pending`` lists the open items with their reasons, and for this amplifier holds
+only the noise stretch row.
 
 The project's own measurement of LU.b and the wide-line spacing rules is the command
 testbench ``rules`` of ``signoff/pace_bridge.toml``, run on every drawn leaf and on the

@@ -76,8 +76,8 @@ Noise at 125 C with typical and slow devices
    XM5 went from 42 to 59.5 um (3.72 uA, 1.8 uA a side). A tail of 63 um alone gave
    76.0 nV/rtHz with ss devices at 125 C (schematic), but the input amplifiers' phase
    margin at ff_hot and 3.0 V fell to 54.8 degrees. XM7 at 45 um restored 61.7 degrees
-   for 1.1 uA more at tt. The smaller pair went with XM7 at 40.5 um (2.53 uA), which keeps
-   59 degrees there for 0.56 uA. Doubling the cascode bias branch (XMP1) to saturate the
+   for 1.1 uA more at tt. The 59.5 um tail with XM7 at 40.5 um (2.53 uA) keeps 59 degrees
+   there for 0.56 uA more. Doubling the cascode bias branch (XMP1) to saturate the
    mirror stack gave more noise, not less, because the stack's top device then carried
    more flicker and the booster took current from the pair.
 
@@ -89,9 +89,12 @@ Noise at 125 C with typical and slow devices
    and 77.37 nV/rtHz (ss, 125 C, 3.0 V) at worst, and 60.78, 54.47 and 69.66 nV/rtHz at
    tt, ss_cold and ff_hot (``signoff run signoff/pace_bridge.toml``).
 
-   The supply current at tt rose from 21.2 to about 23.9 uA, above the plan's design
-   target of 22 uA. That target is given up for the noise row, since the power row keeps
-   78.8 uW at tt against 130 uW.
+   Two plan targets are given up for the noise row. The supply current at tt rose from
+   21.2 to about 23.9 uA, above the design target of 22 uA, and the power row keeps
+   78.8 uW at tt against 130 uW. The larger current lowers the first stage's output
+   resistance more than it raises the pair's gm, so the input amplifiers' open-loop gain
+   at the worst point of ff_hot fell from 3727 to 3368 (leaf extractions, stability
+   testbench) against the budget of 4000, and the gain row keeps 99.73 V/V there.
 
 Difference stage
 ----------------

@@ -8,7 +8,7 @@ namespace eval tail {
     variable tails {boost plain}
     variable corners {tt ss_cold ff_hot}
 
-    # A dead bias leaves the amplifier far below its 3.7 to 5.4 uA
+    # A dead bias leaves the amplifier far below its 4.9 to 9.6 uA
     variable idd_floor 1e-6
 }
 

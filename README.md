@@ -4,7 +4,7 @@ pace_bridge is a microwatt three-op-amp instrumentation amplifier for the bridge
 loop-powered pressure or strain transmitter, on IHP SG13G2 with sg13_hv devices only. It
 amplifies up to ±10 mV from a 3.5 kohm bridge by 100, on a common mode of 0.7 to 1.3 V,
 and rejects 50 Hz common mode by at least 74 dB after mismatch at every corner. It runs
-from 3.0 to 3.6 V over -40 to 125 C and draws about 21 uA at 3.3 V.
+from 3.0 to 3.6 V over -40 to 125 C and draws about 24 uA at 3.3 V.
 
 ```
  inp ──► opamp_in A ──┬── outp ──────────────► inp ┐
@@ -84,34 +84,38 @@ corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3
 is given. CMRR and offset are mean ± 3 sigma of 30 fixed-seed mismatch samples, and the
 worse bound is given. Rows marked *extracted leaf* come from `signoff run
 signoff/NAME.toml`, which runs the drawn leaf alone on its extraction, biased from the
-schematic of `bias_ref`. Every figure is from the clean-clone run of `.ci/run`, which took
-1160 s (an earlier clean-clone run of this revision took 1437 s).
+schematic of `bias_ref`. Every figure is from `signoff run` of this revision, which
+`.ci/run` repeats on a clean clone (`make test`) and which gives the same figures there.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Gain, transient (function) | 99 to 101 V/V | 99.90 | 99.93 | 99.78 | extracted whole |
-| Gain, transient, drawn whole alone (function_top) | 99 to 101 V/V | 99.90 | 99.93 | 99.78 | extracted whole, `signoff/pace_bridge_top.toml` |
-| Gain, DC sweep | 99 to 101 V/V | 99.88 | 99.92 | 99.76 | extracted whole |
-| -3 dB bandwidth | ≥ 10 kHz | 26.9 | 22.7 | 31.2 | extracted whole |
-| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 29.3 | 28.5 | 44.3 | extracted whole |
-| Offset before trim | ±9 mV | 1.00 | | | extracted whole |
-| Input noise at 1 kHz | ≤ 80 nV/rtHz | 66.9 | 60.0 | 76.5 | extracted whole |
-| Phase margin, input amplifiers | ≥ 55 deg | 66.0 | 66.3 | 61.5 | extracted leaves |
-| Phase margin, difference stage | ≥ 55 deg | 66.9 | 66.8 | 65.9 | extracted leaves |
-| Phase margin, front_end alone | ≥ 55 deg | 74.6 | 78.1 | 68.2 | extracted leaf |
+| Gain, transient (function) | 99 to 101 V/V | 99.88 | 99.92 | 99.76 | extracted whole |
+| Gain, transient, drawn whole alone (function_top) | 99 to 101 V/V | 99.88 | 99.92 | 99.76 | extracted whole, `signoff/pace_bridge_top.toml` |
+| Gain, DC sweep | 99 to 101 V/V | 99.86 | 99.91 | 99.73 | extracted whole |
+| -3 dB bandwidth | ≥ 10 kHz | 35.6 | 29.9 | 41.8 | extracted whole |
+| CMRR at 50 Hz, signed | ±199.5 uV/V (74 dB) | 28.3 | 26.6 | 41.9 | extracted whole |
+| Offset before trim | ±9 mV | 0.89 | | | extracted whole |
+| Input noise at 1 kHz | ≤ 80 nV/rtHz | 60.8 | 54.5 | 69.7 | extracted whole |
+| Phase margin, input amplifiers | ≥ 55 deg | 64.8 | 66.2 | 59.6 | extracted leaves |
+| Phase margin, difference stage | ≥ 55 deg | 67.5 | 67.3 | 66.5 | extracted leaves |
+| Phase margin, front_end alone | ≥ 55 deg | 72.4 | 76.5 | 65.7 | extracted leaf |
 | Phase margin, diff_stage alone | ≥ 55 deg | 67.4 | 67.3 | 66.4 | extracted leaf |
-| Start-up | ≤ 100 us | 17.9 | 24.5 | 22.1 | extracted whole |
+| Start-up | ≤ 100 us | 14.8 | 20.0 | 17.2 | extracted whole |
 | Start-up, bias_ref alone | ≤ 100 us | 10.7 | 10.9 | 10.5 | extracted leaf |
-| Power at 3.3 V | ≤ 130 uW | 69.9 | | | extracted whole |
-| Model CMRR at 50 Hz, signed | ±199.5 uV/V | 29.2 | 28.5 | 44.2 | model |
-| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.9998 | 0.9999 | 0.9994 | model |
+| Power at 3.3 V | ≤ 130 uW | 78.8 | | | extracted whole |
+| Model CMRR at 50 Hz, signed | ±199.5 uV/V | 28.3 | 26.6 | 41.9 | model |
+| Model against transistor CMRR | ratio 0.708 to 1.413 | 0.9997 | 0.9998 | 0.9994 | model |
 
 Two rows of the project's own hold ff_hot with the supply at 3.0 V, the fast-and-hot
-crossing at the lowest supply: the gain is 99.76 V/V and the input amplifiers' phase
-margin 61.03 degrees there. `doc/corners.rst` gives the block testbenches at every crossing.
+crossing at the lowest supply: the gain is 99.73 V/V and the input amplifiers' phase
+margin 59.07 degrees there. Two more hold the input noise at 125 C, where the input pairs'
+noise is highest and the bias current is lower than at ff_hot: with typical devices and
+passives at 3.0, 3.3 and 3.6 V (73.71 nV/rtHz at worst, at 3.0 V) and with slow devices
+and wcs passives at 3.0 and 3.6 V (77.37 nV/rtHz at 3.0 V). `doc/corners.rst` gives the
+block testbenches at every crossing.
 
 The 30-sample offset scatters. The offset testbench with 200 samples on the extracted
-whole (`make offset200`) gives a 3 sigma of 1.15 mV.
+whole (`make offset200`) gives a 3 sigma of 1.09 mV.
 
 The drawn whole and each drawn leaf are also judged by `signoff run signoff/NAME.toml`,
 which requires zero DRC errors in the kit's KLayout deck, an LVS match in netgen, its own
@@ -121,8 +125,8 @@ PASS`. The project's own measurement of two layout rules, the bench `rules` of
 no wide-line spacing violation on any leaf or on the whole, TopMetal2 included.
 
 The stretch rows are printed as well. CMRR meets 86 dB (50.1 uV/V) at every corner, and
-noise misses 50 nV/rtHz at every corner. The supply current is 21.2 uA at tt, 15.4 uA at
-ss_cold and 30.2 uA at ff_hot (`doc/datasheet.rst` gives it by block).
+noise misses 50 nV/rtHz at every corner. The supply current is 23.9 uA at tt, 17.3 uA at
+ss_cold and 34.0 uA at ff_hot (`doc/datasheet.rst` gives it by block).
 `signoff/pending` lists every open item with its reason.
 
 The Verilog-A model (`model/pace_bridge.va`) takes its parameters from runs of the
@@ -131,7 +135,7 @@ extracted whole at the same corner, common mode and mismatch sample as the CMRR 
 network and the difference stage in place. Its 50 Hz CMRR is within 0.06 % of the
 transistors' at every corner. Its planted fault (`tests/faults/diff_bias_on_b.patch`, the
 difference stage's bias pin on amplifier B's line, in the top level's schematic and its
-drawing) fails `model_cmrr_tt` with 289.2 uV/V. The model carries the long records of
+drawing) fails `model_cmrr_tt` with 205.4 uV/V. The model carries the long records of
 `make model-records`, and `doc/datasheet.rst` gives them with the model beside the
 transistors.
 
