@@ -2,10 +2,15 @@ Corner behaviour
 ================
 
 pace_bridge is signed off at the three corners of its locked limits. Each ties supply and
-passives to the process in the direction that hurts most. ss_cold puts slow devices at
+passives to the process in the direction that costs the most headroom and moves the bias
+current furthest. ss_cold puts slow devices at
 -40 C on the lowest supply with wcs passives, where headroom and bias current are
 smallest, and ff_hot puts fast devices at 125 C on the highest supply with bcs passives,
-where current and leakage are largest. The specification's ranges also allow the
+where current and leakage are largest. The input noise is highest at neither, but at
+125 C with slow devices and wcs passives, where the input pairs are hot and their bias
+current is lower than at ff_hot, and the rows ``noise_hot_tt`` and ``noise_hot_ss`` of
+``signoff/pace_bridge.toml`` hold it at 125 C with typical and slow devices. The
+specification's ranges also allow the
 crossings of those choices. Fast and hot devices can meet the lowest supply, and the
 rppd and cap_cmim corners move independently of the transistors. Three crossings are
 defined in ``benches/blocks/blocks.toml`` beside the locked corners. They are run by hand

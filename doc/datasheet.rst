@@ -60,7 +60,10 @@ Pin        Direction  Description
 vdd        supply     3.0 to 3.6 V
 vss        ground     0 V
 inp, inn   input      bridge outputs, common mode 0.7 to 1.3 V, differential ±10 mV
-ref        input      output reference, 1.5 V, loads its source with about 2.2 Mohm
+ref        input      output reference, 1.5 V, loads its source with about 2.2 Mohm.
+                      Drive it from a low-impedance source such as a buffer, because
+                      resistance in series with ref adds to R4 (2 Mohm) and lowers the
+                      CMRR. Every figure in this datasheet uses 10 ohm.
 en         input      0 or vdd, active high, low turns every bias current off
 out        output     ref + 100 (inp - inn), 0.5 to 2.5 V into 10 pF and 1 Mohm
 =========  =========  ===============================================================
@@ -76,14 +79,22 @@ Temperature                 -40 to 125 C
 Input common mode           0.7 to 1.3 V
 Differential input          ±10 mV
 Bridge resistance           3.5 kohm (1.75 kohm on each side)
-Reference                   1.5 V
+Reference                   1.5 V from a low-impedance source
 Load                        10 pF and 1 Mohm
 Output range                0.5 to 2.5 V
 ==========================  ===========================================
 
+Drive ``ref`` from a low-impedance source such as a buffer. Resistance in series with
+``ref`` adds to R4 (2 Mohm) and lowers the CMRR. Every figure in this datasheet uses
+10 ohm.
+
 Every result is given at the three corners of the locked limits. Each ties supply and
-passives to the process in the direction that hurts most. ``doc/corners.rst`` gives the
-block testbenches at the crossings of these choices.
+passives to the process in the direction that costs the most headroom and moves the bias
+current furthest. The input noise is highest at 125 C with slow devices and wcs
+passives, where the input pairs are hot and their bias current is lower than at ff_hot,
+and the rows ``noise_hot_tt`` and ``noise_hot_ss`` hold it at 125 C with typical and slow
+devices (`Electrical characteristics`_). ``doc/corners.rst`` gives the block testbenches
+at the crossings of these choices.
 
 =========  =======  ======  ===========  =======================
 Corner     Process  Supply  Temperature  rppd, cap_cmim and HBT

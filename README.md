@@ -61,7 +61,7 @@ vss are pins on the top edge of the ring, which runs round the whole block.
 | vss | inout, ground | TopMetal1 | top (ring) | 0 V |
 | inp | input | Metal5 | left | common mode 0.7 to 1.3 V, differential ±10 mV |
 | inn | input | Metal5 | right | as inp |
-| ref | input | Metal4 | bottom | 1.5 V, loads the source with about 2.2 Mohm |
+| ref | input | Metal4 | bottom | 1.5 V, loads the source with about 2.2 Mohm. Drive ref from a low-impedance source such as a buffer, because resistance in series with ref adds to R4 (2 Mohm) and lowers the CMRR. Every figure here uses 10 ohm. |
 | en | input | Metal3 | bottom | 0 or vdd, active high; low turns every bias current off |
 | out | output | Metal5 | bottom | 0.5 to 2.5 V into 10 pF and 1 Mohm |
 
