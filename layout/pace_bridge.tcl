@@ -76,6 +76,17 @@ foreach {cell instance orientation} $leaves {
     set bounds($cell) [box values]
 }
 
+# Find front_end's own probe labels, so that the top cell labels the same points
+load front_end
+foreach label {fbp fbn xa_x xb_x} {
+    box values -1000 -1000 -1000 -1000
+    findlabel $label
+    set probe($label) [lrange [box values] 0 1]
+    if {$probe($label) eq {-1000 -1000}} {
+        error "pace_bridge: front_end has no label $label"
+    }
+}
+
 # Size each placed leaf
 proc size {cell orientation} {
     lassign $::bounds($cell) left bottom right top
@@ -305,10 +316,9 @@ tag outn metal5 [xat Xfront 165.0 0] [yat Xfront 0 27.0]
 foreach net {ib_a ib_b ib_d} {
     tag $net metal3 $start($net) [expr {$lower_top + 0.5}]
 }
-tag xfront_fbp metal3 {*}[at Xfront 140.0 65.0]
-tag xfront_fbn metal3 {*}[at Xfront 185.0 65.0]
-tag xfront_xa_x metal3 {*}[at Xfront 30.0 78.4]
-tag xfront_xb_x metal3 {*}[at Xfront 295.0 78.4]
+foreach label {fbp fbn xa_x xb_x} {
+    tag xfront_$label metal3 {*}[at Xfront {*}$probe($label)]
+}
 tag xdiff_np metal4 {*}[at Xdiff 51.0 100.0]
 tag xdiff_nn metal4 {*}[at Xdiff 52.0 100.0]
 
