@@ -167,6 +167,9 @@ proc budget::library {config} {
     set open ""
     foreach line [split $config \n] {
         # gather a schematic list that runs over several lines
+        if {$open ne "" && [regexp {^\s*\[+[^\]]+\]+\s*$} $line]} {
+            error "budget: a \[\[cell\]\] schematic list is never closed"
+        }
         if {$open ne ""} {
             append open " " $line
             if {[string first "\]" $line] < 0} {

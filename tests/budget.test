@@ -254,6 +254,10 @@ test budget-17b {a [[cell]] schematic list that never closes fails} -body {
     budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nname = \"a\"\nschematic = \[\"c/a.spice\",\n    \"c/d.spice\"\n"
 } -returnCodes error -match glob -result {*schematic list is never closed*}
 
+test budget-17c {a table header inside an open schematic list fails} -body {
+    budget::library "\[library\]\ncells = \[\"a\"\]\nschematic = \"c/{cell}.spice\"\n\[\[cell\]\]\nname = \"a\"\nschematic = \[\"c/a.spice\",\n\[\[bench\]\]\nname = \"x\"\n"
+} -returnCodes error -match glob -result {*schematic list is never closed*}
+
 test budget-14 {a configuration without the locked limits fails} -body {
     budget::configuration "\[library\]\ncells = \[\"a\"\]\n" x title
 } -returnCodes error -match glob -result {*does not include signoff/pace_bridge.limits.toml*}

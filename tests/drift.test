@@ -75,9 +75,9 @@ test drift-7 {the window follows the temperature} -body {
 } -returnCodes error -match glob -result {*20.33 uA*outside the 27 C window, so the bias is dead}
 
 test drift-8 {a hot run with a cold current fails} -body {
-    set dir [drift_tree [drift_run 20.33e-6 0.1]]
+    set dir [drift_tree [drift_run 24.84e-6 0.1]]
     drift::offset $dir 125
-} -returnCodes error -match glob -result {*20.33 uA*outside the 125 C window*}
+} -returnCodes error -match glob -result {*24.84 uA*outside the 125 C window*}
 
 test drift-9 {a parameter file without the gain fails} -body {
     set dir [drift_tree [list offset.par "settled 1e-4\n" offset.dat [table "time idd out ref" {{0 0 0 0} {1e-4 2e-5 1.5 1.5}}]]]

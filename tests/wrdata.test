@@ -76,17 +76,19 @@ test wrdata-8c {no corner named fails} -body {
     list $status $message
 } -result {1 {window: SIGNOFF_CORNER is not set}}
 
-test wrdata-8d {a corner run at another temperature takes that crossing's window} -body {
+test wrdata-8d {a corner run at another temperature takes that crossing's window} -setup {
     set saved $::env(SIGNOFF_CORNER)
+} -body {
     set result {}
     foreach {corner temperature idd} {tt 125 31.3e-6 tt 27 31.3e-6 ss_cold 125 28.0e-6 ss_cold -40 28.0e-6} {
         set ::env(SIGNOFF_CORNER) $corner
         set ::env(SIGNOFF_TEMP) $temperature
         lappend result [wrdata::bias_alive [list idd $idd]]
     }
-    set ::env(SIGNOFF_CORNER) $saved
-    unset ::env(SIGNOFF_TEMP)
     set result
+} -cleanup {
+    set ::env(SIGNOFF_CORNER) $saved
+    unset -nocomplain ::env(SIGNOFF_TEMP)
 } -result {1 0 1 0}
 
 test wrdata-8e {a temperature with no window of its own fails} -body {
@@ -94,12 +96,13 @@ test wrdata-8e {a temperature with no window of its own fails} -body {
         [catch {window::at tt hot} message] $message
 } -result {1 {window: no supply-current window for corner 'ff_hot' at 27 C} 1 {window: temperature 'hot' is not a number}}
 
-test wrdata-8f {without SIGNOFF_TEMP the corner's own temperature holds} -body {
+test wrdata-8f {without SIGNOFF_TEMP the corner's own temperature holds} -setup {
     set saved $::env(SIGNOFF_CORNER)
+} -body {
     set ::env(SIGNOFF_CORNER) ss_cold
-    set result [window::current]
+    window::current
+} -cleanup {
     set ::env(SIGNOFF_CORNER) $saved
-    set result
 } -result {15.3e-6 20.7e-6}
 
 test wrdata-9 {interpolation and tail mean} -body {
